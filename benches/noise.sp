@@ -1,0 +1,48 @@
+noise: noise figure of lna_top at 5.8 GHz
+
+.include spice/lna_top.spice
+
+Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+
+* supplies and control pins
+Vdd vdd 0 dc {vdd}
+Iref 0 iref dc 100u
+Vsel1 test_sel1 0 dc 0
+Vsel0 test_sel0 0 dc 0
+Ctest test_out 0 2p
+Rtest test_out 0 10Meg
+
+* source, one floating generator between two 50 ohm resistors at 290 K
+* ngspice 45 adds tnom to a resistor's instance temp in .noise, so tnom is
+* pinned at 27 C and 290 K is written as temp=-10.15. The noise_pad bench
+* checks the arrangement at every corner. The 1 GOhm legs give the input a
+* DC reference only.
+.option tnom=27
+Vsrc src_p src_n dc 0 ac 1
+Rsrc_p src_p rf_inp 50 temp=-10.15
+Rsrc_n rf_inn src_n 50 temp=-10.15
+Rref_p src_p 0 1G noisy=0
+Rref_n src_n 0 1G noisy=0
+
+* load, noiseless 50 ohm per side after the DC blocks
+Cmix_p rf_outp 0 150f
+Cmix_n rf_outn 0 150f
+Cblk_p rf_outp out_p 10p
+Cblk_n rf_outn out_n 10p
+Rload_p out_p 0 50 noisy=0
+Rload_n out_n 0 50 noisy=0
+
+.control
+op
+* three points around 5.8 GHz so the summary has a band to integrate
+noise v(out_p,out_n) Vsrc lin 3 5.79e9 5.81e9 1
+setplot noise1
+let f = real(frequency)
+let nf_db = 10*log10(inoise_spectrum[1]^2/(4*1.380649e-23*290*100))
+if abs(f[1] - 5.8e9) < 1e3
+  echo "nf_db = $&nf_db"
+end
+setplot noise2
+print all > noise_summary.txt
+.endc
+.end

@@ -1,0 +1,74 @@
+top: whole IP from a supply and reference ramp, amplifying a tone while the test mux steps
+
+.include spice/lna_top.spice
+
+* -25 dBm available from 400 ns, as EMF in antiphase
+Vinp rf_inp 0 dc 0 sin(0 25.15m 5.8G 400n)
+Vinn rf_inn 0 dc 0 sin(0 -25.15m 5.8G 400n)
+Rsrcp rf_inp rf_inp_pin 50
+Rsrcn rf_inn rf_inn_pin 50
+
+Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+
+* mixer load and the 50 ohm terminations of the rows
+Cmixp rf_outp 0 150f
+Cmixn rf_outn 0 150f
+Cblkp rf_outp loadp 20p
+Cblkn rf_outn loadn 20p
+Rloadp loadp 0 50
+Rloadn loadn 0 50
+
+* supply and reference ramps
+Vdd vdd 0 pwl(0 0 1n 0 11n {vdd})
+Iref 0 iref pwl(0 0 2n 0 12n 100u)
+
+* Selects 00, then 01 at 415 ns, 10 at 432 ns and 11 at 447 ns, through
+* 1 kOhm. The step from 01 to 10 passes 2 ns through 00, as a tester does,
+* because a skewed step through 11 knocks vbias.
+Vsel1 sel1_drive 0 pwl(0 0 432n 0 432.1n {vdd})
+Vsel0 sel0_drive 0 pwl(0 0 415n 0 415.1n {vdd} 430n {vdd} 430.1n 0 447n 0 447.1n {vdd})
+Rsel1 sel1_drive test_sel1 1k
+Rsel0 sel0_drive test_sel0 1k
+
+* tester
+Ctester test_out 0 2p
+Rtester test_out 0 10meg
+
+.control
+save v(vdd) i(vdd) v(iref) v(loadp) v(loadn) v(xdut.vbias)
+* The gate feeds settle with about 57 ns (18 kOhm on 3.15 pF), so the tone
+* waits until 400 ns. The step is left free up to 100 ps, because a fixed
+* 5 ps step through the ramp costs most of the run. Keep the trapezoidal
+* rule here: Gear on the free step damps the tone and reads 0.8 dB low.
+tran 100p 462n
+
+* idle power after the ramp, tone off and mux off
+meas tran idd_idle avg i(vdd) from=380n to=400n
+meas tran vdd_idle avg v(vdd) from=380n to=400n
+meas tran viref_idle avg v(iref) from=380n to=400n
+meas tran vbias_v avg v(xdut.vbias) from=380n to=400n
+let power_mw = (-idd_idle * vdd_idle + viref_idle * 100e-6) * 1e3
+echo "power_mw = $&power_mw"
+echo "vbias_v = $&vbias_v"
+
+* transducer gain in each select state
+let pavail = 50.3e-3 * 50.3e-3 / 800
+let vload = v(loadp) - v(loadn)
+meas tran vout00 rms vload from=407n to=415n
+meas tran vout01 rms vload from=422n to=430n
+meas tran vout10 rms vload from=439n to=447n
+meas tran vout11 rms vload from=454n to=462n
+let gain00 = 10 * log10(vout00 * vout00 / 100 / pavail)
+let gain01 = 10 * log10(vout01 * vout01 / 100 / pavail)
+let gain10 = 10 * log10(vout10 * vout10 / 100 / pavail)
+let gain11 = 10 * log10(vout11 * vout11 / 100 / pavail)
+echo "gain_sel00_db = $&gain00"
+echo "gain_sel01_db = $&gain01"
+echo "gain_sel10_db = $&gain10"
+echo "gain_sel11_db = $&gain11"
+compose gains values $&gain00 $&gain01 $&gain10 $&gain11
+let gain_db = vecmin(gains)
+echo "gain_db = $&gain_db"
+.endc
+
+.end

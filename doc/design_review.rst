@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+requirements and the plan. Findings R1 to R12 came from reading and hand
+calculation, R13 to R18 from a reader who also ran ngspice on half circuits,
+and S1 from a second reading of the plan. Each row gives the failing case in
+short, its severity, the fix and what covers it. "Open" means the part that
+would cover it is not built yet, and the row in signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One rfmode=1 instance carries 40 ohm of gate resistance whatever its
+       finger count, so R(Lg) + Rg exceeds the 50 ohm of Re(Zin) and NF
+       reaches 4.4 dB at 27 C and 4.9 dB at 85 C.
+     - blocks nf
+     - One rfmode instance per finger (40 a side), so Rg is a few ohm, with
+       its own line in the match and noise budgets.
+     - pair_op prints rg_ohm of one side. sparams and noise at every corner
+       (rows s11 and nf).
+   * - R2
+     - The textbook S21 leaves out the series feedback of the coupled source
+       voltage and reads 2.5 to 5 dB high, so S21 at slow_hot may fall to
+       5.5 dB.
+     - blocks s21 at slow_hot
+     - Gain, match and neutralization sized together on the coupled network
+       in ngspice. The pair runs near 6.5 mA a side.
+     - sparams at the four corners (row s21). The model bench is open.
+   * - R3
+     - The plan's ranges of Lg, k and Ld drove Ct negative, or left S12
+       at -17.6 to -24.5 dB.
+     - risks s12
+     - Ld near 1 nH, Ls 0.2 to 0.35 nH and Ct kept positive. The planned k
+       of 0.3 to 0.6 left S21 at 10.5 dB at slow_hot in this kit, so the
+       design uses k = 0.7 (n = 2.4), under the 0.8 limit, with Ld 1.15 nH,
+       Ls 0.2 nH and Ct 60 fF.
+     - sparams at the four corners (row s12). The sizing note gives Cgs,
+       Cgd, n, k and Ct with the run that made them.
+   * - R4
+     - 5 kOhm of gate feed costs 0.23 to 0.45 dB of NF, because its noise
+       sees the source and Lg in series.
+     - risks nf_typical
+     - R_B of 15 kOhm or more.
+     - noise at every corner (rows nf and nf_typical). R_B (18 kOhm) took
+       7% of the excess noise in a block run. The bench does not print the
+       shares yet (signoff/pending, noise_contributions).
+   * - R5
+     - A detector run with the 50 ohm output port in place reads 5.5 dB
+       high, because a tester's output sees only the mixer.
+     - blocks detector_gain
+     - The detector transient drives the mixer load and the detector alone.
+       S21 comes from the same instance in the same run, with the
+       terminations switched by alterparam and reset. The tester procedure
+       maps the open swing to S21 through a fixed load ratio.
+     - detector at the four corners and ten mismatch samples (rows
+       detector_gain and detector_gain_mismatch).
+   * - R6
+     - The follower bodies sit at vss, so the plan's law n V_T ln I0(A/nV_T)
+       reads a 56 mV swing as 48 mV, an error of 1.2 to 1.5 dB.
+     - risks detector_gain
+     - The tester law is V_T ln I0(A/nV_T), with n fitted once at typical.
+     - Unit test test_56_mv_reads_56_mv. detector at the four corners.
+   * - R7
+     - At 10 mV of det - rep a 3 mV offset costs 1.4 dB.
+     - risks detector_gain_mismatch
+     - The open swing of R5, followers of W L = 40 um2 at L = 0.2 um, and
+       long-channel tails matched to 0.6% (one sigma, block run). 80 um2
+       would double the 240 fF that the followers already put on each
+       output.
+     - detector with ten samples at typical (row detector_gain_mismatch).
+   * - R8
+     - ngspice holds the source resistors at the corner temperature, so NF
+       is referred to 358 K at slow_hot and a failing design passes.
+     - risks nf
+     - The noise bench holds its source resistors at 290 K and its output
+       termination noiseless.
+     - Row noise_pad_check: a matched 3 dB pad at the corner temperature,
+       between the noise bench's source and termination, must read
+       10 log10(1 + T/290 K), which is 3.49 dB at 85 C and 2.56 dB at -40 C.
+   * - R9
+     - DC blocks both in the IP and at the bench ports leave the input nodes
+       bounded by capacitors, so the operating point is singular.
+     - voids runs
+     - Only the outputs are DC-blocked in the benches.
+     - sparams prints v(rf_inp) at the operating point.
+   * - R10
+     - The kit's LU.b check passes an N+ island that any part of reaches a
+       tie, so the planned layout fault would not be caught.
+     - blocks the layout fault
+     - The layout fault removes every tie within 20 um. The project's own
+       LU.b script checks every part.
+     - Open: the layout, its own LU.b script and the fault are not built yet.
+   * - R11
+     - A replica drawn unlike its detector fails LVS first, and a 10% sizing
+       slip moves the reading under 1 dB, so the planned fault escapes.
+     - blocks a circuit fault
+     - The fault ties the replica gates to vdd. The tester procedure gives a
+       failing figure, not a crash, when det is not above rep.
+     - Unit tests test_det_not_above_rep_fails_with_figure and
+       test_main_prints_failing_figure. The planted fault is open.
+   * - R12
+     - The plan's run times add up to an hour of CPU per CI run.
+     - plan defect
+     - Benches run side by side, and each transient stops once its slowest
+       node has settled.
+     - The timed signoff run recorded in the README.
+   * - R13
+     - One 50-finger rfmode instance shows 41 ohm and too little gate
+       capacitance, where extraction presents 50 one-finger devices. Coils
+       sized on it leave the extracted pair 37% over-neutralized.
+     - blocks s21 and nf
+     - The schematic writes the pair one instance per finger, and n, k, Lg
+       and Ct are sized from that.
+     - pair_op prints Rg and Cgs of the per-finger side. The extracted case
+       is open until the layout exists.
+   * - R14
+     - The gate and drain nets between cells are in no drawn cell, so
+       per-cell extraction leaves them out and S11 moves by 3 to 6 dB.
+     - risks s21 and s11
+     - The gate network sits inside lna_pair. lna_top carries estimated wire
+       loads on the nets between cells (15 fF at a gate, 30 fF at a drain).
+     - sparams at the four corners with those loads. Loads from the core
+       layout are open (S1).
+   * - R15
+     - A port source is noiseless in .noise and .noise refers to one source,
+       so a noise bench built on the S-parameter ports reads wrong.
+     - risks nf
+     - One floating source between two noisy 50 ohm resistors at 290 K, and
+       a noiseless output termination.
+     - Row noise_pad_check, through the same bench.
+   * - R16
+     - det and rep sit at 0.62 to 0.96 V and vbias at 0.62 to 0.77 V, where a
+       small transmission gate peaks at 48 kOhm.
+     - risks detector_gain
+     - The mux is sized for 5 kOhm or less over 0.55 to 1.1 V at every
+       corner, since det reaches 1.05 V at fast_cold with 150 mV of swing.
+     - Row mux_ron at every corner. detector reads det and rep through the
+       mux at every corner.
+   * - R17
+     - A port's pwr sets half the stated power, so a tone set by pwr lands
+       3 dB low.
+     - risks detector_gain
+     - Tones are set as EMF, 25.15 mV per side in antiphase.
+     - detector prints pin_avail_dbm from a matched load driven by the same
+       source description.
+   * - R18
+     - The whole IP costs about 1 s of CPU per simulated ns, so a top bench
+       through four select states takes 5 to 8 minutes a corner.
+     - plan defect
+     - The detector bench starts from the operating point and only the top
+       bench ramps.
+     - The timed signoff run recorded in the README.
+   * - S1
+     - The pair, bias and detector are drawn and extracted alone and lna_top
+       joins them ideally, so a short between drains, a floating vbias or a
+       spacing error between cells passes every check.
+     - blocks the extracted rows
+     - One drawn lna_core cell holds the pair, bias, detector and all wiring
+       between them, with DRC, LVS and extraction on the whole, and its
+       extracted netlist in the row benches.
+     - Open: the core layout is not built yet (signoff/pending, lna_core).

@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure met during design, with its cause and fix, in the order met.
+Figures are from the schematic. "Block run" means a plain ngspice run of
+one block with ideal sources around it, outside CI.
+
+Gain too low within the first coupling range
+--------------------------------------------
+
+With k held at 0.6 or less and a 100 um pair, the best S21 a search found
+was 11.1 dB at typical and 10.5 dB at slow_hot (block run). Cause: Cgd is
+0.37 of Cgs in this kit and gm/Id is near 6 per volt at 6.5 mA, so the
+series feedback of the coupled source voltage takes much of the gain. Fix:
+an 80 um pair with a larger Lg and k = 0.7, under the 0.8 limit. Ct stays
+positive. See the sizing note.
+
+Noise source at the wrong temperature
+-------------------------------------
+
+The first noise bench held its two 50 ohm source resistors at 290 K by the
+instance parameter ``temp=16.85``. A matched 3 dB pad in place of the IP
+then read 3.28 dB at typical and 2.78 dB at fast_cold, where 3.08 dB and
+2.56 dB are right (plain ngspice runs of the pad deck). Cause: ngspice 45
+takes a resistor's instance ``temp`` in ``.noise`` as an offset from
+``tnom`` (27 C), so the sources sat at 43.85 C and NF read about 0.3 dB
+high. Fix: the noise benches pin ``tnom`` at 27 C and write ``temp=-10.15``.
+The row noise_pad_check reads the pad at every corner, so a change in this
+behaviour fails CI.
+
+Detector tails under 20 uA
+--------------------------
+
+With the tail leg at a quarter of the reference width the detector tails
+came out at 19.4 uA (block run, typical). Cause: the narrow leg device gives
+less current than its width ratio. Fix: a third of the reference width,
+25.6 uA.
+
+Replica midpoint loading the tank
+---------------------------------
+
+The 2 x 20 kOhm midpoint that sets the replica gates brought the detector's
+parallel resistance to 3.39 kOhm a side (block run). Fix: 2 x 50 kOhm, which
+gives 3.77 kOhm. Most of what is left is the followers' own gate resistance
+and channel lag.
+
+Mux charge injection on the hold nodes
+--------------------------------------
+
+The first mux knocked det and rep by 4.8 mV and vbias by 1.8 mV when a gate
+opened (block run). Cause: about 10 fC of net pMOS channel charge, and an
+nMOS gate edge that came 100 ps ahead of the pMOS one. A pMOS dummy alone
+nulled the charge but left a 7 mV dip. Fix: the 8 um pMOS dummy with weak
+matched drivers for both switch gates, so the kicks cancel in time as well
+as in total (0.26 to 0.73 mV over the corners).
+
+A DC bench of the mux first printed a negative R_on, with the probe current
+taken with the wrong sign, and then empty leakage figures, echoed after the
+``.dc`` had replaced the ``.op`` plot. Both were fixed in the bench.
+
+Gain peak pulled to 5.2 GHz by the detector
+-------------------------------------------
+
+The pair was first sized against 100 fF of detector load. The followers
+actually present 240 fF and 3.8 kOhm a side, and lna_top adds wire loads on
+the nets between cells. The first whole-IP sparams run put the S21 peak at
+5.23 GHz, with 11.77 dB at 5.8 GHz and S11 of -12 dB at typical. Fix: Ct
+from 200 fF to 60 fF and Lg from 4.7 nH to 4.1 nH, giving 12.27 dB
+(``signoff sim signoff/lna.toml sparams --corner typical``).
+
+ngspice crash on a measure of an S-parameter vector
+---------------------------------------------------
+
+``meas ... when`` on a vector of an ``.sp`` run crashed ngspice 45, so the
+sparams bench finds the tank resonance with vector masks instead.
+
+Detector bench too slow and one measure empty
+---------------------------------------------
+
+The first detector bench read det first, from a tester load at 0 V, and
+needed 142 ns of transient at a fixed 5 ps step with ``reltol=1e-4``. One
+run took over 20 minutes of CPU, and its measure of the differential output
+swing found no vector, so the load ratio line printed empty. Fix: the bench
+reads rep first, from the operating point with test_sel at 10, then det
+through 00, in 84 ns, at the default ``reltol``. The swing is measured side
+by side.
+
+Top bench read before the gate bias settled
+-------------------------------------------
+
+The first top bench measured idle power 115 ns after the supply ramp and
+printed 3.0 mW and a gain of 8.9 to 11.0 dB that rose from one select state
+to the next (typical). Cause: each gate feed charges 3.15 pF through
+18 kOhm, a time constant of 57 ns, so the pair was still turning on. Fix:
+the tone starts at 400 ns, and the idle power is taken just before it
+(14.8 mW).
+
+Gear integration damping the tone
+---------------------------------
+
+With the step left free up to 100 ps to speed up the ramp, the top bench
+read a gain of 11.30 dB at typical, where the same deck at a fixed 5 ps step
+read 12.10 dB. Cause: Gear integration damps a sine it samples coarsely.
+Fix: the top bench uses the trapezoidal rule, which on the free step read
+12.11 dB in 103 s of CPU against 574 s for the fixed step (plain ngspice
+runs of the top deck at typical).

@@ -1,0 +1,1 @@
+"""Transformer-feedback 5.8 GHz LNA: tester procedure and measurements."""

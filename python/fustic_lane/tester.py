@@ -1,0 +1,178 @@
+"""Tester procedure: gain inferred from the DC readings of det and rep."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fustic_lane.detector import amplitude_from_shift
+
+# Slope factor of the followers, fitted once at typical and held fixed
+SLOPE_FACTOR = 1.21
+
+# Terminated over unterminated output swing at 5.8 GHz, from the typical schematic
+LOAD_RATIO = 0.525
+
+# -25 dBm available into 100 ohm differential, as peak differential EMF
+AVAILABLE_DBM = -25.0
+SOURCE_OHM = 100.0
+SOURCE_EMF_PEAK = math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (AVAILABLE_DBM / 10))
+
+# Read timing after each select edge
+SETTLE_S = 30e-9
+WINDOW_S = 8e-9
+
+# Reported when det sits at or below rep, so the row fails with a figure
+FLOOR_GAIN_DB = -100.0
+
+WAVEFORM_FILE = "test_out.txt"
+S21_FILE = "s21_db.txt"
+COLUMNS = ("time", "v(test_out)", "v(test_sel1)", "v(test_sel0)")
+
+
+class TesterError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise TesterError(f"{path}: waveform file is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise TesterError(f"{path}: waveform file is empty")
+    header = lines[0]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise TesterError(f"{path}: header lacks {', '.join(missing)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise TesterError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TesterError(f"{path}:{number}: unreadable number in {' '.join(fields)}") from None
+    if len(rows) < 2:
+        raise TesterError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise TesterError(f"{path}: non-finite sample")
+    columns = {name: data[:, header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise TesterError(f"{path}: time does not increase")
+    return columns
+
+
+def read_s21(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TesterError(f"{path}: S21 file is missing")
+    text = path.read_text().split("=")
+    try:
+        value = float(text[1]) if len(text) == 2 and text[0].strip() == "s21_db" else None
+    except ValueError:
+        value = None
+    if value is None or not math.isfinite(value):
+        raise TesterError(f"{path}: no 's21_db = number' line")
+    return value
+
+
+def select_phase(time, sel1, sel0, code, vdd):
+    """First and last time of the first stretch where test_sel reads code."""
+    high = vdd / 2
+    state = (sel1 > high).astype(int) * 2 + (sel0 > high).astype(int)
+    hits = np.flatnonzero(state == code)
+    if hits.size == 0:
+        raise TesterError(f"test_sel never reads {code:02b}")
+    breaks = np.flatnonzero(np.diff(hits) > 1)
+    last = hits[breaks[0]] if breaks.size else hits[-1]
+    return time[hits[0]], time[last]
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise TesterError(f"fewer than two samples between {start:.3e} and {stop:.3e} s")
+    t = time[inside]
+    v = value[inside]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def settled_reading(columns, code, vdd):
+    start, stop = select_phase(columns["time"], columns["v(test_sel1)"],
+                               columns["v(test_sel0)"], code, vdd)
+    if stop - start < SETTLE_S + WINDOW_S:
+        raise TesterError(f"test_sel {code:02b} lasts {(stop - start) * 1e9:.1f} ns, "
+                          f"under the {(SETTLE_S + WINDOW_S) * 1e9:.0f} ns the read needs")
+    begin = start + SETTLE_S
+    return window_mean(columns["time"], columns["v(test_out)"], begin, begin + WINDOW_S)
+
+
+def inferred_s21_db(det, rep, temp_c):
+    """S21 that the readings imply, or None where det is not above rep."""
+    shift = det - rep
+    if not shift > 0:
+        return None
+    amplitude = amplitude_from_shift(shift, SLOPE_FACTOR, temp_c)
+    return 20 * math.log10(4 * amplitude * LOAD_RATIO / SOURCE_EMF_PEAK)
+
+
+def measure(folder, temp_c, vdd):
+    folder = Path(folder)
+    columns = read_waveform(folder / WAVEFORM_FILE)
+    det = settled_reading(columns, 0b01, vdd)
+    rep = settled_reading(columns, 0b10, vdd)
+    s21 = read_s21(folder / S21_FILE)
+    inferred = inferred_s21_db(det, rep, temp_c)
+    result = {"det_v": det, "rep_v": rep, "det_minus_rep_mv": (det - rep) * 1e3}
+    if inferred is None:
+        inferred = FLOOR_GAIN_DB
+        result["note"] = "det is not above rep, so no gain can be inferred"
+    else:
+        result["amplitude_mv"] = amplitude_from_shift(det - rep, SLOPE_FACTOR, temp_c) * 1e3
+    result["inferred_s21_db"] = inferred
+    result["gain_error_db"] = inferred - s21
+    return result
+
+
+def environment_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise TesterError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise TesterError(f"{name}={value!r} is not a number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Infer S21 from the detector readings of one run.")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--temp", type=float, help="test temperature in C (default $SIGNOFF_TEMP)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise TesterError("no run folder: give --dir or set SIGNOFF_DIR")
+        temp_c = args.temp if args.temp is not None else environment_float("SIGNOFF_TEMP")
+        vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
+        result = measure(folder, temp_c, vdd)
+    except TesterError as error:
+        print(f"tester: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in result.items():
+        if name == "note":
+            print(f"tester: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
