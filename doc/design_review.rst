@@ -111,7 +111,8 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - plan defect
      - Benches run side by side, and each transient stops once its slowest
        node has settled.
-     - The timed signoff run recorded in the README.
+     - Bench CPU times from signoff sim, in the README. The wall time of a
+       whole run is printed by CI.
    * - R13
      - One 50-finger rfmode instance shows 41 ohm and too little gate
        capacitance, where extraction presents 50 one-finger devices. Coils
@@ -150,14 +151,15 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - risks detector_gain
      - Tones are set as EMF, 25.15 mV per side in antiphase.
      - detector prints pin_avail_dbm from a matched load driven by the same
-       source description.
+       EMF (-25.0 dBm at every corner).
    * - R18
      - The whole IP costs about 1 s of CPU per simulated ns, so a top bench
        through four select states takes 5 to 8 minutes a corner.
      - plan defect
      - The detector bench starts from the operating point and only the top
        bench ramps.
-     - The timed signoff run recorded in the README.
+     - Bench CPU times from signoff sim, in the README. The top bench leaves
+       its step free through the ramp and uses the trapezoidal rule.
    * - S1
      - The pair, bias and detector are drawn and extracted alone and lna_top
        joins them ideally, so a short between drains, a floating vbias or a

@@ -44,14 +44,21 @@ the row names, run as `signoff sim signoff/lna.toml BENCH --corner CORNER`
 | S12 (sparams) | at most -25 dB | -30.9 | -31.1 | -31.5 | -31.6 |
 | Rollett K, least over 1 to 20 GHz (sparams) | above 1 | 2.72 | 2.85 | 2.78 | 2.75 |
 | abs(Delta), greatest over 1 to 20 GHz (sparams) | below 1 | 0.78 | 0.81 | 0.77 | 0.79 |
-| detector gain error (detector) | within 2 dB | DET_TYP | DET_SH | DET_FC | DET_SC |
+| detector gain error (detector) | within 2 dB | -0.04 | 0.46 | -0.29 | 0.19 |
 | supply power, idle (top) | at most 20 mW at typical | 14.8 | | | |
 | whole-circuit gain at -25 dBm (top) | at least 10 dB | 12.11 | 11.37 | 12.57 | 12.02 |
 
-The ten-sample mismatch run of the detector row, the Python model, the
+Every row of the table is met at every corner. The detector row with ten
+fixed-seed mismatch samples at typical reads -0.22 to 0.14 dB
+(`signoff sim signoff/lna.toml detector --corner typical`). The noise
+figure also meets the 3 dB stretch row at typical. The Python model, the
 logic bench, the decoder's flow, the layout and the planted faults are not
-built or not yet met. They are listed with their reasons in
-`signoff/pending`, which CI prints.
+built yet. They are listed with their reasons in `signoff/pending`, which CI
+prints.
+
+A detector run takes 3 to 9 minutes of CPU and a top run about 2 minutes
+(schematic, one ngspice thread, with other runs on the machine), and the
+small-signal benches take seconds.
 
 ## Pins
 
