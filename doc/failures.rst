@@ -104,3 +104,14 @@ read 12.10 dB. Cause: Gear integration damps a sine it samples coarsely.
 Fix: the top bench uses the trapezoidal rule, which on the free step read
 12.11 dB in 103 s of CPU against 574 s for the fixed step (plain ngspice
 runs of the top deck at typical).
+
+Sign-off configuration refused by the first whole run
+-----------------------------------------------------
+
+The first whole ``signoff run`` (in a fresh clone, through ``.ci/run``)
+stopped with errors on every row that simulates lna_top, because the
+decoder's cell entry named its synthesized netlist but left its schematic
+empty, and on noise_pad_check, whose pad deck never uses vdd. Single-bench
+``signoff sim`` runs had not shown either. Fix: the decoder's schematic is
+the same synthesized netlist, and the pad row says why its deck has no
+supply.
