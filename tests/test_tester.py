@@ -194,3 +194,9 @@ def test_missing_environment(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert tester.main([]) == 2
     assert "SIGNOFF_TEMP is not set" in capsys.readouterr().err
+
+
+def test_reading_beyond_any_swing(tmp_path):
+    write_run(tmp_path, 3.0, 0.80)
+    with pytest.raises(tester.TesterError, match="beyond"):
+        tester.measure(tmp_path, 27.0, VDD)

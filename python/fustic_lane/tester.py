@@ -113,12 +113,8 @@ def settled_reading(columns, code, vdd):
     return window_mean(columns["time"], columns["v(test_out)"], begin, begin + WINDOW_S)
 
 
-def inferred_s21_db(det, rep, temp_c):
-    """S21 that the readings imply, or None where det is not above rep."""
-    shift = det - rep
-    if not shift > 0:
-        return None
-    amplitude = amplitude_from_shift(shift, SLOPE_FACTOR, temp_c)
+def inferred_s21_db(amplitude):
+    """S21 implied by the open swing per side at rf_out."""
     return 20 * math.log10(4 * amplitude * LOAD_RATIO / SOURCE_EMF_PEAK)
 
 
@@ -128,13 +124,17 @@ def measure(folder, temp_c, vdd):
     det = settled_reading(columns, 0b01, vdd)
     rep = settled_reading(columns, 0b10, vdd)
     s21 = read_s21(folder / S21_FILE)
-    inferred = inferred_s21_db(det, rep, temp_c)
     result = {"det_v": det, "rep_v": rep, "det_minus_rep_mv": (det - rep) * 1e3}
-    if inferred is None:
+    if det > rep:
+        try:
+            amplitude = amplitude_from_shift(det - rep, SLOPE_FACTOR, temp_c)
+        except ValueError as error:
+            raise TesterError(str(error)) from None
+        result["amplitude_mv"] = amplitude * 1e3
+        inferred = inferred_s21_db(amplitude)
+    else:
         inferred = FLOOR_GAIN_DB
         result["note"] = "det is not above rep, so no gain can be inferred"
-    else:
-        result["amplitude_mv"] = amplitude_from_shift(det - rep, SLOPE_FACTOR, temp_c) * 1e3
     result["inferred_s21_db"] = inferred
     result["gain_error_db"] = inferred - s21
     return result
