@@ -81,8 +81,6 @@ let rf_out_amplitude_mv = amplitude * 1e3
 let load_ratio = 10^($s21_value / 20) * 50.3e-3 / (4 * amplitude)
 echo "rf_out_amplitude_mv = $&rf_out_amplitude_mv"
 echo "load_ratio = $&load_ratio"
-echo "det_node_v = $&det_node"
-echo "rep_node_v = $&rep_node"
 .endc
 
 .end

@@ -49,7 +49,6 @@ meas tran viref_idle avg v(iref) from=380n to=400n
 meas tran vbias_v avg v(xdut.vbias) from=380n to=400n
 let power_mw = (-idd_idle * vdd_idle + viref_idle * 100e-6) * 1e3
 echo "power_mw = $&power_mw"
-echo "vbias_v = $&vbias_v"
 
 * transducer gain in each select state
 let pavail = 50.3e-3 * 50.3e-3 / 800
