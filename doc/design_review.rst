@@ -39,7 +39,7 @@ would cover it is not built yet, and the row in signoff/pending says so.
        at -17.6 to -24.5 dB.
      - risks s12
      - Ld near 1 nH, Ls 0.2 to 0.35 nH and Ct kept positive. The planned k
-       of 0.3 to 0.6 left S21 at 10.5 dB at slow_hot in this kit, so the
+       of 0.3 to 0.6 left S21 at 10.5 dB at slow_hot in this kit (block run), so the
        design uses k = 0.7 (n = 2.4), under the 0.8 limit, with Ld 1.15 nH,
        Ls 0.2 nH and Ct 60 fF.
      - sparams at the four corners (row s12). The sizing note gives Cgs,
@@ -111,8 +111,8 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - plan defect
      - Benches run side by side, and each transient stops once its slowest
        node has settled.
-     - Bench CPU times from signoff sim, in the README. The wall time of a
-       whole run is printed by CI.
+     - A whole .ci/run on a fresh clone: 12.5 minutes on 8 cores, 52 minutes
+       of CPU (README).
    * - R13
      - One 50-finger rfmode instance shows 41 ohm and too little gate
        capacitance, where extraction presents 50 one-finger devices. Coils
@@ -158,8 +158,8 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - plan defect
      - The detector bench starts from the operating point and only the top
        bench ramps.
-     - Bench CPU times from signoff sim, in the README. The top bench leaves
-       its step free through the ramp and uses the trapezoidal rule.
+     - The same run (README). The top bench leaves its step free through the
+       ramp and uses the trapezoidal rule.
    * - S1
      - The pair, bias and detector are drawn and extracted alone and lna_top
        joins them ideally, so a short between drains, a floating vbias or a

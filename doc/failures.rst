@@ -63,8 +63,9 @@ Gain peak pulled to 5.2 GHz by the detector
 
 The pair was first sized against 100 fF of detector load. The followers
 actually present 240 fF and 3.8 kOhm a side, and lna_top adds wire loads on
-the nets between cells. The first whole-IP sparams run put the S21 peak at
-5.23 GHz, with 11.77 dB at 5.8 GHz and S11 of -12 dB at typical. Fix: Ct
+the nets between cells. The first whole-IP sparams run
+(``signoff sim signoff/lna.toml sparams --corner typical``) put the S21 peak
+at 5.23 GHz, with 11.77 dB at 5.8 GHz and S11 of -12 dB. Fix: Ct
 from 200 fF to 60 fF and Lg from 4.7 nH to 4.1 nH, giving 12.27 dB
 (``signoff sim signoff/lna.toml sparams --corner typical``).
 
@@ -79,7 +80,8 @@ Detector bench too slow and one measure empty
 
 The first detector bench read det first, from a tester load at 0 V, and
 needed 142 ns of transient at a fixed 5 ps step with ``reltol=1e-4``. One
-run took over 20 minutes of CPU, and its measure of the differential output
+run (``signoff sim signoff/lna.toml detector --corner typical``, with its ten
+mismatch samples beside it) took over 20 minutes of CPU, and its measure of the differential output
 swing found no vector, so the load ratio line printed empty. Fix: the bench
 reads rep first, from the operating point with test_sel at 10, then det
 through 00, in 84 ns, at the default ``reltol``. The swing is measured side
@@ -90,7 +92,7 @@ Top bench read before the gate bias settled
 
 The first top bench measured idle power 115 ns after the supply ramp and
 printed 3.0 mW and a gain of 8.9 to 11.0 dB that rose from one select state
-to the next (typical). Cause: each gate feed charges 3.15 pF through
+to the next (``signoff sim signoff/lna.toml top --corner typical``). Cause: each gate feed charges 3.15 pF through
 18 kOhm, a time constant of 57 ns, so the pair was still turning on. Fix:
 the tone starts at 400 ns, and the idle power is taken just before it
 (14.8 mW).

@@ -56,9 +56,10 @@ logic bench, the decoder's flow, the layout and the planted faults are not
 built yet. They are listed with their reasons in `signoff/pending`, which CI
 prints.
 
-A detector run takes 3 to 9 minutes of CPU and a top run about 2 minutes
-(schematic, one ngspice thread, with other runs on the machine), and the
-small-signal benches take seconds.
+In those runs a detector run took 3 to 9 minutes of CPU and a top run about
+2 minutes (one ngspice thread, with other runs on the machine), and the
+small-signal benches took seconds. The first passing `bash .ci/run` on a
+fresh clone took 12.5 minutes on 8 cores, 52 minutes of CPU in all.
 
 ## Pins
 
