@@ -1,32 +1,75 @@
 # fustic-lane: 5.8 GHz transformer-feedback LNA on IHP SG13G2
 
-PYTHON ?= python3
 CONFIG := signoff/lna.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := pair_op sparams noise detector top
+BENCHES := pair_op bias sparams noise detector top
 
-.PHONY: all check test signoff typical pending clean netlists
-all: netlists decoder
+# The project's own Python environment, which the tester post and the layout
+# script need as much as the tests do.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+
+.PHONY: all check test signoff typical pending clean netlists venv layout
+all: venv netlists decoder layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check ".[test,layout]"
+	touch $@
 
 # regular netlists typed out by their scripts
 netlists: spice/lna_pair.spice spice/lna_detector.spice
 
 spice/lna_%.spice: spice/gen_lna_%.py
-	$(PYTHON) $<
+	python3 $<
+
+# core layout from the kit's device cells
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py $(VENV)/installed
+	$(PYTHON) layout/lna_core.py
+
+doc/lna_core.png: layout/lna_core.py $(VENV)/installed
+	$(PYTHON) layout/lna_core.py --png $@
 
 # README test command: unit tests, then the whole sign-off
 check: test
 	$(MAKE) signoff
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run $(CONFIG)
 
-# main benches at the typical corner, one after another
+# main benches once each at the typical corner, without mismatch samples
 typical: all
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; done
+
+# Outside CI: each block's shortest bench once at every crossing of the
+# specification's ranges, and 100 mismatch samples at typical. The figures
+# are recorded in doc/corners.rst.
+CROSSINGS := ss_cold_high ff_hot_low \
+	ss_bcs_cold_low ss_bcs_hot_low ss_bcs_cold_high ss_bcs_hot_high \
+	ff_wcs_cold_low ff_wcs_hot_low ff_wcs_cold_high ff_wcs_hot_high
+SHORT_BENCHES := pair_op bias detector_law mux_ron sparams noise
+
+.PHONY: crossings mismatch
+crossings: all
+	mkdir -p build/records
+	for corner in $(CROSSINGS); do \
+	    for bench in $(SHORT_BENCHES); do \
+	        signoff sim corners/crossings.toml $$bench --corner $$corner --samples 0; \
+	    done; \
+	done 2>&1 | tee build/records/crossings.log
+
+mismatch: all
+	mkdir -p build/records
+	for bench in detector_law sparams; do \
+	    signoff sim $(CONFIG) $$bench --corner typical --samples 100; \
+	done 2>&1 | tee build/records/mismatch.log
 
 pending:
 	@cat signoff/pending

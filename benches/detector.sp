@@ -3,7 +3,7 @@ detector: gain read through the detector test mode against S21 of the same insta
 .include spice/lna_top.spice
 
 .param rterm=1m atone=0
-.option method=gear
+.option method=trap
 
 * source ports, tone as EMF in antiphase
 Vinp rf_inp 0 dc 0 sin(0 {atone} 5.8G) portnum 1 z0 50

@@ -44,7 +44,11 @@ echo "read_offset_mv = $&read_offset_mv"
 dc Vin 0.55 1.1 0.005
 let ron_det = -1m / i(Vprobe_det) / 1k
 let ron_rep = -1m / i(Vprobe_rep) / 1k
-let ron_bias = -1m / i(Vprobe_bias) / 1k
+* The bias input passes its 20 kOhm isolation before the gate, so the gate
+* is read from the node behind that resistor.
+let ron_bias = (v(xbias.sense) - v(out_bias)) / (-i(Vprobe_bias)) / 1k
+let ron_bias_path = -1m / i(Vprobe_bias) / 1k
+let ron_bias_path_kohm = vecmax(ron_bias_path)
 let ron_det_max_kohm = vecmax(ron_det)
 let ron_rep_max_kohm = vecmax(ron_rep)
 let ron_bias_max_kohm = vecmax(ron_bias)
@@ -60,6 +64,7 @@ let ron_min_kohm = vecmin(ron_det)
 echo "ron_det_max_kohm = $&ron_det_max_kohm"
 echo "ron_rep_max_kohm = $&ron_rep_max_kohm"
 echo "ron_bias_max_kohm = $&ron_bias_max_kohm"
+echo "ron_bias_path_kohm = $&ron_bias_path_kohm"
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "ron_min_kohm = $&ron_min_kohm"
 .endc

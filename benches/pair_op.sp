@@ -1,18 +1,18 @@
-pair_op: one side of lna_pair at its operating point, Cgs, Cgd, gm and Rg
+pair_op: one side of lna_pair at the mirror's own bias, Cgs, Cgd, gm and Rg
 
 .include spice/lna_pair.spice
 
-* drain at vdd less the 40 mV drop across the two windings
-Vg g 0 dc 0.7 ac 1
+* Gate on vbias from lna_bias, drain at vdd less the 40 mV across the
+* windings. The 1 F bench cap holds vbias at AC ground for the Y parameters.
+Xbias iref vbias vbdet vdd 0 lna_bias
+Iref 0 iref 100u
+Cground vbias 0 1
+Vdd vdd 0 {vdd}
+Vg g vbias dc 0 ac 1
 Vd d 0 dc {vdd-0.04} ac 0
 Xhalf d g 0 0 lna_pair_half
 
 .control
-* gate voltage for 6.5 mA
-dc vg 0.4 1.0 1m
-let id_dc = -i(vd)
-meas dc vgate find v(g) when id_dc=6.5e-3
-alter vg dc = $&vgate
 op
 let id = -i(vd)
 let vds = v(d)
@@ -40,8 +40,8 @@ let vds_v = op1.vds
 let ft_ghz = gm_ms*1e-3/(2*pi*(cgs_ff+cgd_ff)*1e-15)/1e9
 let ratio = cgd_ff/cgs_ff
 
-* print nothing if the bias search missed
-if abs(id_ma - 6.5) < 0.05
+* print nothing if the pair is off
+if id_ma > 1
   echo "id_ma = $&id_ma"
   echo "vgs_v = $&vgs_v"
   echo "vds_v = $&vds_v"

@@ -50,6 +50,26 @@ meas tran vbias_v avg v(xdut.vbias) from=380n to=400n
 let power_mw = (-idd_idle * vdd_idle + viref_idle * 100e-6) * 1e3
 echo "power_mw = $&power_mw"
 
+* drift of the idle supply current over the 20 ns before the read
+meas tran idd_early avg i(vdd) from=360n to=380n
+let power_drift_pct = 100 * (idd_idle - idd_early) / idd_idle
+echo "power_drift_pct = $&power_drift_pct"
+
+* vbias knock when the tester selects the bias sense at 447 ns
+meas tran vbias_before avg v(xdut.vbias) from=440n to=447n
+meas tran vbias_high max v(xdut.vbias) from=447n to=462n
+meas tran vbias_low min v(xdut.vbias) from=447n to=462n
+meas tran vbias_end avg v(xdut.vbias) from=458n to=462n
+let knock_up = vbias_high - vbias_before
+let knock_down = vbias_before - vbias_low
+let vbias_knock_mv = 1e3 * knock_up
+if knock_down > knock_up
+  let vbias_knock_mv = 1e3 * knock_down
+end
+let vbias_left_mv = 1e3 * (vbias_end - vbias_before)
+echo "vbias_knock_mv = $&vbias_knock_mv"
+echo "vbias_left_mv = $&vbias_left_mv"
+
 * transducer gain in each select state
 let pavail = 50.3e-3 * 50.3e-3 / 800
 let vload = v(loadp) - v(loadn)

@@ -30,9 +30,10 @@ def main():
     lines += followers("Mrp", "cm", "rep") + followers("Mrn", "cm", "rep")
     lines += [
         "",
-        "* output common mode, 2 x 50k so the tank sees 100k differential",
-        "XRmp rf_outp cm vss rppd w=0.5u l=95u b=0",
-        "XRmn rf_outn cm vss rppd w=0.5u l=95u b=0",
+        "* output common mode, 2 x 49k so the tank sees 98k differential",
+        "* Four stripes of 23.21 um with three bends, 95 um in the model.",
+        "XRmp rf_outp cm vss rppd w=0.5u l=23.21u b=3",
+        "XRmn rf_outn cm vss rppd w=0.5u l=23.21u b=3",
         "",
         "* tails, 1:1 copies of the long diode in lna_bias",
         "XMtd det vbdet vss vss sg13_lv_nmos w=6u l=6u ng=2",
@@ -42,9 +43,6 @@ def main():
         "XChd det vss cap_cmim w=36.5u l=36.5u",
         "XChr rep vss cap_cmim w=36.5u l=36.5u",
         "",
-        "* wire loads",
-        "XCwp rf_outp vss cparasitic c=10f",
-        "XCwn rf_outn vss cparasitic c=10f",
         ".ends lna_detector",
     ]
     with open(out, "w") as f:

@@ -21,7 +21,7 @@ BODY = """\
 
 .subckt lna_pair gin_p gin_n src_p src_n rf_outp rf_outn vbias vss
 
-* pair, {fingers} x {width}m per side, 6.5 mA each
+* pair, {fingers} x {width}m per side, about 7 mA each
 Xhalf_p rf_outp gate_p src_p vss lna_pair_half
 Xhalf_n rf_outn gate_n src_n vss lna_pair_half
 
@@ -40,22 +40,11 @@ XRb_n vbias gate_n vss rppd w=0.5u l=35.2u b=0
 XCex_p gate_p src_p cap_cmim w=2.55u l=2.55u
 XCex_n gate_n src_n cap_cmim w=2.55u l=2.55u
 
-* tank caps, 60 fF
+* tank caps, 100 fF
 * Small, because the detector followers put 240 fF on each drain and the
-* nets between cells about 40 fF more. Ct keeps 60 fF for extraction.
-XCt_p rf_outp vss cap_cmim w=6.32u l=6.32u
-XCt_n rf_outn vss cap_cmim w=6.32u l=6.32u
-
-* estimated wire loads
-* Gate: Cb and R_B to a gate strap along the {fingers} fingers, about 60 um of
-* Metal2/Metal3 at 0.1 fF/um. Drain: strap plus the run to Ct, wider, 10 fF.
-* Source: strap to the winding tap, 5 fF.
-XCw_gp gate_p vss cparasitic c=6f
-XCw_gn gate_n vss cparasitic c=6f
-XCw_dp rf_outp vss cparasitic c=10f
-XCw_dn rf_outn vss cparasitic c=10f
-XCw_sp src_p vss cparasitic c=5f
-XCw_sn src_n vss cparasitic c=5f
+* drawn wiring adds more. Ct keeps 60 fF for extraction.
+XCt_p rf_outp vss cap_cmim w=8u l=8u
+XCt_n rf_outn vss cap_cmim w=8u l=8u
 
 .ends lna_pair
 """

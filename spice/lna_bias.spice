@@ -1,21 +1,33 @@
-* lna_bias: pair reference diode, vbias bypass and detector tail bias
+* lna_bias: pair reference, vbias bypass and detector tail bias
 
-* Reference width rule: wref = 1.2 * 2.5u * pair_fingers / 65 for 65 x iref
-* per side. The 1.2 covers channel-length modulation, because the pair drains
-* sit near 1.17 V while this diode sits at vbias (about 0.7 V).
-.subckt lna_bias iref vbias vbdet vdd vss pair_fingers=40
-.param wref={1.2*2.5u*pair_fingers/65}
+.subckt lna_bias iref vbias vbdet vdd vss
 
-* reference diode, same model card and length as the pair
-* The short rppd only separates the pin from vbias and carries no DC current.
-XMref iref iref vss vss sg13_lv_nmos w={wref} l=0.13u ng=1 rfmode=1
-XRfeed iref vbias vss rppd w=1u l=2u b=0
+* input diode and its copy, long channel
+XMin iref iref vss vss sg13_lv_nmos w=16u l=4u ng=4
+XMcopy pmir iref vss vss sg13_lv_nmos w=16u l=4u ng=4
+
+* pMOS mirror, 1 : 8
+XMpd1 pmir pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo1 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo2 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo3 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo4 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo5 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo6 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo7 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMpo8 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+
+* reference diode, 4 of the pair's own fingers
+XMref1 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+XMref2 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+XMref3 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+XMref4 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 
 * vbias bypass, 5.1 pF
 XCbias vbias vss cap_cmim w=58u l=58u
 
-* tail leg, about iref / 4
-XMleg pleg vbias vss vss sg13_lv_nmos w={wref/3} l=0.13u ng=1 rfmode=1
+* tail leg, a quarter of iref
+XMleg pleg iref vss vss sg13_lv_nmos w=4u l=4u ng=1
 XMpd pleg pleg vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMpm vbdet pleg vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 

@@ -33,9 +33,12 @@ XNnrep rep_gate_n rep_stage vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPnrep rep_gate_n rep_stage vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * vbias gate
-XNbias vbias bias_gate_n test_out vss sg13_lv_nmos w=24u l=0.13u ng=4
-XPbias vbias bias_gate_p test_out vdd sg13_lv_pmos w=40u l=0.13u ng=8
-XDbias vbias bias_gate_n vbias vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* The 20 kOhm isolation lets the tester's 2 pF charge through 40 ns, so it
+* takes a few uA from vbias in place of a 30 mV knock on the pair bias.
+XRsense vbias sense vss rppd w=0.5u l=39u b=0
+XNbias sense bias_gate_n test_out vss sg13_lv_nmos w=24u l=0.13u ng=4
+XPbias sense bias_gate_p test_out vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XDbias sense bias_gate_n sense vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XNsbias bias_stage en_bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XPsbias bias_stage en_bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XNpbias bias_gate_p en_bias vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
