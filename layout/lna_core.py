@@ -75,6 +75,37 @@ def write(layout, path):
     layout.write(path)
 
 
+def frame(top, x0, y0):
+    """Drawing calls in a block's own coordinates, with its corner at (x0, y0)."""
+
+    def rect(layer, x1, y1, x2, y2):
+        box(top, layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+
+    def via(bottom, upper, x, y, columns=1, rows=1):
+        via_stack(top, bottom, upper, x0 + x, y0 + y, columns, rows)
+
+    def put(device, x, y, rotation=0, mirror=False):
+        place(top, device, x0 + x, y0 + y, rotation, mirror)
+
+    def port(layer, x1, y1, x2, y2):
+        return (layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+
+    return rect, via, put, port
+
+
+def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
+    """A MIM fed on its top plate from a Metal3 riser below it, its bottom
+    plate strapped up to the Metal1 vss strap at strap_top."""
+    rect, via, put, _ = frame(top, x0, y0)
+    put(pcell(top.layout(), "cmim", model="cap_cmim", w=f"{size}u", l=f"{size}u"), cap_x, cap_y)
+    via("Metal3", "TopMetal1", riser, cap_y - 1.45, 2, 2)
+    rect("TopMetal1", riser - 0.82, cap_y - 2.27, riser + 0.82, cap_y + 0.5)
+    for offset in offsets:
+        x = cap_x + offset
+        rect("Metal5", x - 0.6, cap_y + size, x + 0.6, strap_top)
+        via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
+
+
 def draw_pair(top, x0, y0):
     # array: two identical rows of 2-finger units (A is p, B is n), common centroid
     # in every group of eight and mirror image of itself with p and n exchanged
@@ -115,12 +146,7 @@ def draw_pair(top, x0, y0):
     cex = pcell(layout, "cmim", model="cap_cmim", w=f"{CEX_SIZE}u", l=f"{CEX_SIZE}u")
     ct = pcell(layout, "cmim", model="cap_cmim", w=f"{CT_SIZE}u", l=f"{CT_SIZE}u")
     rb = pcell(layout, "rppd", model="res_rppd", w="0.5u", l=f"{RB_L}u", b="0")
-
-    def rect(layer, x1, y1, x2, y2):
-        box(top, layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
-
-    def via(bottom, upper, x, y, columns=1, rows=1):
-        via_stack(top, bottom, upper, x0 + x, y0 + y, columns, rows)
+    rect, via, _, _ = frame(top, x0, y0)
 
     def both(layer, x1, y1, x2, y2):
         rect(layer, x1, y1, x2, y2)
@@ -317,15 +343,7 @@ def draw_detector(top, x0, y0):
 
     layout = top.layout()
     centre = WIDTH / 2
-
-    def rect(layer, x1, y1, x2, y2):
-        box(top, layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
-
-    def via(bottom, upper, x, y, columns=1, rows=1):
-        via_stack(top, bottom, upper, x0 + x, y0 + y, columns, rows)
-
-    def put(device, x, y, rotation=0, mirror=False):
-        place(top, device, x0 + x, y0 + y, rotation, mirror)
+    rect, via, put, port = frame(top, x0, y0)
 
     # vss straps and substrate ties
     rect("Metal1", 0, 0, WIDTH, STRAP_W)
@@ -417,20 +435,10 @@ def draw_detector(top, x0, y0):
     via("Metal2", "Metal3", centre, ROW_Y + sum(VDD_BUS) / 2, 4, 4)
 
     # hold caps, top plate from the riser, bottom plate to the top strap
-    cap = pcell(layout, "cmim", model="cap_cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
     for side in (-1, 1):
         cap_x = CAP_X if side < 0 else WIDTH - CAP_X - CAP_SIZE
-        put(cap, cap_x, CAP_Y)
-        riser = centre + side * RISER_OFFSET
-        via("Metal3", "TopMetal1", riser, CAP_Y - 1.45, 2, 2)
-        rect("TopMetal1", riser - 0.82, CAP_Y - 2.27, riser + 0.82, CAP_Y + 0.5)
-        for offset in (4.0, 10.0, CAP_SIZE - 10.0, CAP_SIZE - 4.0):
-            x = cap_x + offset
-            rect("Metal5", x - 0.6, CAP_Y + CAP_SIZE, x + 0.6, HEIGHT)
-            via("Metal1", "Metal5", x, HEIGHT - STRAP_W / 2, 2, 2)
-
-    def port(layer, x1, y1, x2, y2):
-        return (layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+        strapped_mim(top, x0, y0, CAP_SIZE, cap_x, CAP_Y, centre + side * RISER_OFFSET, HEIGHT,
+                     (4.0, 10.0, CAP_SIZE - 10.0, CAP_SIZE - 4.0))
 
     return {
         "rf_outp": port("Metal3", centre - PORT_OFFSET - 0.3, 0, centre - PORT_OFFSET + 0.3, 1.0),
@@ -483,15 +491,7 @@ def draw_bias(top, x0, y0):
     width = row_end + 1.85
     cbias_x = CBDET_X + CBDET_SIZE + CAP_GAP
     height = CAP_Y + CBIAS_SIZE + 2.6
-
-    def rect(layer, x1, y1, x2, y2):
-        box(top, layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
-
-    def via(bottom, upper, x, y, columns=1, rows=1):
-        via_stack(top, bottom, upper, x0 + x, y0 + y, columns, rows)
-
-    def put(device, x, y, rotation=0):
-        place(top, device, x0 + x, y0 + y, rotation)
+    rect, via, put, port = frame(top, x0, y0)
 
     def gate_contact(x, y):
         via("GatPoly", "Metal1", x, y)
@@ -631,17 +631,8 @@ def draw_bias(top, x0, y0):
 
     # caps, top plate from the riser, bottom plate to the top strap
     for size, cap_x, riser in ((CBDET_SIZE, CBDET_X, vbdet_x), (CBIAS_SIZE, cbias_x, vbias_x)):
-        cap = pcell(layout, "cmim", model="cap_cmim", w=f"{size}u", l=f"{size}u")
-        put(cap, cap_x, CAP_Y)
-        via("Metal3", "TopMetal1", riser, CAP_Y - 1.45, 2, 2)
-        rect("TopMetal1", riser - 0.82, CAP_Y - 2.27, riser + 0.82, CAP_Y + 0.5)
-        for offset in (4.0, size / 2 - 5.0, size / 2 + 5.0, size - 4.0):
-            x = cap_x + offset
-            rect("Metal5", x - 0.6, CAP_Y + size, x + 0.6, height)
-            via("Metal1", "Metal5", x, height - STRAP_W / 2, 2, 2)
-
-    def port(layer, x1, y1, x2, y2):
-        return (layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+        strapped_mim(top, x0, y0, size, cap_x, CAP_Y, riser, height,
+                     (4.0, size / 2 - 5.0, size / 2 + 5.0, size - 4.0))
 
     return {
         "iref": port("Metal2", width - 1.0, NROW_Y + 4.24, width, NROW_Y + 4.64),

@@ -1,13 +1,11 @@
 """Amplitude read back through the tester law from a detector-alone run."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from fustic_lane.detector import amplitude_from_shift
-from fustic_lane.tester import FLOOR_GAIN_DB, SLOPE_FACTOR, TesterError, environment_float
+from fustic_lane.tester import FLOOR_GAIN_DB, SLOPE_FACTOR, TesterError, run_folder_and_temp, run_parser
 
 SWING_FILE = "swing.txt"
 NAMES = ("amplitude_mv", "det_minus_rep_mv")
@@ -50,16 +48,10 @@ def amplitude_error_db(amplitude, shift, temp_c):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Read a detector-alone run back through the tester law.")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--temp", type=float, help="test temperature in C (default $SIGNOFF_TEMP)")
-    args = parser.parse_args(argv)
+    args = run_parser("Read a detector-alone run back through the tester law.").parse_args(argv)
     try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise TesterError("no run folder: give --dir or set SIGNOFF_DIR")
-        temp_c = args.temp if args.temp is not None else environment_float("SIGNOFF_TEMP")
-        amplitude, shift = read_swing(Path(folder) / SWING_FILE)
+        folder, temp_c = run_folder_and_temp(args)
+        amplitude, shift = read_swing(folder / SWING_FILE)
         error = amplitude_error_db(amplitude, shift, temp_c)
     except TesterError as error:
         print(f"swing: error: {error}", file=sys.stderr)

@@ -150,17 +150,28 @@ def environment_float(name):
         raise TesterError(f"{name}={value!r} is not a number") from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Infer S21 from the detector readings of one run.")
+def run_parser(description):
+    """Options of a post that reads one run: its folder and the test temperature."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="test temperature in C (default $SIGNOFF_TEMP)")
+    return parser
+
+
+def run_folder_and_temp(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise TesterError("no run folder: give --dir or set SIGNOFF_DIR")
+    temp_c = args.temp if args.temp is not None else environment_float("SIGNOFF_TEMP")
+    return Path(folder), temp_c
+
+
+def main(argv=None):
+    parser = run_parser("Infer S21 from the detector readings of one run.")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise TesterError("no run folder: give --dir or set SIGNOFF_DIR")
-        temp_c = args.temp if args.temp is not None else environment_float("SIGNOFF_TEMP")
+        folder, temp_c = run_folder_and_temp(args)
         vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
         result = measure(folder, temp_c, vdd)
     except TesterError as error:
