@@ -41,8 +41,14 @@ check: test
 test: venv
 	$(PYTHON) -m pytest -q
 
+# every configuration in signoff/, each run whole even when another fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # main benches once each at the typical corner, without mismatch samples
 typical: all

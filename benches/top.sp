@@ -2,9 +2,9 @@ top: whole IP from a supply and reference ramp, amplifying a tone while the test
 
 .include spice/lna_top.spice
 
-* -25 dBm available from 400 ns, as EMF in antiphase
-Vinp rf_inp 0 dc 0 sin(0 25.15m 5.8G 400n)
-Vinn rf_inn 0 dc 0 sin(0 -25.15m 5.8G 400n)
+* -25 dBm available from 600 ns, as EMF in antiphase
+Vinp rf_inp 0 dc 0 sin(0 25.15m 5.8G 600n)
+Vinn rf_inn 0 dc 0 sin(0 -25.15m 5.8G 600n)
 Rsrcp rf_inp rf_inp_pin 50
 Rsrcn rf_inn rf_inn_pin 50
 
@@ -22,11 +22,11 @@ Rloadn loadn 0 50
 Vdd vdd 0 pwl(0 0 1n 0 11n {vdd})
 Iref 0 iref pwl(0 0 2n 0 12n 100u)
 
-* Selects 00, then 01 at 415 ns, 10 at 432 ns and 11 at 447 ns, through
+* Selects 00, then 01 at 615 ns, 10 at 632 ns and 11 at 647 ns, through
 * 1 kOhm. The step from 01 to 10 passes 2 ns through 00, as a tester does,
 * because a skewed step through 11 knocks vbias.
-Vsel1 sel1_drive 0 pwl(0 0 432n 0 432.1n {vdd})
-Vsel0 sel0_drive 0 pwl(0 0 415n 0 415.1n {vdd} 430n {vdd} 430.1n 0 447n 0 447.1n {vdd})
+Vsel1 sel1_drive 0 pwl(0 0 632n 0 632.1n {vdd})
+Vsel0 sel0_drive 0 pwl(0 0 615n 0 615.1n {vdd} 630n {vdd} 630.1n 0 647n 0 647.1n {vdd})
 Rsel1 sel1_drive test_sel1 1k
 Rsel0 sel0_drive test_sel0 1k
 
@@ -36,30 +36,33 @@ Rtester test_out 0 10meg
 
 .control
 save v(vdd) i(vdd) v(iref) v(loadp) v(loadn) v(xdut.vbias)
-* The gate feeds settle with about 57 ns (18 kOhm on 3.15 pF), so the tone
-* waits until 400 ns. The step is left free up to 100 ps, because a fixed
-* 5 ps step through the ramp costs most of the run. Keep the trapezoidal
-* rule here: Gear on the free step damps the tone and reads 0.8 dB low.
-tran 100p 462n
+* The gate feeds settle with about 57 ns (18 kOhm on 3.15 pF), so the idle
+* power is read ten time constants after the ramp and the tone starts at
+* 600 ns. The step is left free up to 100 ps, because a fixed fine step
+* through the ramp costs most of the run. With reltol=1e-4 and trtol=1 the
+* free trapezoidal step reads the gain within 0.01 dB of a 2 ps one, where
+* the default tolerances read 0.17 dB low and Gear 0.8 dB low.
+option reltol=1e-4 trtol=1
+tran 100p 662n
 
 * idle power after the ramp, tone off and mux off
-meas tran idd_idle avg i(vdd) from=380n to=400n
-meas tran vdd_idle avg v(vdd) from=380n to=400n
-meas tran viref_idle avg v(iref) from=380n to=400n
-meas tran vbias_v avg v(xdut.vbias) from=380n to=400n
+meas tran idd_idle avg i(vdd) from=580n to=600n
+meas tran vdd_idle avg v(vdd) from=580n to=600n
+meas tran viref_idle avg v(iref) from=580n to=600n
+meas tran vbias_v avg v(xdut.vbias) from=580n to=600n
 let power_mw = (-idd_idle * vdd_idle + viref_idle * 100e-6) * 1e3
 echo "power_mw = $&power_mw"
 
 * drift of the idle supply current over the 20 ns before the read
-meas tran idd_early avg i(vdd) from=360n to=380n
+meas tran idd_early avg i(vdd) from=560n to=580n
 let power_drift_pct = 100 * (idd_idle - idd_early) / idd_idle
 echo "power_drift_pct = $&power_drift_pct"
 
-* vbias knock when the tester selects the bias sense at 447 ns
-meas tran vbias_before avg v(xdut.vbias) from=440n to=447n
-meas tran vbias_high max v(xdut.vbias) from=447n to=462n
-meas tran vbias_low min v(xdut.vbias) from=447n to=462n
-meas tran vbias_end avg v(xdut.vbias) from=458n to=462n
+* vbias knock when the tester selects the bias sense at 647 ns
+meas tran vbias_before avg v(xdut.vbias) from=640n to=647n
+meas tran vbias_high max v(xdut.vbias) from=647n to=662n
+meas tran vbias_low min v(xdut.vbias) from=647n to=662n
+meas tran vbias_end avg v(xdut.vbias) from=658n to=662n
 let knock_up = vbias_high - vbias_before
 let knock_down = vbias_before - vbias_low
 let vbias_knock_mv = 1e3 * knock_up
@@ -73,10 +76,10 @@ echo "vbias_left_mv = $&vbias_left_mv"
 * transducer gain in each select state
 let pavail = 50.3e-3 * 50.3e-3 / 800
 let vload = v(loadp) - v(loadn)
-meas tran vout00 rms vload from=407n to=415n
-meas tran vout01 rms vload from=422n to=430n
-meas tran vout10 rms vload from=439n to=447n
-meas tran vout11 rms vload from=454n to=462n
+meas tran vout00 rms vload from=607n to=615n
+meas tran vout01 rms vload from=622n to=630n
+meas tran vout10 rms vload from=639n to=647n
+meas tran vout11 rms vload from=654n to=662n
 let gain00 = 10 * log10(vout00 * vout00 / 100 / pavail)
 let gain01 = 10 * log10(vout01 * vout01 / 100 / pavail)
 let gain10 = 10 * log10(vout10 * vout10 / 100 / pavail)

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any design work by readers who had only the
 requirements and the plan. Findings R1 to R12 came from reading and hand
 calculation, R13 to R18 from a reader who also ran ngspice on half circuits,
-and S1 from a second reading of the plan. Each row gives the failing case in
-short, its severity, the fix and what covers it. "Open" means the part that
-would cover it is not built yet, and the row in signoff/pending says so.
+and S1 from a second reading of the plan. R19 to R27 came from a review of
+the first cut, which read its netlists, benches and tester code, ran the
+README's two commands on a fresh clone and simulated the landed circuit
+outside the project. Each row gives the failing case in short, its
+severity, the fix and what covers it. "Open" means the part that would cover
+it is not built yet, and the row in signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +25,10 @@ would cover it is not built yet, and the row in signoff/pending says so.
        finger count, so R(Lg) + Rg exceeds the 50 ohm of Re(Zin) and NF
        reaches 4.4 dB at 27 C and 4.9 dB at 85 C.
      - blocks nf
-     - One rfmode instance per finger (40 a side), so Rg is a few ohm, with
+     - One rfmode instance per finger (32 a side), so Rg is a few ohm, with
        its own line in the match and noise budgets.
-     - pair_op prints rg_ohm of one side. sparams and noise at every corner
-       (rows s11 and nf).
+     - pair_op prints rg_ohm of one schematic side. sparams and noise at
+       every corner on the extracted core (rows s11 and nf).
    * - R2
      - The textbook S21 leaves out the series feedback of the coupled source
        voltage and reads 2.5 to 5 dB high, so S21 at slow_hot may fall to
@@ -33,15 +36,16 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - blocks s21 at slow_hot
      - Gain, match and neutralization sized together on the coupled network
        in ngspice. The pair runs near 6.5 mA a side.
-     - sparams at the four corners (row s21). The model bench is open.
+     - sparams at the four corners on the extracted core (row s21). The
+       model bench is open.
    * - R3
      - The plan's ranges of Lg, k and Ld drove Ct negative, or left S12
        at -17.6 to -24.5 dB.
      - risks s12
      - Ld near 1 nH, Ls 0.2 to 0.35 nH and Ct kept positive. The planned k
-       of 0.3 to 0.6 left S21 at 10.5 dB at slow_hot in this kit (block run), so the
-       design uses k = 0.7 (n = 2.4), under the 0.8 limit, with Ld 1.15 nH,
-       Ls 0.2 nH and Ct 60 fF.
+       of 0.3 to 0.6 left S21 at 10.5 dB at slow_hot in this kit (block
+       run), so the design uses k = 0.7, under the 0.8 limit, with Ld
+       1.15 nH, Ls 0.25 nH (n = 2.14) and Ct 100 fF after extraction.
      - sparams at the four corners (row s12). The sizing note gives Cgs,
        Cgd, n, k and Ct with the run that made them.
    * - R4
@@ -97,15 +101,19 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - blocks the layout fault
      - The layout fault removes every tie within 20 um. The project's own
        LU.b script checks every part.
-     - Open: the layout, its own LU.b script and the fault are not built yet.
+     - Fault pair_ties_removed, caught by drc and by the row lu_b in
+       signoff/core.toml. Tests test_strip_tied_at_one_end and
+       test_strip_tied_at_both_ends of the own script.
    * - R11
      - A replica drawn unlike its detector fails LVS first, and a 10% sizing
        slip moves the reading under 1 dB, so the planned fault escapes.
      - blocks a circuit fault
      - The fault ties the replica gates to vdd. The tester procedure gives a
        failing figure, not a crash, when det is not above rep.
-     - Unit tests test_det_not_above_rep_fails_with_figure and
-       test_main_prints_failing_figure. The planted fault is open.
+     - Fault replica_gates_vdd, caught by the row detector_law with a
+       figure of -4.0 dB at typical. Unit tests
+       test_det_not_above_rep_fails_with_figure and
+       test_det_not_above_rep_gives_the_floor.
    * - R12
      - The plan's run times add up to an hour of CPU per CI run.
      - plan defect
@@ -118,18 +126,19 @@ would cover it is not built yet, and the row in signoff/pending says so.
        capacitance, where extraction presents 50 one-finger devices. Coils
        sized on it leave the extracted pair 37% over-neutralized.
      - blocks s21 and nf
-     - The schematic writes the pair one instance per finger, and n, k, Lg
-       and Ct are sized from that.
-     - pair_op prints Rg and Cgs of the per-finger side. The extracted case
-       is open until the layout exists.
+     - The schematic writes the pair one instance per finger. n, k, Lg and
+       Ct were sized from that, then resized on the extracted core.
+     - pair_op prints Rg and Cgs of the per-finger side. sparams and noise
+       at every corner on the extracted core.
    * - R14
      - The gate and drain nets between cells are in no drawn cell, so
        per-cell extraction leaves them out and S11 moves by 3 to 6 dB.
      - risks s21 and s11
-     - The gate network sits inside lna_pair. lna_top carries estimated wire
-       loads on the nets between cells (15 fF at a gate, 30 fF at a drain).
-     - sparams at the four corners with those loads. Loads from the core
-       layout are open (S1).
+     - The gate network sits inside lna_pair, and lna_core draws every net
+       between the pair, the bias and the detector. lna_top keeps estimated
+       loads only on the nets that leave the core, taken from the layout.
+     - sparams at the four corners on the extracted core, with 68 fF of
+       extracted wiring on each drain and 35 fF on each gate.
    * - R15
      - A port source is noiseless in .noise and .noise refers to one source,
        so a noise bench built on the S-parameter ports reads wrong.
@@ -158,8 +167,8 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - plan defect
      - The detector bench starts from the operating point and only the top
        bench ramps.
-     - The same run (README). The top bench leaves its step free through the
-       ramp and uses the trapezoidal rule.
+     - The whole CI run (README). The top bench leaves its step free
+       through the ramp with tight tolerances (R23).
    * - S1
      - The pair, bias and detector are drawn and extracted alone and lna_top
        joins them ideally, so a short between drains, a floating vbias or a
@@ -168,4 +177,85 @@ would cover it is not built yet, and the row in signoff/pending says so.
      - One drawn lna_core cell holds the pair, bias, detector and all wiring
        between them, with DRC, LVS and extraction on the whole, and its
        extracted netlist in the row benches.
-     - Open: the core layout is not built yet (signoff/pending, lna_core).
+     - signoff/core.toml passes DRC and LVS on lna_core, and every row of
+       signoff/lna.toml simulates its extracted netlist.
+   * - R19
+     - On a fresh machine ``make typical`` stopped at the detector, whose
+       post imports SciPy from CI's environment only, and it ran the ten
+       mismatch samples as well.
+     - blocks the README's main command
+     - The Makefile builds the project's Python environment in build/venv,
+       and every Python step uses it, the posts too. ``make typical`` runs
+       each main bench once at typical with ``--samples 0``.
+     - ``make typical`` on a fresh clone with an empty HOME, then
+       ``bash .ci/run`` (README, FRESH_RUN).
+   * - R20
+     - The locked corners pair wcs passives with ss devices and bcs with ff,
+       so the worst S11, S12 and detector error sat at crossings no locked
+       corner holds.
+     - risks s11, s12, detector_gain
+     - ``make crossings`` runs each block's shortest bench at the ten
+       crossings on the extracted core. The worst crossings of the short
+       benches are corners of signoff/core.toml.
+     - doc/corners.rst. Rows core_s21, core_s11, core_s12 and core_nf at
+       ff_wcs_cold_low, ff_hot_low and ss_bcs_hot_low in CI.
+   * - R21
+     - The 0.19 um2 bias reference set 85% of the supply current spread
+       (power sigma 0.67 mW over twenty samples).
+     - risks power and s21 spread
+     - The reference is four of the pair's own fingers at 0.8 mA, fed by a
+       long-channel pre-mirror with a 1 : 8 pMOS mirror.
+     - ``make mismatch`` (doc/corners.rst): MISMATCH_POWER.
+   * - R22
+     - The top bench read idle power while the gate bias still settled,
+       3% low.
+     - misreads power
+     - The idle power is read at 580 to 600 ns, ten time constants of the
+       gate feeds after the ramp, and the bench prints its drift over the
+       20 ns before.
+     - top at every corner prints power_drift_pct (DRIFT_TYP at typical).
+   * - R23
+     - Both transient benches read low from their integration step, and
+       the tester's load ratio was fitted on such a run.
+     - misreads gain, costs CI time
+     - The detector bench uses the trapezoidal rule at 5 ps, within
+       0.015 dB of a 1 ps run with reltol=1e-4. The top bench keeps its free
+       step with reltol=1e-4 and trtol=1, within 0.006 dB of a 2 ps run,
+       where the default tolerances read 0.17 dB low. LOAD_RATIO is refitted
+       on the 1 ps detector run (LOAD_RATIO_NEW).
+     - The convergence table in doc/sizing.rst. The whole CI run timed
+       (README).
+   * - R24
+     - The S12 null sat near k = 0.90 on the schematic, 22% over the design
+       k, and S12 moves about 3.5 dB for 0.1 of k.
+     - risks s12
+     - The null and the slope of S12 with k are recorded on the extracted
+       core (null near k = 0.77, 6 dB for 0.1 of k below it), and S12 is held
+       with k 0.1 under its design value. The model is to place the null.
+     - Row s12_k_low (sparams at k = 0.6, every corner). The model's
+       neutralization figure is open.
+   * - R25
+     - lna_bias defaulted to 40 fingers and the bias table was for 40
+       fingers, while pair_op sized at 6.5 mA where the mirror gave 6.29.
+     - misleads
+     - The bias has no finger parameter. pair_op biases its half from
+       lna_bias itself, and the sizing tables are rerun at that current.
+     - pair_op and bias at every corner (doc/sizing.rst).
+   * - R26
+     - Near compression each drain swings about 0.6 V around 1.17 V, and
+       the supply current rises from 12.7 to 21.7 mA at 0 dBm input, while
+       the detector loads the tank with a level-dependent 240 fF.
+     - datasheet, reliability
+     - The datasheet is to give the largest input level with its reason,
+       the current at strong input and the detector's share of the tank
+       load.
+     - Open: the datasheet is not written yet (signoff/pending, datasheet).
+   * - R27
+     - Selecting the bias sense dumped the tester's 2 pF onto vbias, a
+       31 mV knock that lifted the gain by 0.07 dB.
+     - disturbs the bias read
+     - The bias sense passes 20 kOhm of rppd before its mux gate, and vbias
+       sits on a lower impedance (four reference fingers at 0.8 mA). The
+       sense settles with about 50 ns into the tester's 2 pF.
+     - top at every corner prints vbias_knock_mv (0.8 mV at typical).
+       mux_ron holds the gate itself to 5 kOhm and prints the whole path.

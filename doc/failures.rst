@@ -117,3 +117,81 @@ empty, and on noise_pad_check, whose pad deck never uses vdd. Single-bench
 ``signoff sim`` runs had not shown either. Fix: the decoder's schematic is
 the same synthesized netlist, and the pad row says why its deck has no
 supply.
+
+Bias mirror out of saturation at slow corners
+---------------------------------------------
+
+The first pre-mirror for the four-finger reference used pMOS units of
+8 um / 0.5 um. At slow_hot the output units sit at 0.33 V of drain-source
+voltage, and they left the pair at 5.09 mA a side against 6.56 mA at typical
+(``signoff sim signoff/lna.toml bias --corner slow_hot``). Cause: too much
+overdrive for the headroom between vbias and a 1.08 V supply. Fix: units of
+32 um / 1 um, which give 6.31 mA at slow_hot and 6.98 mA at typical.
+
+Extracted pair off its match
+----------------------------
+
+The first extracted core read S11 of -10.9 dB and a tank at 6.18 GHz
+(``signoff sim signoff/lna.toml sparams --corner typical``). Cause: the
+extracted devices carry ``pre_layout=0``, which takes the schematic's
+estimate of the overlap and fringe capacitance out of the model. One
+extracted side shows Cgs 107 fF, Cgd 29 fF and Rg 2 ohm, where the
+schematic side showed 108 fF, 40 fF and 3.4 ohm, so the input resistance
+fell to 29 ohm a side. Fix: Ls from 0.2 to 0.25 nH for more real part,
+Lg from 4.1 to 4.4 nH and Ct from 60 to 100 fF (sweeps of the extracted
+sparams deck, block runs). Once the wire loads outside the core were taken
+from the layout (a few fF in place of 15 to 30 fF), Lg went to 4.7 nH.
+
+Detector resistors drawn bent
+-----------------------------
+
+LVS of the first assembled core failed on the two midpoint resistors, drawn
+as four stripes of 23.21 um while the schematic said one stripe of 95 um
+(``signoff run signoff/core.toml --only drc,lvs``). Fix: the schematic
+gives the PCell's own l and b (23.21 um, three bends), which the kit's
+model also reads as 95 um.
+
+TopMetal1 notch at the larger tank caps
+---------------------------------------
+
+With Ct at 8 um the TopMetal1 link to its plate stopped 0.02 um short of the
+plate, which the PCell insets by 0.22 um at that size, and DRC flagged
+TM1.b. Fix: the link runs 1 um into the plate.
+
+Core rows judged on a schematic
+-------------------------------
+
+In signoff/core.toml the coils were first a cell with no layout, so the row
+on the core with its coils was read as met on the schematic and failed.
+Fix: the coils come in as a model file, which they are, since they are
+lumped models that are never drawn.
+
+Layout rule bench refused
+-------------------------
+
+signoff refused the first rule bench because the command never opened the
+extracted netlist, so nothing tied its counts to the circuit under test.
+Fix: the rule script takes the netlist and fails unless it holds a
+subcircuit of the measured top cell.
+
+Noise figure below the gate coil's own loss
+-------------------------------------------
+
+The first core noise bench instantiated the core and coils at the top
+level of the deck and read NF of 0.32 to 1.0 dB, where the gate coil's
+21.4 ohm alone sets a floor of 1.55 dB
+(``signoff run signoff/core.toml``). The same circuit one subcircuit level
+down read 2.11 dB at typical, as the noise bench of lna_top does. ngspice
+45 scaled every noise source of the flat deck by about 0.75 in power, and
+we did not find why. Fix: the core benches put the core and coils in a
+subcircuit, as lna_top does.
+
+Detector bench read low from its integration
+--------------------------------------------
+
+Gear at a 5 ps step read the open swing 1.5% low at typical (96.5 mV
+against 98.0 mV from trapezoidal integration at 1 ps with
+``reltol=1e-4``), and the tester's load ratio had been fitted on such a
+run (plain ngspice runs of the detector deck at typical). Fix: the
+trapezoidal rule at 5 ps, within 0.015 dB of the reference, and the load
+ratio refitted on the reference run.

@@ -75,6 +75,66 @@ def write(layout, path):
     layout.write(path)
 
 
+# floorplan
+CHANNEL = 8.0
+DETECTOR_WIDTH = 81.4
+JOG_Y = (3.0, 6.0)
+VBIAS_Y = (1.0, 2.2)
+VDD_RAIL = 2.0
+GDS = "build/gds/lna_core.gds"
+
+
+def draw_core():
+    layout, top = new_layout("lna_core")
+
+    # floorplan: pair at the bottom, detector centred over it, bias beside
+    pair = draw_pair(top, 0.0, 0.0)
+    centre = (pair["bbox"][0] + pair["bbox"][2]) / 2
+    row_y = pair["bbox"][3] + CHANNEL
+    detector = draw_detector(top, centre - DETECTOR_WIDTH / 2, row_y)
+    bias = draw_bias(top, detector["bbox"][2], row_y)
+
+    # drains up to the detector inputs, jogged alike on both sides
+    for side in ("rf_outp", "rf_outn"):
+        _, x1, _, x2, y_pair = pair[side]
+        _, d1, y_det, d2, _ = detector[side]
+        jog = (pair["bbox"][3] + JOG_Y[0], pair["bbox"][3] + JOG_Y[1])
+        box(top, "Metal5", x1, y_pair, x2, jog[1])
+        box(top, "Metal5", min(x1, d1 - 0.6), jog[0], max(x2, d2 + 0.6), jog[1])
+        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
+        box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
+
+    # vbias along the channel from the bias block to the gate feeds
+    _, b1, _, b2, _ = bias["vbias"]
+    _, p1, _, p2, p_top = pair["vbias"]
+    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
+    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
+    box(top, "Metal2", p1, rail[0], b2, rail[1])
+    box(top, "Metal3", b1, rail[0], b2, row_y + 1.0)
+    via_stack(top, "Metal2", "Metal3", (b1 + b2) / 2, (rail[0] + rail[1]) / 2, 2, 2)
+
+    # vss straps of the pair up to the detector's bottom strap
+    for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
+        box(top, "Metal1", x, pair["bbox"][3] - 2.4, x + 1.0, row_y + 1.0)
+
+    # vdd rail over the detector and the bias
+    rail_y = max(detector["bbox"][3], bias["bbox"][3]) + 1.0
+    for block in (detector, bias):
+        _, x1, y1, x2, y2 = block["vdd"]
+        box(top, "Metal3", x1, y1, x2, rail_y + VDD_RAIL)
+        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, rail_y + VDD_RAIL / 2, 2, 2)
+    vdd = ("Metal4", detector["vdd"][1] - 1.0, rail_y, bias["vdd"][3] + 1.0, rail_y + VDD_RAIL)
+
+    # ports
+    ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
+    ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
+                 vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
+    for name, (layer, *area) in ports.items():
+        pin(top, layer, name, *area)
+    return layout
+
+
+# blocks
 def frame(top, x0, y0):
     """Drawing calls in a block's own coordinates, with its corner at (x0, y0)."""
 
@@ -643,63 +703,6 @@ def draw_bias(top, x0, y0):
         "bbox": (x0, y0, x0 + width, y0 + height),
     }
 
-
-def draw_core():
-    layout, top = new_layout("lna_core")
-
-    # floorplan: pair at the bottom, detector centred over it, bias beside
-    pair = draw_pair(top, 0.0, 0.0)
-    centre = (pair["bbox"][0] + pair["bbox"][2]) / 2
-    row_y = pair["bbox"][3] + CHANNEL
-    detector = draw_detector(top, centre - DETECTOR_WIDTH / 2, row_y)
-    bias = draw_bias(top, detector["bbox"][2], row_y)
-
-    # drains up to the detector inputs, jogged alike on both sides
-    for side in ("rf_outp", "rf_outn"):
-        _, x1, _, x2, y_pair = pair[side]
-        _, d1, y_det, d2, _ = detector[side]
-        jog = (pair["bbox"][3] + JOG_Y[0], pair["bbox"][3] + JOG_Y[1])
-        box(top, "Metal5", x1, y_pair, x2, jog[1])
-        box(top, "Metal5", min(x1, d1 - 0.6), jog[0], max(x2, d2 + 0.6), jog[1])
-        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
-        box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
-
-    # vbias along the channel from the bias block to the gate feeds
-    _, b1, _, b2, _ = bias["vbias"]
-    _, p1, _, p2, p_top = pair["vbias"]
-    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
-    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
-    box(top, "Metal2", p1, rail[0], b2, rail[1])
-    box(top, "Metal3", b1, rail[0], b2, row_y + 1.0)
-    via_stack(top, "Metal2", "Metal3", (b1 + b2) / 2, (rail[0] + rail[1]) / 2, 2, 2)
-
-    # vss straps of the pair up to the detector's bottom strap
-    for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
-        box(top, "Metal1", x, pair["bbox"][3] - 2.4, x + 1.0, row_y + 1.0)
-
-    # vdd rail over the detector and the bias
-    rail_y = max(detector["bbox"][3], bias["bbox"][3]) + 1.0
-    for block in (detector, bias):
-        _, x1, y1, x2, y2 = block["vdd"]
-        box(top, "Metal3", x1, y1, x2, rail_y + VDD_RAIL)
-        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, rail_y + VDD_RAIL / 2, 2, 2)
-    vdd = ("Metal4", detector["vdd"][1] - 1.0, rail_y, bias["vdd"][3] + 1.0, rail_y + VDD_RAIL)
-
-    # ports
-    ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
-    ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
-                 vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
-    for name, (layer, *area) in ports.items():
-        pin(top, layer, name, *area)
-    return layout
-
-
-CHANNEL = 8.0
-DETECTOR_WIDTH = 81.4
-JOG_Y = (3.0, 6.0)
-VBIAS_Y = (1.0, 2.2)
-VDD_RAIL = 2.0
-GDS = "build/gds/lna_core.gds"
 
 def picture(gds, png):
     import klayout.lay as lay

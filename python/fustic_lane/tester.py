@@ -13,8 +13,9 @@ from fustic_lane.detector import amplitude_from_shift
 # Slope factor of the followers, fitted once at typical and held fixed
 SLOPE_FACTOR = 1.21
 
-# Terminated over unterminated output swing at 5.8 GHz, from the typical schematic
-LOAD_RATIO = 0.525
+# Terminated over unterminated output swing at 5.8 GHz, from the extracted
+# core at typical, integrated at 1 ps
+LOAD_RATIO = 0.532
 
 # -25 dBm available into 100 ohm differential, as peak differential EMF
 AVAILABLE_DBM = -25.0

@@ -76,18 +76,28 @@ The SPICE port order of `lna_top` is the order of this table.
 
 ## Getting started
 
-The project needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit in
-`$PDK_ROOT` and the `signoff` command, all on the machine image. On a fresh
-machine, run the main benches at the typical corner with
+The project needs ngspice 45, Yosys with read_slang, KLayout's Python module
+(which the Makefile installs from PyPI), the IHP SG13G2 kit in `$PDK_ROOT`
+and the `signoff` command, all but the Python packages on the machine image.
+On a fresh machine, build everything and run the main benches once each at
+the typical corner with
 
     make typical
 
-and the tests as CI runs them (it installs the Python packages first) with
+and the tests as CI runs them with
 
     bash .ci/run
 
-The test command that CI calls is `make check`: the Python tests, then
-`signoff run signoff/lna.toml` whole.
+The Makefile builds its own Python environment in build/venv (NumPy, SciPy,
+scikit-rf, pytest, Matplotlib, KLayout and psutil), and every target that
+runs Python uses it. The test command that CI calls is `make check`: the
+Python tests, then `signoff run` whole on signoff/lna.toml and
+signoff/core.toml.
+
+Two records are made outside CI and kept in doc/corners.rst:
+`make crossings` runs each block's shortest bench at the ten crossings of
+the supply, temperature and process ranges that no locked corner holds,
+and `make mismatch` runs 100 fixed-seed mismatch samples at typical.
 
 ## Sign-off
 
@@ -97,14 +107,23 @@ its limit. Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that fails is listed in `signoff/pending`, and no
 release is cut from such a run.
 
+signoff/lna.toml holds every row of the specification, on lna_top with the
+core extracted from its layout. signoff/core.toml checks the drawn core: DRC
+in the kit's deck, LVS, extraction, rows on the core with its coils alone at
+the four corners and at the three crossings where the short benches read
+worst, the project's own LU.b and wide-metal spacing counts, and the planted
+layout fault.
+
 ## Contents
 
 | Path | What it holds |
 |---|---|
-| spice/ | one subcircuit a file, and lna_top, which only connects them |
+| spice/ | one subcircuit a file, lna_core, which joins the drawn blocks, and lna_top, which joins lna_core to the coils and the test mux |
 | rtl/ | the select decoder |
+| layout/ | the core layout script and the project's own LU.b and wide-metal spacing count |
 | benches/ | ngspice decks of the rows |
-| python/fustic_lane/ | the tester procedure |
-| tests/ | its tests, with test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block sizing, the design review table and the design failures |
+| corners/ | the crossing corners that `make crossings` runs |
+| python/fustic_lane/ | the tester procedure and the detector read-back |
+| tests/ | the Python tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | block sizing, corners and mismatch, the design review table and the design failures |
