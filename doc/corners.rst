@@ -57,4 +57,25 @@ detector_law bench (lna_detector alone) and of the sparams bench (the whole
 IP with the extracted core). In CI the detector row runs ten samples of the
 whole detector bench.
 
-MISMATCH_TABLE
+The figures below come from the run of ``make mismatch`` on the commit that
+adds this record (build/records/mismatch.log), on the design as it stands
+after the crossings.
+
+=====================================  ========  ========  ========
+Figure (100 samples, typical)          Least     Greatest  Sigma
+=====================================  ========  ========  ========
+detector_law amplitude error (dB)      -0.158    0.118     0.060
+detector_law det - rep (mV)            61.53     64.38     0.61
+S21 (dB)                               12.603    12.767    0.035
+S11, worst in the band (dB)            -14.616   -14.513   0.025
+S12 (dB)                               -39.14    -38.67    0.11
+supply power, operating point (mW)     16.39     17.96     0.33
+supply current (mA)                    13.66     14.97     0.28
+=====================================  ========  ========  ========
+
+The supply power here is the sparams bench's operating point, the idle
+state without the tester's select, which the top bench reads from its
+transient as 17.16 mW at typical. Its sigma was 0.67 mW with the first
+reference (finding R21) and is half that now. The pair's mirror and the
+replica are where matching matters. Their share shows in the power and in
+det - rep, and the amplitude error stays within 0.16 dB.

@@ -119,8 +119,9 @@ it is not built yet, and the row in signoff/pending says so.
      - plan defect
      - Benches run side by side, and each transient stops once its slowest
        node has settled.
-     - A whole .ci/run on a fresh clone: 12.5 minutes on 8 cores, 52 minutes
-       of CPU (README).
+     - The whole sign-off, ``make signoff``: 16 minutes on 8 cores and
+       93 minutes of CPU with the extracted core (README), and the whole
+       .ci/run on a fresh clone (README).
    * - R13
      - One 50-finger rfmode instance shows 41 ohm and too little gate
        capacitance, where extraction presents 50 one-finger devices. Coils
@@ -205,7 +206,8 @@ it is not built yet, and the row in signoff/pending says so.
      - risks power and s21 spread
      - The reference is four of the pair's own fingers at 0.8 mA, fed by a
        long-channel pre-mirror with a 1 : 8 pMOS mirror.
-     - ``make mismatch`` (doc/corners.rst): MISMATCH_POWER.
+     - ``make mismatch`` (doc/corners.rst): power sigma 0.33 mW over 100
+       samples at typical.
    * - R22
      - The top bench read idle power while the gate bias still settled,
        3% low.
@@ -213,7 +215,7 @@ it is not built yet, and the row in signoff/pending says so.
      - The idle power is read at 580 to 600 ns, ten time constants of the
        gate feeds after the ramp, and the bench prints its drift over the
        20 ns before.
-     - top at every corner prints power_drift_pct (DRIFT_TYP at typical).
+     - top at every corner prints power_drift_pct (0.009% at typical).
    * - R23
      - Both transient benches read low from their integration step, and
        the tester's load ratio was fitted on such a run.
@@ -222,7 +224,7 @@ it is not built yet, and the row in signoff/pending says so.
        0.015 dB of a 1 ps run with reltol=1e-4. The top bench keeps its free
        step with reltol=1e-4 and trtol=1, within 0.006 dB of a 2 ps run,
        where the default tolerances read 0.17 dB low. LOAD_RATIO is refitted
-       on the 1 ps detector run (LOAD_RATIO_NEW).
+       on the 1 ps detector run (0.532, from 0.525).
      - The convergence table in doc/sizing.rst. The whole CI run timed
        (README).
    * - R24

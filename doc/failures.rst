@@ -195,3 +195,22 @@ against 98.0 mV from trapezoidal integration at 1 ps with
 run (plain ngspice runs of the detector deck at typical). Fix: the
 trapezoidal rule at 5 ps, within 0.015 dB of the reference, and the load
 ratio refitted on the reference run.
+
+Top bench read low from its step control
+----------------------------------------
+
+The top bench's free trapezoidal step read the gain 0.17 dB under a 2 ps
+run with reltol=1e-4, and a maximum step of 10 or 20 ps did not help
+(0.03 dB low). Cause: the default truncation tolerance lets the step grow
+over the tone. Fix: reltol=1e-4 and trtol=1 on the free step, 0.006 dB
+from the reference at 1.5 times the CPU (plain ngspice runs of the top
+deck at typical, doc/sizing.rst).
+
+Idle power read before the gate bias settled
+--------------------------------------------
+
+The top bench read idle power at 380 to 400 ns, where the supply current
+still rose by 0.28% in 20 ns (``signoff sim signoff/lna.toml top --corner
+typical``). Cause: the gate feeds settle with about 57 ns. Fix: the tone
+starts at 600 ns and the idle power is read at 580 to 600 ns, where the
+drift is 0.009% in 20 ns.

@@ -30,36 +30,42 @@ screen the gain with a CW tone and a DC voltmeter.
 
 ## Results
 
-All figures come from the schematic (no layout exists yet) of the whole
-lna_top, with estimated wire loads, at 5.8 GHz with 100 ohm differential
-ports and 150 fF per side at the output. Each was printed by the bench that
-the row names, run as `signoff sim signoff/lna.toml BENCH --corner CORNER`
-(with `--samples 0` for the detector) on the commit that adds this table.
+Every figure below comes from the whole lna_top with lna_core extracted from
+its layout (pair, bias and detector with their wiring capacitance), the
+coils as their lumped models and the test mux and decoder as schematics, at
+5.8 GHz with 100 ohm differential ports and 150 fF per side at the output.
+The detector_law and mux_ron rows simulate their own blocks' schematics.
+Each figure was printed by `signoff run signoff/lna.toml` in `make signoff`
+on the commit that adds this table, which signoff reports per row as met
+on the schematic because the coils and mux stay schematic.
 
-| Row | Limit | typical | slow_hot | fast_cold | slow_cold |
-|---|---|---|---|---|---|
-| S21 (sparams) | at least 10 dB | 12.27 | 11.64 | 12.66 | 12.21 |
-| NF (noise) | at most 4.5 dB | 2.04 | 2.41 | 1.64 | 1.65 |
-| S11, worst in 5.725 to 5.85 GHz (sparams) | at most -8 dB | -12.6 | -12.3 | -13.1 | -13.4 |
-| S12 (sparams) | at most -25 dB | -30.9 | -31.1 | -31.5 | -31.6 |
-| Rollett K, least over 1 to 20 GHz (sparams) | above 1 | 2.72 | 2.85 | 2.78 | 2.75 |
-| abs(Delta), greatest over 1 to 20 GHz (sparams) | below 1 | 0.78 | 0.81 | 0.77 | 0.79 |
-| detector gain error (detector) | within 2 dB | -0.04 | 0.46 | -0.29 | 0.19 |
-| supply power, idle (top) | at most 20 mW at typical | 14.8 | | | |
-| whole-circuit gain at -25 dBm (top) | at least 10 dB | 12.11 | 11.37 | 12.57 | 12.02 |
+| Row | Limit | Netlist | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|---|
+| S21 (sparams) | at least 10 dB | extracted core | 12.68 | 12.01 | 13.12 | 12.56 |
+| NF (noise) | at most 4.5 dB | extracted core | 2.11 | 2.49 | 1.70 | 1.72 |
+| S11, worst in 5.725 to 5.85 GHz (sparams) | at most -8 dB | extracted core | -14.6 | -14.0 | -15.0 | -14.1 |
+| S12 (sparams) | at most -25 dB | extracted core | -38.9 | -41.1 | -38.1 | -39.8 |
+| Rollett K, least over 1 to 20 GHz (sparams) | above 1 | extracted core | 3.68 | 3.92 | 3.49 | 3.68 |
+| abs(Delta), greatest over 1 to 20 GHz (sparams) | below 1 | extracted core | 0.77 | 0.78 | 0.77 | 0.77 |
+| detector gain error (detector) | within 2 dB | extracted core | -0.04 | 0.55 | -0.37 | 0.32 |
+| supply power, idle (top) | at most 20 mW at typical | extracted core | 17.16 | | | |
+| whole-circuit gain at -25 dBm (top) | at least 10 dB | extracted core | 12.65 | 11.99 | 13.09 | 12.54 |
+| S12 with k at 0.6 (sparams, own row) | at most -25 dB | extracted core | -32.9 | -33.9 | -32.8 | -33.6 |
+| detector read-back error (detector_law, own row) | within 1 dB | schematic | -0.02 | 0.07 | -0.04 | 0.20 |
+| worst mux gate on-resistance (mux_ron, own row) | at most 5 kOhm | schematic | 0.19 | 0.55 | 0.09 | 3.01 |
 
 Every row of the table is met at every corner. The detector row with ten
-fixed-seed mismatch samples at typical reads -0.22 to 0.14 dB
-(`signoff sim signoff/lna.toml detector --corner typical`). The noise
-figure also meets the 3 dB stretch row at typical. The Python model, the
-logic bench, the decoder's flow, the layout and the planted faults are not
-built yet. They are listed with their reasons in `signoff/pending`, which CI
-prints.
+fixed-seed mismatch samples at typical reads -0.16 to 0.11 dB, and the
+noise figure meets the 3 dB stretch row at typical. signoff/core.toml holds
+the core's DRC (zero errors) and LVS, and rows on the core with its coils
+alone at the four corners and at three crossings (doc/corners.rst); it ends
+SIGNOFF PASS. The Python model, the logic bench, the decoder's flow, the
+tester's temperature law check, the noise shares, the datasheet and two of
+the planted faults are not built yet. They are listed with their reasons in
+`signoff/pending`, which CI prints.
 
-In those runs a detector run took 3 to 9 minutes of CPU and a top run about
-2 minutes (one ngspice thread, with other runs on the machine), and the
-small-signal benches took seconds. The first passing `bash .ci/run` on a
-fresh clone took 12.5 minutes on 8 cores, 52 minutes of CPU in all.
+That `make signoff` took 16 minutes on 8 cores and 93 minutes of CPU, with
+the top bench as the longest single run.
 
 ## Pins
 
