@@ -120,8 +120,7 @@ it is not built yet, and the row in signoff/pending says so.
      - Benches run side by side, and each transient stops once its slowest
        node has settled.
      - The whole sign-off, ``make signoff``: 16 minutes on 8 cores and
-       93 minutes of CPU with the extracted core (README), and the whole
-       .ci/run on a fresh clone (README).
+       93 minutes of CPU with the extracted core (README).
    * - R13
      - One 50-finger rfmode instance shows 41 ohm and too little gate
        capacitance, where extraction presents 50 one-finger devices. Coils
@@ -188,8 +187,9 @@ it is not built yet, and the row in signoff/pending says so.
      - The Makefile builds the project's Python environment in build/venv,
        and every Python step uses it, the posts too. ``make typical`` runs
        each main bench once at typical with ``--samples 0``.
-     - ``make typical`` on a fresh clone with an empty HOME, then
-       ``bash .ci/run`` (README, FRESH_RUN).
+     - ``make typical`` on a fresh clone with an empty HOME passed in
+       10.8 minutes, the detector's post running from build/venv (README).
+       ``bash .ci/run`` runs ``make check`` in the same environment.
    * - R20
      - The locked corners pair wcs passives with ss devices and bcs with ff,
        so the worst S11, S12 and detector error sat at crossings no locked

@@ -65,7 +65,9 @@ the planted faults are not built yet. They are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 That `make signoff` took 16 minutes on 8 cores and 93 minutes of CPU, with
-the top bench as the longest single run.
+the top bench as the longest single run. `make typical` on a fresh clone
+with an empty HOME took 10.8 minutes, most of it the detector and top
+benches.
 
 ## Pins
 
