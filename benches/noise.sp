@@ -34,6 +34,7 @@ Rload_n out_n 0 50 noisy=0
 
 .control
 op
+
 * three points around 5.8 GHz so the summary has a band to integrate
 noise v(out_p,out_n) Vsrc lin 3 5.79e9 5.81e9 1
 setplot noise1
@@ -42,7 +43,19 @@ let nf_db = 10*log10(inoise_spectrum[1]^2/(4*1.380649e-23*290*100))
 if abs(f[1] - 5.8e9) < 1e3
   echo "nf_db = $&nf_db"
 end
+
+* each element's output noise over that band, and the flat netlist that
+* names its nets, for the post
 setplot noise2
 print all > noise_summary.txt
+listing expand > listing.txt
+
+* noise figure against frequency, for the datasheet
+noise v(out_p,out_n) Vsrc lin 81 4e9 8e9
+setplot noise3
+let nf_all = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt nf_all
 .endc
 .end

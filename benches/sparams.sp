@@ -68,6 +68,14 @@ let zout_im = imag(zdd22) + 2/(2*pi*f*10e-12)
 let f_tank = vecmax(f*(zout_im gt 0)*(f gt 3e9)*(f lt 10e9))
 let f_tank_ghz = f_tank/1e9
 
+* curves for the datasheet
+let s11_all = db(sdd11)
+let s12_all = db(sdd12)
+let s22_all = db(sdd22)
+set wr_singlescale
+set wr_vecnames
+wrdata sparams_curve.txt s21_all s11_all s12_all s22_all
+
 * print nothing if the grid moved
 if abs(f[center] - 5.8e9) < 1e3
   echo "s21_db = $&s21_db"

@@ -2,10 +2,9 @@
 
 import math
 import sys
-from pathlib import Path
 
 from fustic_lane.detector import amplitude_from_shift
-from fustic_lane.tester import FLOOR_GAIN_DB, SLOPE_FACTOR, TesterError, run_folder_and_temp, run_parser
+from fustic_lane.tester import FLOOR_GAIN_DB, SLOPE_FACTOR, TesterError, existing_file, run_folder_and_temp, run_parser
 
 SWING_FILE = "swing.txt"
 NAMES = ("amplitude_mv", "det_minus_rep_mv")
@@ -13,9 +12,7 @@ NAMES = ("amplitude_mv", "det_minus_rep_mv")
 
 def read_swing(path):
     """The 'name = value' lines that the detector_law deck writes, in volts."""
-    path = Path(path)
-    if not path.is_file():
-        raise TesterError(f"{path}: swing file is missing")
+    path = existing_file(path, "swing file")
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():

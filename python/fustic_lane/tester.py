@@ -38,11 +38,16 @@ class TesterError(Exception):
     pass
 
 
-def read_waveform(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def existing_file(path, what):
     path = Path(path)
     if not path.is_file():
-        raise TesterError(f"{path}: waveform file is missing")
+        raise TesterError(f"{path}: {what} is missing")
+    return path
+
+
+def read_waveform(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = existing_file(path, "waveform file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise TesterError(f"{path}: waveform file is empty")
@@ -70,9 +75,7 @@ def read_waveform(path):
 
 
 def read_s21(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TesterError(f"{path}: S21 file is missing")
+    path = existing_file(path, "S21 file")
     text = path.read_text().split("=")
     try:
         value = float(text[1]) if len(text) == 2 and text[0].strip() == "s21_db" else None
