@@ -200,3 +200,40 @@ def test_reading_beyond_any_swing(tmp_path):
     write_run(tmp_path, 3.0, 0.80)
     with pytest.raises(tester.TesterError, match="beyond"):
         tester.measure(tmp_path, 27.0, VDD)
+
+
+# temperature law against an independent reading of the follower
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+
+def sampled_shift(amplitude, temp_c, slope=tester.SLOPE_FACTOR, points=4096):
+    """det - rep from the follower's exponential averaged over one sampled cycle.
+
+    A weak-inversion follower on a constant tail settles where the mean of
+    exp((A sin - shift) / V_T) over the cycle stays at its idle value, and
+    the gate swing reaches the source through the slope factor.
+    """
+    ut = BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+    phase = np.linspace(0.0, 2 * math.pi, points, endpoint=False)
+    return ut * math.log(np.mean(np.exp(amplitude * np.sin(phase) / (slope * ut))))
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 85.0])
+def test_known_sine_at_each_temperature(tmp_path, temp_c):
+    amplitude = 0.13
+    rep = 0.80
+    write_run(tmp_path, rep + sampled_shift(amplitude, temp_c), rep, s21_db=s21_for(amplitude))
+    result = tester.measure(tmp_path, temp_c, VDD)
+    assert result["amplitude_mv"] == pytest.approx(amplitude * 1e3, rel=0.005)
+    assert result["gain_error_db"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 85.0])
+def test_reading_at_the_other_end_misses(tmp_path, temp_c):
+    # The same shift read at the far end of the range must not pass, so a
+    # law that ignores or flips the temperature fails the test above.
+    other = -40.0 if temp_c > 0 else 85.0
+    rep = 0.80
+    write_run(tmp_path, rep + sampled_shift(0.13, temp_c), rep, s21_db=s21_for(0.13))
+    assert abs(tester.measure(tmp_path, other, VDD)["gain_error_db"]) > 0.3
