@@ -43,7 +43,15 @@ def test_known_shares(tmp_path):
     result = noise_shares.shares(noise_shares.read_summary(tmp_path / "noise_summary.txt"),
                                  noise_shares.read_listing(tmp_path / "listing.txt"))
     assert result == pytest.approx({"source": 0.4, "gate_coils": 0.2, "pair": 0.2,
-                                    "bias_resistors": 0.1, "rest": 0.1})
+                                    "bias_resistors": 0.1, "rest": 0.1, "unassigned": 0.0}, abs=1e-9)
+
+
+def test_total_under_the_device_sum_is_printed(tmp_path):
+    write_run(tmp_path, total=97.0)
+    result = noise_shares.shares(noise_shares.read_summary(tmp_path / "noise_summary.txt"),
+                                 noise_shares.read_listing(tmp_path / "listing.txt"))
+    assert result["unassigned"] == pytest.approx(-3 / 97)
+    assert result["source"] == pytest.approx(40 / 97)
 
 
 def test_main_prints_shares_and_cost(tmp_path, capsys):

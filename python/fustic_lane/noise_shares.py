@@ -10,9 +10,10 @@ LISTING_FILE = "listing.txt"
 TOTAL = "onoise_total"
 GROUPS = ("source", "gate_coils", "pair", "bias_resistors", "rest")
 
-# The device totals must add up to the summary's total within this, or some
-# device was missed or counted twice.
-SUM_TOLERANCE = 0.02
+# The device entries add up to 1 to 3% more than the summary's total on the
+# extracted core, so the difference is printed as its own share. Beyond this
+# a device was missed or counted twice.
+SUM_TOLERANCE = 0.05
 
 
 def read_summary(path):
@@ -96,7 +97,9 @@ def shares(summary, devices):
     for group in ("source", "pair"):
         if power[group] == 0:
             raise TesterError(f"no {group} noise found in the summary")
-    return {group: value / total for group, value in power.items()}
+    result = {group: value / total for group, value in power.items()}
+    result["unassigned"] = 1 - counted / total
+    return result
 
 
 def main(argv=None):
@@ -107,7 +110,7 @@ def main(argv=None):
     except TesterError as error:
         print(f"noise_shares: error: {error}", file=sys.stderr)
         return 2
-    for group in GROUPS:
+    for group in (*GROUPS, "unassigned"):
         print(f"share_{group}_pct = {100 * result[group]:.4g}")
 
     # removing the bias resistors' noise lowers F by their share of it
