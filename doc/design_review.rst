@@ -53,9 +53,10 @@ it is not built yet, and the row in signoff/pending says so.
        sees the source and Lg in series.
      - risks nf_typical
      - R_B of 15 kOhm or more.
-     - noise at every corner (rows nf and nf_typical). R_B (18 kOhm) took
-       7% of the excess noise in a block run. The bench does not print the
-       shares yet (signoff/pending, noise_contributions).
+     - noise at every corner (rows nf and nf_typical) prints each
+       element's share. R_B (18 kOhm) costs 0.12 dB at typical and
+       slow_hot, 0.02 dB over the 0.1 dB budget line, and is kept (sizing
+       note, Noise). NF is 2.11 dB at typical.
    * - R5
      - A detector run with the 50 ohm output port in place reads 5.5 dB
        high, because a tester's output sees only the mixer.

@@ -214,3 +214,24 @@ still rose by 0.28% in 20 ns (``signoff sim signoff/lna.toml top --corner
 typical``). Cause: the gate feeds settle with about 57 ns. Fix: the tone
 starts at 600 ns and the idle power is read at 580 to 600 ns, where the
 drift is 0.009% in 20 ns.
+
+Bias feeds over their noise budget
+----------------------------------
+
+The first run of the noise shares put R_B at 0.12 dB of the noise figure
+at typical and slow_hot (2.7 to 2.8% of the output noise), over the 0.1 dB
+that the noise budget gave it (``signoff sim signoff/lna.toml noise
+--corner CORNER``). Cause: 18 kOhm was chosen for the bias settling time
+and checked against 15 kOhm only. Not fixed: about 23 kOhm would be needed,
+which takes a folded resistor beside the Cex trim in the core layout and a
+quarter more settling time, while NF keeps 0.9 dB of margin to the stretch
+target.
+
+Noise shares that did not add up
+--------------------------------
+
+The first cut of the noise-share post required the device entries of
+ngspice's noise summary to add up to the total within 2%, and failed at
+slow_hot with 102.3%. Cause: the entries add up to 1 to 2.3% more than
+the summary's total at every corner. Fix: the post prints the difference as
+its own share and fails only beyond 5%.
