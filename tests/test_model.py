@@ -333,3 +333,62 @@ def test_bench_without_signoff_fails(monkeypatch):
 def test_failed_simulation_is_reported(tmp_path):
     (tmp_path / "bad.sp").write_text("bad deck\nR1 a 0 1k\nQ1 a b\n.control\nop\n.endc\n.end\n")
     assert model_bench.run_ngspice(tmp_path, "bad.sp") is not None
+
+
+# The LNA on a synthetic core
+
+def synthetic_block(temperature_c=27.0):
+    """Two halves of Cgs, Cgd, gm and a tank capacitor, with the gate on gin."""
+
+    def core(frequency):
+        omega = 2 * math.pi * frequency
+        network = Network(frequency, model.CORE_NODES)
+        for side in model.SIDES:
+            gate, source, drain = f"gin_{side}", f"src_{side}", f"rf_out{side}"
+            network.capacitor(gate, source, 110e-15)
+            network.capacitor(gate, drain, 30e-15)
+            network.transconductance(drain, source, gate, source, 0.04)
+            network.resistor(drain, source, 2000.0)
+            network.capacitor(drain, "0", 400e-15)
+            network.resistor(gate, "0", 18e3)
+        return network.y
+
+    frequencies = np.array([5.725e9, 5.8e9, 5.85e9])
+    mixing = np.array([model.TONE_SPACING, 2 * model.FREQUENCY])
+    gates = np.zeros((2, 6))
+    gates[0, 0] = gates[1, 1] = 1.0
+    offset = np.concatenate(([0.0], np.linspace(-0.12, 0.12, 25)))
+    current = 7e-3 + 0.04 * offset + 0.065 * offset ** 2 - 0.08 * offset ** 3
+    return model.BlockResults(
+        frequencies, np.array([core(f) for f in frequencies]), np.zeros((3, 6, 6)),
+        np.array([gates] * 3), np.array([np.diag([1e-4 + 1e-3j, 1e-4 + 1e-3j])] * 3),
+        mixing, np.array([core(f) for f in mixing]), np.array([gates] * 2),
+        {side: (0.75 + offset, current) for side in model.SIDES}, temperature_c)
+
+
+def test_reversed_winding_moves_the_model_neutralization(tmp_path):
+    block = synthetic_block()
+    clean = model.LnaModel(model.read_coils(COILS), block)
+    path = tmp_path / "lna_coils.spice"
+    path.write_text(COILS.read_text().replace("Ls_p src_p ls_p {ls}", "Ls_p ls_p src_p {ls}"))
+    reversed_p = model.LnaModel(model.read_coils(path), block)
+
+    assert 0.3 < clean.k_null < 0.99
+    assert reversed_p.k_null == pytest.approx(clean.k_null, abs=1e-4)
+    sides = clean.neutralization_by_side
+    assert sides["p"] == pytest.approx(sides["n"])
+    assert sides["p"] == pytest.approx(100 * (0.7 - clean.k_null) / clean.k_null)
+    assert reversed_p.neutralization_error_pct == pytest.approx(100 * (-0.7 - clean.k_null) / clean.k_null)
+    assert reversed_p.neutralization_by_side["n"] == pytest.approx(sides["n"])
+    assert reversed_p.s12_db > clean.s12_db + 10
+
+    grid = np.linspace(0.1, 0.95, 18)
+    s12, errors = clean.s12_against_k(grid)
+    assert abs(grid[np.argmin(s12)] - clean.k_null) <= 0.05
+    assert errors["p"] == pytest.approx(100 * (grid - clean.k_null) / clean.k_null)
+
+
+def test_model_figures_are_finite():
+    figures = model.LnaModel(model.read_coils(COILS), synthetic_block()).figures()
+    assert all(math.isfinite(value) for value in figures.values())
+    assert figures["nf_db"] > 0
