@@ -2,10 +2,11 @@ sparams: mixed-mode S-parameters of lna_top, 1 to 20 GHz
 
 .include spice/lna_top.spice
 
-* coupling of the windings, lowered by a row to hold S12 with a weaker transformer
-.param coil_k=0.7
+* coupling of the windings, lowered by a row to hold S12 with a weaker
+* transformer, and the coils' Q, swept for the datasheet
+.param coil_k=0.7 coil_q=8
 
-Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top k={coil_k}
+Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top k={coil_k} q={coil_q}
 
 * supplies and control pins
 Vdd vdd 0 dc {vdd}

@@ -1,11 +1,11 @@
 * lna_coils, lumped coil models outside the drawn core
 
-.subckt lna_coils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss k=0.7
+.subckt lna_coils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss k=0.7 q=8
 
-* Every coil is an ideal L with the series R for Q = 8 at 5.8 GHz,
-* R = 2 pi 5.8e9 L / 8, because the PDK has no inductor model.
+* Every coil is an ideal L with the series R for Q = q (8) at 5.8 GHz,
+* R = 2 pi 5.8e9 L / q, because the PDK has no inductor model.
 .param lg=4.7n ld=1.15n ls=0.25n
-.param rq={2*3.14159265*5.8e9/8}
+.param rq={2*3.14159265*5.8e9/q}
 
 * gate coils
 Lg_p rf_inp lg_p {lg}

@@ -1,9 +1,9 @@
 * lna_top: 5.8 GHz transformer-feedback LNA with detector test mode
 
-.subckt lna_top rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd vss k=0.7
+.subckt lna_top rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd vss k=0.7 q=8
 
 * coils, outside the core
-Xcoils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss lna_coils k={k}
+Xcoils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss lna_coils k={k} q={q}
 
 * pair, bias and detector
 Xcore gin_p gin_n src_p src_n rf_outp rf_outn iref det rep vbias vdd vss lna_core
