@@ -89,7 +89,7 @@ DECODER_LIBERTY := $(DECODER_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 DECODER_CELL_SPICE := $(DECODER_KIT)/spice/sg13g2_stdcell.spice
 
 .PHONY: decoder
-decoder: build/lna_decoder.spice
+decoder: build/lna_decoder.spice build/lna_decoder_gates.v
 
 # Cell blackboxes
 # write_spice connects instances by position, so the blackboxes take their pin
@@ -106,7 +106,7 @@ build/sg13g2_stdcell_stubs.v: $(DECODER_CELL_SPICE)
 # Synthesis and netlist
 # The supplies are appended after write_spice, which knows no power pins. The
 # build stops if Yosys had to guess a cell's pin order or wrote a jumper source.
-build/lna_decoder.spice: rtl/lna_decoder.sv build/sg13g2_stdcell_stubs.v
+build/lna_decoder.spice build/lna_decoder_gates.v &: rtl/lna_decoder.sv build/sg13g2_stdcell_stubs.v
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/lna_decoder_synth.log -p " \
 	    read_slang rtl/lna_decoder.sv --top lna_decoder; \
@@ -116,10 +116,19 @@ build/lna_decoder.spice: rtl/lna_decoder.sv build/sg13g2_stdcell_stubs.v
 	    read_verilog -lib build/sg13g2_stdcell_stubs.v; \
 	    setattr -mod -unset top lna_decoder; \
 	    tee -o build/lna_decoder_cells.txt stat -liberty $(DECODER_LIBERTY); \
+	    write_verilog -noattr build/lna_decoder_gates.v; \
 	    write_spice -neg vss -pos vdd build/lna_decoder_raw.spice"
 	! grep -q "Guessing order" build/lna_decoder_synth.log
 	! grep -q "^[Vv]" build/lna_decoder_raw.spice
 	awk 'tolower($$1) == ".subckt" { $$1 = ".subckt"; print $$0 " vdd vss"; next } \
 	    tolower($$1) == ".ends" { print ".ends " $$2; next } \
 	    /^X/ { cell = $$NF; $$NF = "vdd vss " cell; print; next } \
-	    { print }' build/lna_decoder_raw.spice > $@
+	    { print }' build/lna_decoder_raw.spice > build/lna_decoder.spice
+
+# lna_decoder logic bench and stock OpenROAD flow, by hand
+.PHONY: logic flow
+logic: decoder venv
+	$(PYTHON) tb/run_logic.py
+
+flow: venv
+	$(PYTHON) flow/run_flow.py

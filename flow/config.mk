@@ -1,0 +1,28 @@
+# lna_decoder in the stock OpenROAD flow
+FLOW_DIR := $(dir $(DESIGN_CONFIG))
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = lna_decoder
+export PLATFORM = ihp-sg13g2
+export VERILOG_FILES = $(FLOW_DIR)../rtl/lna_decoder.sv
+export SDC_FILE = $(FLOW_DIR)lna_decoder.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Liberty
+# The flow repairs against the same kit views that the sign-off timing reads.
+export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+# Three cells would fit in a few microns, but the platform's power ring needs
+# a core of at least 100 um with 20 um around it.
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
+
+# Routing and fill
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
