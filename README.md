@@ -59,10 +59,9 @@ fixed-seed mismatch samples at typical reads -0.16 to 0.11 dB, and the
 noise figure meets the 3 dB stretch row at typical. signoff/core.toml holds
 the core's DRC (zero errors) and LVS, and rows on the core with its coils
 alone at the four corners and at three crossings (doc/corners.rst); it ends
-SIGNOFF PASS. The Python model, the logic bench, the decoder's flow, the
-tester's temperature law check, the noise shares, the datasheet and two of
-the planted faults are not built yet. They are listed with their reasons in
-`signoff/pending`, which CI prints.
+SIGNOFF PASS. The Python model, the tester's temperature law check, the
+noise shares, the datasheet and one of the planted faults are not built yet.
+They are listed with their reasons in `signoff/pending`, which CI prints.
 
 That `make signoff` took 16 minutes on 8 cores and 93 minutes of CPU, with
 the top bench as the longest single run. `make typical` on a fresh clone
@@ -84,9 +83,11 @@ The SPICE port order of `lna_top` is the order of this table.
 
 ## Getting started
 
-The project needs ngspice 45, Yosys with read_slang, KLayout's Python module
-(which the Makefile installs from PyPI), the IHP SG13G2 kit in `$PDK_ROOT`
-and the `signoff` command, all but the Python packages on the machine image.
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog,
+OpenROAD, OpenSTA and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME`,
+KLayout's Python module (which the Makefile installs from PyPI), the IHP
+SG13G2 kit in `$PDK_ROOT` and the `signoff` command, all but the Python
+packages on the machine image.
 On a fresh machine, build everything and run the main benches once each at
 the typical corner with
 
@@ -128,6 +129,8 @@ layout fault.
 |---|---|
 | spice/ | one subcircuit a file, lna_core, which joins the drawn blocks, and lna_top, which joins lna_core to the coils and the test mux |
 | rtl/ | the select decoder |
+| tb/ | the decoder's logic bench and reset test, and the script that runs them in Icarus |
+| flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | layout/ | the core layout script and the project's own LU.b and wide-metal spacing count |
 | benches/ | ngspice decks of the rows |
 | corners/ | the crossing corners that `make crossings` runs |
