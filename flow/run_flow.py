@@ -99,9 +99,9 @@ def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise FlowError("not on PATH: " + " ".join(missing))
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    flow_home = Path(os.environ.get("FLOW_HOME", "/nonexistent"))
+    if not (flow_home / "platforms" / "ihp-sg13g2" / "config.mk").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts with ihp-sg13g2")
 
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
