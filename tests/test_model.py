@@ -282,7 +282,7 @@ def test_top_without_coils():
     text, nodes, params, core = model_bench.top_without_coils((ROOT / "spice" / "lna_top.spice").read_text())
     assert "lna_coils" not in text
     assert core == "xcore"
-    assert params == {"k": pytest.approx(0.7)}
+    assert params == {"k": pytest.approx(0.7), "q": pytest.approx(8)}
     assert nodes[-1] == "0"
     assert " vss" not in text
 
