@@ -37,7 +37,8 @@ it is not built yet, and the row in signoff/pending says so.
      - Gain, match and neutralization sized together on the coupled network
        in ngspice. The pair runs near 6.5 mA a side.
      - sparams at the four corners on the extracted core (row s21). The
-       model bench is open.
+       model bench solves the coupled network on the core's own admittances
+       at every corner (row model_agreement).
    * - R3
      - The plan's ranges of Lg, k and Ld drove Ct negative, or left S12
        at -17.6 to -24.5 dB.
@@ -234,9 +235,12 @@ it is not built yet, and the row in signoff/pending says so.
      - risks s12
      - The null and the slope of S12 with k are recorded on the extracted
        core (null near k = 0.77, 6 dB for 0.1 of k below it), and S12 is held
-       with k 0.1 under its design value. The model is to place the null.
-     - Row s12_k_low (sparams at k = 0.6, every corner). The model's
-       neutralization figure is open.
+       with k 0.1 under its design value. The model places the null by
+       solving the network against k (0.77 at typical, 0.74 to 0.78 over the
+       corners).
+     - Row s12_k_low (sparams at k = 0.6, every corner). The model bench's
+       own row model_neutralization (design k within 30% of the null) and
+       the planted fault source_polarity, which moves it to about -190%.
    * - R25
      - lna_bias defaulted to 40 fingers and the bias table was for 40
        fingers, while pair_op sized at 6.5 mA where the mirror gave 6.29.
