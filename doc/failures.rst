@@ -235,3 +235,37 @@ ngspice's noise summary to add up to the total within 2%, and failed at
 slow_hot with 102.3%. Cause: the entries add up to 1 to 2.3% more than
 the summary's total at every corner. Fix: the post prints the difference as
 its own share and fails only beyond 5%.
+
+Model block run slowed by its port count
+----------------------------------------
+
+The model's first core run put ten ports on one ``.sp`` (six core nets, two
+gates, two detector inputs), and one frequency point took about 38 s
+against about 4 s with eight ports (plain ngspice runs of the model deck at
+typical). A gate wired straight to a port was as slow. Fix: the detector
+runs in a deck of its own, and the gates are read through a
+voltage-controlled buffer into 50 ohm, which does not load them.
+
+A two-point sweep that stopped after one point
+----------------------------------------------
+
+``sp lin 2`` stopped after its first point in ngspice 45, so the model's
+mixing run had no second frequency. Fix: a three-point sweep whose middle
+point is ignored.
+
+Null search on a singular coupling
+----------------------------------
+
+The model's first search for the S12 null stopped with "inner node floats"
+because its grid reached k = 1, where the coupled-inductance matrix is
+singular. Fix: the grid ends at 0.99.
+
+Model IIP3 without the square term
+----------------------------------
+
+The first IIP3 of the model left out gm2 and read 6.95 dBm at typical,
+1.3 dB over the 5.65 dBm of the full solution (``signoff sim
+signoff/lna.toml model --corner typical``). Cause: gm2 (65 mS/V) is larger
+than gm, and its products at 2f and at the tone spacing mix back into the
+third-order product. Fix: both products are solved on the network and mixed
+back.
