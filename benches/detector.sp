@@ -3,6 +3,11 @@ detector: gain read through the detector test mode against S21 of the same insta
 .include spice/lna_top.spice
 
 .param rterm=1m atone=0
+
+* Available tone power. The tone is 25.15 mV per side at -25 dBm and scales
+* from there, so the default run applies exactly the level it always did.
+.param pin_dbm=-25
+.csparam tone_dbm={pin_dbm}
 .option method=trap
 
 * source ports, tone as EMF in antiphase
@@ -59,8 +64,9 @@ echo "s21_db = $s21_value"
 echo "s21_db = $s21_value" > s21_db.txt
 
 * tone into the mixer load alone, same instance
+let tone_emf = 25.15e-3 * 10^((tone_dbm + 25) / 20)
 alterparam rterm=1e12
-alterparam atone=25.15e-3
+alterparam atone=$&tone_emf
 reset
 save v(test_out) v(test_sel1) v(test_sel0) v(rf_outp) v(rf_outn) v(xdut.det) v(xdut.rep) v(check)
 tran 5p 84n 0 5p
@@ -78,7 +84,7 @@ meas tran det_node avg v(xdut.det) from=72n to=80n
 meas tran rep_node avg v(xdut.rep) from=30n to=38n
 let amplitude = (outp_pp + outn_pp) / 4
 let rf_out_amplitude_mv = amplitude * 1e3
-let load_ratio = 10^($s21_value / 20) * 50.3e-3 / (4 * amplitude)
+let load_ratio = 10^($s21_value / 20) * 50.3e-3 * 10^((tone_dbm + 25) / 20) / (4 * amplitude)
 echo "rf_out_amplitude_mv = $&rf_out_amplitude_mv"
 echo "load_ratio = $&load_ratio"
 .endc

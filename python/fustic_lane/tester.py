@@ -22,6 +22,9 @@ AVAILABLE_DBM = -25.0
 SOURCE_OHM = 100.0
 SOURCE_EMF_PEAK = math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (AVAILABLE_DBM / 10))
 
+# A run swept in tone level (--at pin_dbm=...) passes its level here
+LEVEL_VARIABLE = "SIGNOFF_PIN_DBM"
+
 # Read timing after each select edge
 SETTLE_S = 30e-9
 WINDOW_S = 8e-9
@@ -117,12 +120,16 @@ def settled_reading(columns, code, vdd):
     return window_mean(columns["time"], columns["v(test_out)"], begin, begin + WINDOW_S)
 
 
-def inferred_s21_db(amplitude):
+def source_emf_peak(available_dbm):
+    return math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (available_dbm / 10))
+
+
+def inferred_s21_db(amplitude, available_dbm=AVAILABLE_DBM):
     """S21 implied by the open swing per side at rf_out."""
-    return 20 * math.log10(4 * amplitude * LOAD_RATIO / SOURCE_EMF_PEAK)
+    return 20 * math.log10(4 * amplitude * LOAD_RATIO / source_emf_peak(available_dbm))
 
 
-def measure(folder, temp_c, vdd):
+def measure(folder, temp_c, vdd, available_dbm=AVAILABLE_DBM):
     folder = Path(folder)
     columns = read_waveform(folder / WAVEFORM_FILE)
     det = settled_reading(columns, 0b01, vdd)
@@ -135,7 +142,7 @@ def measure(folder, temp_c, vdd):
         except ValueError as error:
             raise TesterError(str(error)) from None
         result["amplitude_mv"] = amplitude * 1e3
-        inferred = inferred_s21_db(amplitude)
+        inferred = inferred_s21_db(amplitude, available_dbm)
     else:
         inferred = FLOOR_GAIN_DB
         result["note"] = "det is not above rep, so no gain can be inferred"
@@ -173,11 +180,18 @@ def run_folder_and_temp(args):
 def main(argv=None):
     parser = run_parser("Infer S21 from the detector readings of one run.")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--pin-dbm", type=float,
+                        help=f"available tone power in dBm (default ${LEVEL_VARIABLE}, else {AVAILABLE_DBM:g})")
     args = parser.parse_args(argv)
     try:
         folder, temp_c = run_folder_and_temp(args)
         vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
-        result = measure(folder, temp_c, vdd)
+        level = args.pin_dbm
+        if level is None and LEVEL_VARIABLE in os.environ:
+            level = environment_float(LEVEL_VARIABLE)
+        if level is not None and not math.isfinite(level):
+            raise TesterError(f"tone level {level} is not a number")
+        result = measure(folder, temp_c, vdd, AVAILABLE_DBM if level is None else level)
     except TesterError as error:
         print(f"tester: error: {error}", file=sys.stderr)
         return 2
@@ -186,6 +200,9 @@ def main(argv=None):
             print(f"tester: {value}")
         else:
             print(f"{name} = {value:.6g}")
+    # Only a run told its level says so, which keeps the default printout as it was.
+    if level is not None:
+        print(f"tester_pin_dbm = {level:.6g}")
     return 0
 
 
