@@ -2,7 +2,7 @@
 
 CONFIG := signoff/lna.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := pair_op bias sparams noise detector top
+BENCHES := pair_op bias sparams noise model detector top logic flow
 
 # The project's own Python environment, which the tester post and the layout
 # script need as much as the tests do.
@@ -76,6 +76,15 @@ mismatch: all
 	for bench in detector_law sparams; do \
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 100; \
 	done 2>&1 | tee build/records/mismatch.log
+
+# Outside CI: the datasheet runs and their plots in doc/, and the model's
+# NF, P1dB and IIP3 against transistor runs, recorded in doc/model.rst
+.PHONY: datasheet model-check
+datasheet: all
+	$(PYTHON) doc/plots.py
+
+model-check: all
+	$(PYTHON) doc/plots.py --model-check
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,76 @@
+two_tone: third-order intercept of lna_top from two tones 10 MHz either side of 5.8 GHz
+
+.include spice/lna_top.spice
+
+* available power of each tone into 100 ohm differential, as EMF in antiphase
+.param pin_dbm=-30
+.param emf={0.5*sqrt(0.8*pwr(10, pin_dbm/10))}
+.csparam tone_dbm={pin_dbm}
+.option method=trap
+
+Vinp1 rf_inp tone_p 0 sin(0 {emf} 5.79G)
+Vinp2 tone_p 0 0 sin(0 {emf} 5.81G)
+Vinn1 rf_inn tone_n 0 sin(0 {-emf} 5.79G)
+Vinn2 tone_n 0 0 sin(0 {-emf} 5.81G)
+Rsrcp rf_inp rf_inp_pin 50
+Rsrcn rf_inn rf_inn_pin 50
+
+Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+
+* mixer load and the 50 ohm terminations of the rows
+Cmixp rf_outp 0 150f
+Cmixn rf_outn 0 150f
+Cblkp rf_outp loadp 20p
+Cblkn rf_outn loadn 20p
+Rloadp loadp 0 50
+Rloadn loadn 0 50
+
+* supply, reference and mission mode (selects 00)
+Vdd vdd 0 dc {vdd}
+Iref 0 iref dc 100u
+Vsel1 test_sel1 0 dc 0
+Vsel0 test_sel0 0 dc 0
+Ctester test_out 0 2p
+Rtester test_out 0 10meg
+
+.control
+option reltol=1e-4
+save v(loadp) v(loadn)
+tran 5p 110n 0 5p
+
+* Spectrum of the load voltage over 100 ns from 10 ns, 20000 points. Every
+* line sits on the 10 MHz grid, so the window holds whole periods of each
+* and needs no taper. The waveform is first put on a uniform 5 ps grid
+* because the solver cuts its step here and there, and a plain integral
+* over the uneven grid leaves about 1e-3 of each tone in the product bins,
+* which is where the products are.
+let vload = v(loadp) - v(loadn)
+linearize vload
+let window = vload[2000,21999]
+let phase = 2*pi*1e7*time[2000,21999]
+foreach line 577 579 581 583
+  let line_c = mean(window*cos($line*phase))
+  let line_s = mean(window*sin($line*phase))
+  let line_$line = 2*sqrt(line_c^2 + line_s^2)
+end
+
+* per-tone power at the load and intercepts from each product
+let pavail_dbm = tone_dbm
+let p_low = 10*log10(line_579^2/200/1e-3)
+let p_high = 10*log10(line_581^2/200/1e-3)
+let im3_low = 10*log10(line_577^2/200/1e-3)
+let im3_high = 10*log10(line_583^2/200/1e-3)
+let gain_db = (p_low + p_high)/2 - pavail_dbm
+let im3_low_dbc = im3_low - p_low
+let im3_high_dbc = im3_high - p_high
+let iip3_low_dbm = pavail_dbm - im3_low_dbc/2
+let iip3_high_dbm = pavail_dbm - im3_high_dbc/2
+let iip3_dbm = (iip3_low_dbm + iip3_high_dbm)/2
+echo "gain_db = $&gain_db"
+echo "im3_low_dbc = $&im3_low_dbc"
+echo "im3_high_dbc = $&im3_high_dbc"
+echo "iip3_low_dbm = $&iip3_low_dbm"
+echo "iip3_high_dbm = $&iip3_high_dbm"
+echo "iip3_dbm = $&iip3_dbm"
+.endc
+.end
