@@ -8,8 +8,7 @@ and S1 from a second reading of the plan. R19 to R27 came from a review of
 the first cut, which read its netlists, benches and tester code, ran the
 README's two commands on a fresh clone and simulated the landed circuit
 outside the project. Each row gives the failing case in short, its
-severity, the fix and what covers it. "Open" means the part that would cover
-it is not built yet, and the row in signoff/pending says so.
+severity, the fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +252,13 @@ it is not built yet, and the row in signoff/pending says so.
        the supply current rises from 12.7 to 21.7 mA at 0 dBm input, while
        the detector loads the tank with a level-dependent 240 fF.
      - datasheet, reliability
-     - The datasheet is to give the largest input level with its reason,
-       the current at strong input and the detector's share of the tank
-       load.
-     - Open: the datasheet is not written yet (signoff/pending, datasheet).
+     - The datasheet gives the largest continuous input (-14 dBm, where the
+       drain-source peak is 1.42 V), the supply current at strong input
+       (22 mA at 0 dBm) and the detector's share of the tank (41% of its
+       capacitance, 1.1% of its conductance at typical).
+     - The single-tone sweep of ``make datasheet`` at typical, recorded in
+       the datasheet (Strong signals). The model bench prints the
+       detector's shares at every corner.
    * - R27
      - Selecting the bias sense dumped the tester's 2 pF onto vbias, a
        31 mV knock that lifted the gain by 0.07 dB.

@@ -269,3 +269,15 @@ signoff/lna.toml model --corner typical``). Cause: gm2 (65 mS/V) is larger
 than gm, and its products at 2f and at the tone spacing mix back into the
 third-order product. Fix: both products are solved on the network and mixed
 back.
+
+Two-tone products in the numerical floor
+----------------------------------------
+
+The first two-tone runs of lna_top at typical (tones at 5.79 and 5.81 GHz,
+trapezoidal at 5 ps over 110 ns) read IIP3 as 4.2 to 4.8 dBm at -20 dBm
+per tone, 3.0 dBm at -25 dBm and anywhere from 1.4 to 6.6 dBm at -30 dBm
+(plain ngspice runs of the two_tone deck). Cause: below -20 dBm the
+third-order products, 56 to 70 dB under the tones, reach the transient's
+numerical floor, so they no longer fall 3 dB for each dB of drive. Fix: the
+datasheet's two-tone run is taken at -20 dBm, where the products sit 48 dB
+under the tones.
