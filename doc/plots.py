@@ -220,7 +220,7 @@ def read_detector():
 
 def read_model():
     names = ("s21_db", "s12_db", "nf_db", "p1db_dbm", "iip3_dbm", "k_null", "s21_transistor_db")
-    values = figures(MODEL, names)
+    values = figures(MODEL, names, logs=("command.log",))
     _, _, params, _ = top_without_coils((ROOT / TOP).read_text())
     try:
         lna = model.LnaModel(model.read_coils(ROOT / COILS, params=params),
@@ -239,7 +239,7 @@ def read_model_check():
     return {"noise": figures(NOISE, ("nf_db",)),
             "two_tone": figures(TWO_TONE, ("iip3_dbm",)),
             "compression": read_compression(),
-            "model": figures(MODEL, ("nf_db", "p1db_dbm", "iip3_dbm"))}
+            "model": figures(MODEL, ("nf_db", "p1db_dbm", "iip3_dbm"), logs=("command.log",))}
 
 
 def read_all():
