@@ -30,43 +30,67 @@ screen the gain with a CW tone and a DC voltmeter.
 
 ## Results
 
-Every figure below comes from the whole lna_top with lna_core extracted from
-its layout (pair, bias and detector with their wiring capacitance), the
-coils as their lumped models and the test mux and decoder as schematics, at
-5.8 GHz with 100 ohm differential ports and 150 fF per side at the output.
-The detector_law and mux_ron rows simulate their own blocks' schematics.
-Each figure was printed by `signoff run signoff/lna.toml` in `make signoff`
-on the commit that adds this table, which signoff reports per row as met
-on the schematic because the coils and mux stay schematic.
+Every transistor figure below comes from the whole lna_top with lna_core
+extracted from its layout (pair, bias and detector with their wiring
+capacitance), the coils as their lumped models and the test mux and decoder
+as schematics, at 5.8 GHz with 100 ohm differential ports and 150 fF per
+side at the output. The detector_law and mux_ron rows simulate their own
+blocks' schematics, the model rows come from the Python model on block runs
+of the extracted core, and the decoder rows from its RTL and gates in
+Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
+printed by `signoff run signoff/lna.toml` in `bash .ci/run` on a fresh
+clone of commit e874488, which ended SIGNOFF PASS for signoff/lna.toml and
+signoff/core.toml. signoff reports the transistor rows as met on the
+schematic because the coils and the mux stay schematic.
 
-| Row | Limit | Netlist | typical | slow_hot | fast_cold | slow_cold |
+| Row | Kind | Limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 (sparams) | at least 10 dB | extracted core | 12.68 | 12.01 | 13.12 | 12.56 |
-| NF (noise) | at most 4.5 dB | extracted core | 2.11 | 2.49 | 1.70 | 1.72 |
-| S11, worst in 5.725 to 5.85 GHz (sparams) | at most -8 dB | extracted core | -14.6 | -14.0 | -15.0 | -14.1 |
-| S12 (sparams) | at most -25 dB | extracted core | -38.9 | -41.1 | -38.1 | -39.8 |
-| Rollett K, least over 1 to 20 GHz (sparams) | above 1 | extracted core | 3.68 | 3.92 | 3.49 | 3.68 |
-| abs(Delta), greatest over 1 to 20 GHz (sparams) | below 1 | extracted core | 0.77 | 0.78 | 0.77 | 0.77 |
-| detector gain error (detector) | within 2 dB | extracted core | -0.04 | 0.55 | -0.37 | 0.32 |
-| supply power, idle (top) | at most 20 mW at typical | extracted core | 17.16 | | | |
-| whole-circuit gain at -25 dBm (top) | at least 10 dB | extracted core | 12.65 | 11.99 | 13.09 | 12.54 |
-| S12 with k at 0.6 (sparams, own row) | at most -25 dB | extracted core | -32.9 | -33.9 | -32.8 | -33.6 |
-| detector read-back error (detector_law, own row) | within 1 dB | schematic | -0.02 | 0.07 | -0.04 | 0.20 |
-| worst mux gate on-resistance (mux_ron, own row) | at most 5 kOhm | schematic | 0.19 | 0.55 | 0.09 | 3.01 |
+| S21 (sparams) | extracted | at least 10 dB | 12.68 | 12.01 | 13.12 | 12.56 |
+| NF (noise) | extracted | at most 4.5 dB | 2.11 | 2.49 | 1.70 | 1.72 |
+| S11, worst in 5.725 to 5.85 GHz (sparams) | extracted | at most -8 dB | -14.6 | -14.0 | -15.0 | -14.1 |
+| S12 (sparams) | extracted | at most -25 dB | -38.9 | -41.1 | -38.1 | -39.8 |
+| Rollett K, least over 1 to 20 GHz (sparams) | extracted | above 1 | 3.68 | 3.92 | 3.49 | 3.68 |
+| abs(Delta), greatest over 1 to 20 GHz (sparams) | extracted | below 1 | 0.77 | 0.78 | 0.77 | 0.77 |
+| detector gain error (detector) | extracted | within 2 dB | -0.04 | 0.55 | -0.37 | 0.32 |
+| supply power, idle (top) | extracted | at most 20 mW at typical | 17.16 | | | |
+| whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 12.65 | 11.99 | 13.09 | 12.54 |
+| model S21 less transistor S21 (model) | model | within 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| IIP3, stretch (model) | model | at least -10 dBm | 5.65 | 3.75 | 6.75 | 6.76 |
+| decoder bench failures (logic) | RTL and gates | 0 | 0 | | | |
+| decoder outputs unknown after reset (logic) | RTL and gates | 0 | 0 | | | |
+| decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.41 | | | |
+| decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.19 | | | |
+| decoder routing, DRC and antenna violations (flow) | routed | 0 | 0 | | | |
+| S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -32.9 | -33.9 | -32.8 | -33.6 |
+| model's design k against its S12 null (model, own row) | model | within 30% | -9.3 | -5.9 | -10.1 | -6.8 |
+| detector read-back error (detector_law, own row) | schematic | within 1 dB | -0.02 | 0.07 | -0.04 | 0.20 |
+| worst mux gate on-resistance (mux_ron, own row) | schematic | at most 5 kOhm | 0.19 | 0.55 | 0.09 | 3.01 |
+| noise bench's 3 dB pad error (noise_pad, own row) | ideal pad | within 0.02 dB | 0.00 | 0.00 | 0.00 | 0.00 |
 
-Every row of the table is met at every corner. The detector row with ten
-fixed-seed mismatch samples at typical reads -0.16 to 0.11 dB, and the
-noise figure meets the 3 dB stretch row at typical. signoff/core.toml holds
-the core's DRC (zero errors) and LVS, and rows on the core with its coils
-alone at the four corners and at three crossings (doc/corners.rst); it ends
-SIGNOFF PASS. The Python model, the tester's temperature law check, the
-noise shares, the datasheet and one of the planted faults are not built yet.
-They are listed with their reasons in `signoff/pending`, which CI prints.
+Every row is met at every corner. The detector row with ten fixed-seed
+mismatch samples at typical reads -0.16 to 0.11 dB, and the noise figure
+meets the 3 dB stretch row at typical. The model agrees with the
+transistors to within 0.001 dB because it solves the coils and ports
+around the core's own admittance matrix (doc/model.rst). signoff/core.toml
+holds the core's DRC (zero errors) and LVS, and rows on the core with its
+coils alone at the four corners and at three crossings (doc/corners.rst).
+All four planted faults are caught: a source winding entered backwards
+(fails s12 and the model's null row), replica gates tied to vdd (fails
+detector_law), the substrate ties removed from the pair (fails the core's
+DRC and the own LU.b count) and swapped select bits (fails logic_bench).
 
-That `make signoff` took 16 minutes on 8 cores and 93 minutes of CPU, with
-the top bench as the longest single run. `make typical` on a fresh clone
-with an empty HOME took 10.8 minutes, most of it the detector and top
-benches.
+What stays open is listed in `signoff/pending`, which CI prints: the
+decoder's routed block is checked without the density rules of the
+platform's DRC deck, because the kit's fill works only inside a seal ring.
+The datasheet is doc/datasheet.rst. The bias feeds cost 0.12 dB of NF at
+typical, over the 0.1 dB that the plan's noise budget gave them (doc/sizing.rst,
+Noise).
+
+On that fresh clone, `make typical` with an empty HOME took 20.1 minutes
+while the datasheet sweeps ran beside it, and `bash .ci/run` then took
+36.2 minutes on 8 cores with 203 minutes of CPU, over the 30 minute aim.
+Each top bench run took 11 to 14 minutes there, against 5 to 8 minutes in
+the run of the earlier core layout, and the cause was not run down.
 
 ## Pins
 
@@ -107,6 +131,11 @@ Two records are made outside CI and kept in doc/corners.rst:
 `make crossings` runs each block's shortest bench at the ten crossings of
 the supply, temperature and process ranges that no locked corner holds,
 and `make mismatch` runs 100 fixed-seed mismatch samples at typical.
+`make datasheet`, also outside CI, runs the strong-signal, two-tone and
+detector sweeps of doc/datasheet.toml with the S-parameter, noise and model
+benches and redraws the plots of doc/datasheet.rst. `make model-check` runs
+only the part that compares the model's NF, P1dB and IIP3 with transistor
+runs, recorded in doc/model.rst.
 
 ## Sign-off
 
@@ -117,7 +146,10 @@ OPEN means that everything that fails is listed in `signoff/pending`, and no
 release is cut from such a run.
 
 signoff/lna.toml holds every row of the specification, on lna_top with the
-core extracted from its layout. signoff/core.toml checks the drawn core: DRC
+core extracted from its layout. The model, the decoder's logic bench and
+its flow are command benches there (python/fustic_lane/model_bench.py,
+tb/run_logic.py, flow/run_flow.py), and three of the planted faults
+(tests/faults/) rerun their rows at every corner. signoff/core.toml checks the drawn core: DRC
 in the kit's deck, LVS, extraction, rows on the core with its coils alone at
 the four corners and at the three crossings where the short benches read
 worst, the project's own LU.b and wide-metal spacing counts, and the planted
@@ -132,9 +164,9 @@ layout fault.
 | tb/ | the decoder's logic bench and reset test, and the script that runs them in Icarus |
 | flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | layout/ | the core layout script and the project's own LU.b and wide-metal spacing count |
-| benches/ | ngspice decks of the rows |
+| benches/ | ngspice decks of the rows, of the model's block runs and of the datasheet's sweeps |
 | corners/ | the crossing corners that `make crossings` runs |
-| python/fustic_lane/ | the tester procedure and the detector read-back |
+| python/fustic_lane/ | the tester procedure, the detector read-back, the noise shares and the network model with its bench |
 | tests/ | the Python tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | block sizing, corners and mismatch, the design review table and the design failures |
+| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table and the design failures |
