@@ -22,8 +22,8 @@ DECKS = {"core": "benches/model_core.sp", "pair": "benches/model_pair.sp",
 TOP_S = "top_s.txt"
 SWEEP = "pair_sweep.txt"
 
-# two ngspice runs at once, as the machine is shared
-PARALLEL = 2
+# one ngspice run at a time, as each sign-off worker holds one core
+PARALLEL = 1
 TIMEOUT_S = 600
 CHOKE_H = 1.0
 
