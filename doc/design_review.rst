@@ -225,7 +225,8 @@ severity, the fix and what covers it.
        0.015 dB of a 1 ps run with reltol=1e-4. The top bench keeps its free
        step with reltol=1e-4 and trtol=1, within 0.006 dB of a 2 ps run,
        where the default tolerances read 0.17 dB low. LOAD_RATIO is refitted
-       on the 1 ps detector run (0.532, from 0.525).
+       on the 1 ps detector run (0.532, from 0.525). Both factor with
+       KLU, which reads the same figures in about 40% less time.
      - The convergence table in doc/sizing.rst. The whole CI run timed
        (README).
    * - R24

@@ -281,3 +281,34 @@ third-order products, 56 to 70 dB under the tones, reach the transient's
 numerical floor, so they no longer fall 3 dB for each dB of drive. Fix: the
 datasheet's two-tone run is taken at -20 dBm, where the products sit 48 dB
 under the tones.
+
+Two layout builds racing on the kit's temporary file
+----------------------------------------------------
+
+The first ``bash .ci/run`` on a fresh clone of fe2c7e7 failed signoff/core.toml:
+the planted fault pair_ties_removed_lu_b reported that its layout build had
+failed, with ``FileNotFoundError: /tmp/via_stack_code_pre.py`` raised inside
+the kit's KLayout cell library. Cause: the library writes each preprocessed
+module to one fixed name in the temporary folder and deletes it after the
+import, and signoff built the two faults' layouts at once, so one build
+deleted the other's file. Four builds started together from one shell
+reproduced it (three of four failed). Fix: layout/lna_core.py imports the
+library with a temporary folder of its own; four builds together then all
+passed, and the drawn core is unchanged (KLayout's layout compare finds the
+GDS equal).
+
+CI over its 30 minutes
+----------------------
+
+``bash .ci/run`` on fresh clones took 36.2 minutes (e874488) and 33.6
+minutes (fe2c7e7) on 8 cores, over the specification's 30-minute aim.
+Alone, a detector run took 4.4 minutes and a top run 6.2; with eight runs
+at once they ran for more than 9 and 14 minutes (their process times, read
+while the second CI run went). Cause:
+the decks with the extracted core hold about 41 thousand matrix entries, and
+the default solver's factoring, which most of a step spends, slows most when
+the machine is full. The OpenROAD flow also ran on every core, and the model
+bench ran two ngspice runs, beside the other seven workers. Fix: the detector
+and top benches factor with KLU (same figures, about 40% less time; Block
+sizing, Transient accuracy), the flow runs with one thread and the
+model bench one ngspice run at a time.

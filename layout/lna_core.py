@@ -2,12 +2,23 @@
 """lna_core layout: pair, bias and detector from the kit's device cells."""
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# The kit's cell library writes each preprocessed module to one fixed name
+# in the temporary folder and deletes it, so two layout builds at once race
+# on it. Each build imports it in a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
