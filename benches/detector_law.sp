@@ -20,6 +20,10 @@ Cload_n rf_outn 0 415f
 Idrive_p rf_outp 0 dc 7m sin(7m 0.4m 5.8G)
 Idrive_n rf_outn 0 dc 7m sin(7m -0.4m 5.8G)
 
+* KLU factors the matrix in less time than the default solver, with the
+* same figures.
+.option klu
+
 .control
 save v(rf_outp) v(rf_outn) v(det) v(rep)
 tran 5p 30n 0 5p

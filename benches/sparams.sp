@@ -28,6 +28,10 @@ Cblk_n rf_outn out_n 10p
 V3 out_p 0 dc 0 ac 1 portnum 3 z0 50
 V4 out_n 0 dc 0 ac 1 portnum 4 z0 50
 
+* KLU factors the matrix in less time than the default solver, with the
+* same figures.
+.option klu
+
 .control
 op
 let vin_op = v(rf_inp)
