@@ -67,7 +67,8 @@ decoder as schematics, at 5.8 GHz with 50 ohm ports per side and 150 fF
 per side at the output. "Extracted" marks such a figure, "schematic" a
 figure of a block's own schematic and "model" a figure of the Python model.
 The run of each figure is ``signoff run signoff/lna.toml`` in ``bash
-.ci/run`` on a fresh clone of commit e874488, except the detector sweep,
+.ci/run`` on a fresh clone of commit e874488 (a fresh clone of 45828b4
+printed the same figures), except the detector sweep,
 the strong-signal figures and the coil Q sweep, whose runs are named where
 they appear.
 

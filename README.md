@@ -39,7 +39,7 @@ blocks' schematics, the model rows come from the Python model on block runs
 of the extracted core, and the decoder rows from its RTL and gates in
 Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
 printed by `signoff run signoff/lna.toml` in `bash .ci/run` on a fresh
-clone of commit e874488, which ended SIGNOFF PASS for signoff/lna.toml and
+clone of commit 45828b4, which ended SIGNOFF PASS for signoff/lna.toml and
 signoff/core.toml. signoff reports the transistor rows as met on the
 schematic because the coils and the mux stay schematic.
 
@@ -86,11 +86,12 @@ The datasheet is doc/datasheet.rst. The bias feeds cost 0.12 dB of NF at
 typical, over the 0.1 dB that the plan's noise budget gave them (doc/sizing.rst,
 Noise).
 
-On that fresh clone, `make typical` with an empty HOME took 20.1 minutes
-while the datasheet sweeps ran beside it, and `bash .ci/run` then took
-36.2 minutes on 8 cores with 203 minutes of CPU, over the 30 minute aim.
-Each top bench run took 11 to 14 minutes there, against 5 to 8 minutes in
-the run of the earlier core layout, and the cause was not run down.
+On that fresh clone, `make typical` with an empty HOME took 12.7 minutes,
+and `bash .ci/run` then took 17.5 minutes on 8 cores with 101 minutes of
+CPU. Two earlier fresh-clone runs took 36.2 and 33.6 minutes, over the
+30-minute aim, until the benches with the extracted core factored their
+matrix with KLU, with the same figures (Design failures, CI over its 30
+minutes).
 
 ## Pins
 
