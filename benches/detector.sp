@@ -8,8 +8,8 @@ detector: gain read through the detector test mode against S21 of the same insta
 * from there, so the default run applies exactly the level it always did.
 .param pin_dbm=-25
 .csparam tone_dbm={pin_dbm}
-* KLU factors this matrix (about 41k entries with the extracted core) in a
-* third of the time of the default solver; it is kept out of .noise decks.
+* KLU factors this matrix (about 41k entries with the extracted core) in
+* about 40% less time than the default solver; .noise decks keep the default.
 .option method=trap klu
 
 * source ports, tone as EMF in antiphase

@@ -301,14 +301,14 @@ CI over its 30 minutes
 ----------------------
 
 ``bash .ci/run`` on fresh clones took 36.2 minutes (e874488) and 33.6
-minutes (fe2c7e7) on 8 cores, over the specification's 30-minute aim. Alone,
-a detector run took 4.4 minutes and a top run 6.2; with eight runs at once
-they ran for more than 9 and 14 minutes (their process times, read while the
-second CI run went). Cause: the decks with the extracted core hold about 41
-thousand matrix entries, and the default solver's factoring, which most of a
-step spends, slows most when the machine is full. The OpenROAD flow also ran
-on every core, and the model bench ran two ngspice runs, beside the other
-seven workers. Fix: the detector, top, S-parameter and detector-law benches
-factor with KLU (same figures, about 40% less time; Block sizing, Transient
-accuracy), the flow runs with one thread and the model bench one ngspice run
-at a time.
+minutes (fe2c7e7) on 8 cores, over the specification's 30-minute aim. With
+two runs at once, a detector run took 4.4 minutes and a top run 6.2; with
+eight at once they ran for more than 9 and 14 minutes (their process times,
+read while the second CI run went). Cause: the decks with the extracted core
+hold about 41 thousand matrix entries, and the default solver spent a third
+of a 10 ns detector run factoring them (ngspice's rusage, one thread). The
+OpenROAD flow also ran on every core, and the model bench ran two ngspice
+runs, beside the other seven workers. Fix: the detector, top, S-parameter
+and detector-law benches factor with KLU (same figures, 25 to 45% less time;
+Block sizing, Transient accuracy), the flow runs with one thread and the
+model bench one ngspice run at a time.

@@ -8,6 +8,9 @@ export VERILOG_FILES = $(FLOW_DIR)../rtl/lna_decoder.sv
 export SDC_FILE = $(FLOW_DIR)lna_decoder.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# One thread, as each sign-off worker holds one core
+export NUM_CORES = 1
+
 # Liberty
 # The flow repairs against the same kit views that the sign-off timing reads.
 export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib

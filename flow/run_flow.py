@@ -51,9 +51,7 @@ def read(path):
 
 
 def stock_flow(flow_home, env):
-    # One thread, as each sign-off worker holds one core
-    make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
-            "NUM_CORES=1"]
+    make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}"]
     run(make, WORK / "flow.log", env)
     return tuple(WORK / part / "ihp-sg13g2" / "lna_decoder" / "base" for part in ("results", "reports", "logs"))
 

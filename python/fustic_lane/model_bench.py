@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,8 +21,6 @@ DECKS = {"core": "benches/model_core.sp", "pair": "benches/model_pair.sp",
 TOP_S = "top_s.txt"
 SWEEP = "pair_sweep.txt"
 
-# one ngspice run at a time, as each sign-off worker holds one core
-PARALLEL = 1
 TIMEOUT_S = 600
 CHOKE_H = 1.0
 
@@ -223,8 +220,9 @@ def write_detector_deck(root, folder, values):
     deck.write_text(fill((root / DECKS["detector"]).read_text(), {**values, **drains}))
 
 
-def run_all(pool, folder, decks):
-    failures = [failure for failure in pool.map(lambda deck: run_ngspice(folder, deck), decks) if failure]
+def run_all(folder, decks):
+    """Each deck in turn, one ngspice run at a time, as each sign-off worker holds one core."""
+    failures = [failure for failure in (run_ngspice(folder, deck) for deck in decks) if failure]
     if failures:
         raise BenchError("; ".join(failures))
 
@@ -244,10 +242,9 @@ def main():
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
         coils, values = write_decks(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            run_all(pool, folder, ["model_core.sp", "model_pair.sp"])
-            write_detector_deck(root, folder, values)
-            run_all(pool, folder, ["model_detector.sp", "model_top.sp"])
+        run_all(folder, ["model_core.sp", "model_pair.sp"])
+        write_detector_deck(root, folder, values)
+        run_all(folder, ["model_detector.sp", "model_top.sp"])
         model = LnaModel(coils, read_block_results(folder, temperature))
         figures = model.figures()
         frequencies, transistor = transistor_sdd(folder)
