@@ -122,6 +122,7 @@ build/lna_decoder.spice build/lna_decoder_gates.v &: rtl/lna_decoder.sv build/sg
 	    synth -flatten -top lna_decoder; \
 	    abc -liberty $(DECODER_LIBERTY); \
 	    opt_clean -purge; \
+	    insbuf -buf sg13g2_buf_1 A X; \
 	    read_verilog -lib build/sg13g2_stdcell_stubs.v; \
 	    setattr -mod -unset top lna_decoder; \
 	    tee -o build/lna_decoder_cells.txt stat -liberty $(DECODER_LIBERTY); \

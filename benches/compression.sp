@@ -13,7 +13,7 @@ Vinn rf_inn 0 dc 0 sin(0 {-emf} 5.8G)
 Rsrcp rf_inp rf_inp_pin 50
 Rsrcn rf_inn rf_inn_pin 50
 
-Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 gain_low test_out vdd 0 lna_top
 
 * mixer load and the 50 ohm terminations of the rows
 Cmixp rf_outp 0 150f
@@ -28,6 +28,8 @@ Vdd vdd 0 dc {vdd}
 Iref 0 iref dc 100u
 Vsel1 test_sel1 0 dc 0
 Vsel0 test_sel0 0 dc 0
+.param gain_low=0
+Vgain gain_low 0 dc {gain_low*vdd}
 Ctester test_out 0 2p
 Rtester test_out 0 10meg
 

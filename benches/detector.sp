@@ -16,7 +16,7 @@ detector: gain read through the detector test mode against S21 of the same insta
 Vinp rf_inp 0 dc 0 sin(0 {atone} 5.8G) portnum 1 z0 50
 Vinn rf_inn 0 dc 0 sin(0 {-atone} 5.8G) portnum 2 z0 50
 
-Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 gain_low test_out vdd 0 lna_top
 
 * mixer load
 Cmixp rf_outp 0 150f
@@ -42,6 +42,8 @@ Vsel1 sel1_drive 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 Vsel0 sel0_drive 0 pwl(0 0 42n 0 42.1n {vdd})
 Rsel1 sel1_drive test_sel1 1k
 Rsel0 sel0_drive test_sel0 1k
+.param gain_low=0
+Vgain gain_low 0 dc {gain_low*vdd}
 
 * tester
 Ctester test_out 0 2p

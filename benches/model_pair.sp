@@ -18,6 +18,7 @@ Vdd vdd 0 dc {vdd}
 Iref 0 iref dc 100u
 Vsel1 test_sel1 0 dc 0
 Vsel0 test_sel0 0 dc 0
+Vgain gain_low 0 dc 0
 Ctest test_out 0 2p
 Rtest test_out 0 10Meg
 

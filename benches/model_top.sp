@@ -5,13 +5,15 @@ model_top: transistor S-parameters of lna_top in the band, beside the model
 .include @NETLIST@
 .include @TOP_FILE@
 
-Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 gain_low test_out vdd 0 lna_top
 
 * supplies and control pins
 Vdd vdd 0 dc {vdd}
 Iref 0 iref dc 100u
 Vsel1 test_sel1 0 dc 0
 Vsel0 test_sel0 0 dc 0
+.param gain_low=0
+Vgain gain_low 0 dc {gain_low*vdd}
 Ctest test_out 0 2p
 Rtest test_out 0 10Meg
 

@@ -6,13 +6,15 @@ sparams: mixed-mode S-parameters of lna_top, 1 to 20 GHz
 * transformer, and the coils' Q, swept for the datasheet
 .param coil_k=0.7 coil_q=8
 
-Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top k={coil_k} q={coil_q}
+Xdut rf_inp rf_inn rf_outp rf_outn iref test_sel1 test_sel0 gain_low test_out vdd 0 lna_top k={coil_k} q={coil_q}
 
 * supplies and control pins
 Vdd vdd 0 dc {vdd}
 Iref 0 iref dc 100u
 Vsel1 test_sel1 0 dc 0
 Vsel0 test_sel0 0 dc 0
+.param gain_low=0
+Vgain gain_low 0 dc {gain_low*vdd}
 Ctest test_out 0 2p
 Rtest test_out 0 10Meg
 
@@ -94,6 +96,41 @@ if abs(f[center] - 5.8e9) < 1e3
   if (f_tank > 3.1e9) & (f_tank < 9.9e9)
     echo "f_tank_ghz = $&f_tank_ghz"
   end
+end
+set s21_high = "$&s21_db"
+
+* low gain, gain_low at vdd, same instance
+alterparam gain_low=1
+reset
+op
+let vpad_low_mv = v(xdut.pad_p)*1e3
+echo "vpad_low_mv = $&vpad_low_mv"
+sp lin 3801 1e9 20e9
+let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
+let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
+let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4)/2
+let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
+let delta = sdd11*sdd22 - sdd12*sdd21
+let rollett = (1 - mag(sdd11)^2 - mag(sdd22)^2 + mag(delta)^2)/(2*mag(sdd12*sdd21))
+let f = real(frequency)
+let center = 960
+let outside = (f lt 5.7249e9) + (f gt 5.8501e9)
+let s21_low_db = db(sdd21[center])
+let step_db = $s21_high - s21_low_db
+let s12_low_db = db(sdd12[center])
+let s11_low_db = vecmax(db(sdd11) - 1000*outside)
+let k_min_low = vecmin(rollett)
+let delta_max_low = vecmax(mag(delta))
+let s21_low_all = db(sdd21)
+let s11_low_all = db(sdd11)
+wrdata sparams_low_curve.txt s21_low_all s11_low_all
+if abs(f[center] - 5.8e9) < 1e3
+  echo "s21_low_db = $&s21_low_db"
+  echo "step_db = $&step_db"
+  echo "s11_low_db = $&s11_low_db"
+  echo "s12_low_db = $&s12_low_db"
+  echo "k_min_low = $&k_min_low"
+  echo "delta_max_low = $&delta_max_low"
 end
 .endc
 .end

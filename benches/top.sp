@@ -8,7 +8,7 @@ Vinn rf_inn 0 dc 0 sin(0 -25.15m 5.8G 600n)
 Rsrcp rf_inp rf_inp_pin 50
 Rsrcn rf_inn rf_inn_pin 50
 
-Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 test_out vdd 0 lna_top
+Xdut rf_inp_pin rf_inn_pin rf_outp rf_outn iref test_sel1 test_sel0 gain_low test_out vdd 0 lna_top
 
 * mixer load and the 50 ohm terminations of the rows
 Cmixp rf_outp 0 150f
@@ -29,6 +29,9 @@ Vsel1 sel1_drive 0 pwl(0 0 632n 0 632.1n {vdd})
 Vsel0 sel0_drive 0 pwl(0 0 615n 0 615.1n {vdd} 630n {vdd} 630.1n 0 647n 0 647.1n {vdd})
 Rsel1 sel1_drive test_sel1 1k
 Rsel0 sel0_drive test_sel0 1k
+
+* high gain, as the rows are
+Vgain gain_low 0 dc 0
 
 * tester
 Ctester test_out 0 2p

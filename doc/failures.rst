@@ -181,10 +181,14 @@ The first core noise bench instantiated the core and coils at the top
 level of the deck and read NF of 0.32 to 1.0 dB, where the gate coil's
 21.4 ohm alone sets a floor of 1.55 dB
 (``signoff run signoff/core.toml``). The same circuit one subcircuit level
-down read 2.11 dB at typical, as the noise bench of lna_top does. ngspice
-45 scaled every noise source of the flat deck by about 0.75 in power, and
-we did not find why. Fix: the core benches put the core and coils in a
-subcircuit, as lna_top does.
+down read 2.11 dB at typical, as the noise bench of lna_top does. We first
+put this down to ngspice. The real cause is a net-name collision: the
+bench's generator nets were named src_p and src_n, which are the core's
+source-winding nets once the core sits at the top level, so the generator
+was tied across the source windings. With the generator nets renamed the
+flat deck reads 2.113 dB, equal to the nested one (the design review of
+the drawn core, finding R31). Fix: every bench names its own nets so that
+they cannot meet the IP's (gen_p and gen_n for the generators).
 
 Detector bench read low from its integration
 --------------------------------------------

@@ -7,19 +7,20 @@ from fustic_lane.tester import TesterError
 
 LISTING = """\
 	* noise bench
-  12 : rsrc_p src_p rf_inp 50 temp=-10.15
-  13 : rsrc_n rf_inn src_n 50 temp=-10.15
-  14 : r.xdut.xcoils.rlg_p xdut.xcoils.lg_p xdut.gin_p 2.14e+01
-  15 : r.xdut.xcoils.rld_p xdut.xcoils.ld_p rf_outp 5.24e+00
-  16 : n.xdut.xcore.x4.nsg13_lv_nmos rf_outp xdut.xcore.gate_p xdut.src_p 0 xdut.xcore.x4:sg13g2_lv_nmos_psp_rf w=2.5e-06
-  17 : n.xdut.xcore.x27.nr1 xdut.vbias 0 xdut.xcore.xpair_gate_n xdut.xcore.x27.dt xdut.xcore.x27:res_rppd l=3.5e-05
-  18 : n.xdut.xcore.x142.nr1 xdut.xcore.xdetector_cm 0 rf_outp xdut.xcore.x142.dt xdut.xcore.x142:res_rppd l=9.5e-05
-  19 : .model xdut.xcore.x4:sg13g2_lv_nmos_psp_rf pspnqs103va type=+1
-  20 : c.xdut.xcore.c1 rf_outp 0 1e-15
+  12 : rsrc_p gen_p rf_inp 50 temp=-10.15
+  13 : rsrc_n rf_inn gen_n 50 temp=-10.15
+  14 : n.xdut.xcore.x3.nsg13_lv_nmos rf_inp xdut.xcore.step_gate_p xdut.pad_p 0 xdut.xcore.x3:sg13g2_lv_nmos_psp_rf w=1e-05
+  15 : r.xdut.xcoils.rlg_p xdut.xcoils.lg_p xdut.gin_p 2.14e+01
+  16 : r.xdut.xcoils.rld_p xdut.xcoils.ld_p rf_outp 5.24e+00
+  17 : n.xdut.xcore.x4.nsg13_lv_nmos rf_outp xdut.xcore.gate_p xdut.src_p 0 xdut.xcore.x4:sg13g2_lv_nmos_psp_rf w=2.5e-06
+  18 : n.xdut.xcore.x27.nr1 xdut.vbias 0 xdut.xcore.xpair_gate_n xdut.xcore.x27.dt xdut.xcore.x27:res_rppd l=3.5e-05
+  19 : n.xdut.xcore.x142.nr1 xdut.xcore.xdetector_cm 0 rf_outp xdut.xcore.x142.dt xdut.xcore.x142:res_rppd l=9.5e-05
+  20 : .model xdut.xcore.x4:sg13g2_lv_nmos_psp_rf pspnqs103va type=+1
+  21 : c.xdut.xcore.c1 rf_outp 0 1e-15
 """
 
-# output noise in V rms, chosen so that the powers are 40, 20, 20, 10, 5 and 5 units
-POWERS = {"rsrc_p": 20.0, "rsrc_n": 20.0, "r.xdut.xcoils.rlg_p": 20.0,
+# output noise in V rms, chosen so that the groups hold 40, 4, 16, 20, 10 and 10 units
+POWERS = {"rsrc_p": 20.0, "rsrc_n": 20.0, "n.xdut.xcore.x3.nsg13_lv_nmos": 4.0, "r.xdut.xcoils.rlg_p": 16.0,
           "n.xdut.xcore.x4.nsg13_lv_nmos": 20.0, "n.xdut.xcore.x27.nr1": 10.0,
           "r.xdut.xcoils.rld_p": 5.0, "n.xdut.xcore.x142.nr1": 5.0}
 
@@ -42,7 +43,7 @@ def test_known_shares(tmp_path):
     write_run(tmp_path)
     result = noise_shares.shares(noise_shares.read_summary(tmp_path / "noise_summary.txt"),
                                  noise_shares.read_listing(tmp_path / "listing.txt"))
-    assert result == pytest.approx({"source": 0.4, "gate_coils": 0.2, "pair": 0.2,
+    assert result == pytest.approx({"source": 0.4, "gain_step": 0.04, "gate_coils": 0.16, "pair": 0.2,
                                     "bias_resistors": 0.1, "rest": 0.1, "unassigned": 0.0}, abs=1e-9)
 
 

@@ -23,15 +23,19 @@ def write_run(folder, amplitude, s21_db):
     (folder / tester.S21_FILE).write_text(f"s21_db = {s21_db}\n")
 
 
-def test_default_level_is_the_old_constant():
-    assert tester.source_emf_peak(tester.AVAILABLE_DBM) == tester.SOURCE_EMF_PEAK
+# -25 dBm available into 100 ohm differential is 50.30 mV of peak differential EMF
+EMF_AT_MINUS_25_DBM = 50.297e-3
 
 
-def test_default_measure_unchanged(tmp_path):
+def test_default_level_is_minus_25_dbm():
+    assert tester.SOURCE_EMF_PEAK == pytest.approx(EMF_AT_MINUS_25_DBM, abs=1e-5)
+    assert tester.source_emf_peak(-25 + 20 * math.log10(2)) == pytest.approx(2 * EMF_AT_MINUS_25_DBM, rel=1e-4)
+
+
+def test_default_measure_reads_at_minus_25_dbm(tmp_path):
     write_run(tmp_path, 0.10, 12.0)
-    default = tester.measure(tmp_path, 27.0, VDD)
-    told = tester.measure(tmp_path, 27.0, VDD, tester.AVAILABLE_DBM)
-    assert default == told
+    inferred = tester.measure(tmp_path, 27.0, VDD)["inferred_s21_db"]
+    assert inferred == pytest.approx(20 * math.log10(4 * 0.10 * tester.LOAD_RATIO / EMF_AT_MINUS_25_DBM), abs=1e-3)
 
 
 def test_six_db_less_tone_reads_the_same_gain(tmp_path):
@@ -74,4 +78,49 @@ def test_unreadable_level_fails(tmp_path, monkeypatch, capsys, value):
     write_run(tmp_path, 0.10, 12.0)
     monkeypatch.setenv(tester.LEVEL_VARIABLE, value)
     assert tester.main(["--dir", str(tmp_path), "--temp", "27", "--vdd", "1.2"]) == 2
+    assert "tester: error:" in capsys.readouterr().err
+
+
+def gain_error(out):
+    return float(next(line for line in out.splitlines() if line.startswith("gain_error_db")).split("=")[1])
+
+
+def test_low_gain_raises_the_tone_by_the_step(tmp_path, monkeypatch, capsys):
+    # An S21 lower by the step, seen at a tone raised by the step, gives the same swing.
+    low_s21 = 12.0 - tester.NOMINAL_STEP_DB
+    write_run(tmp_path, 0.10, low_s21)
+    monkeypatch.delenv(tester.LEVEL_VARIABLE, raising=False)
+    monkeypatch.setenv(tester.MODE_VARIABLE, "1")
+    assert tester.main(["--dir", str(tmp_path), "--temp", "27", "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert f"tester_pin_dbm = {-25 + tester.NOMINAL_STEP_DB:g}" in out
+    level = -25 + tester.NOMINAL_STEP_DB
+    emf = EMF_AT_MINUS_25_DBM * 10 ** (tester.NOMINAL_STEP_DB / 20)
+    expected = 20 * math.log10(4 * 0.10 * tester.LOAD_RATIO / emf) - low_s21
+    assert gain_error(out) == pytest.approx(expected, abs=1e-4)
+    assert tester.tone_level("low") == pytest.approx(level)
+
+
+def test_gain_option_overrides_environment(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, 0.10, 12.0)
+    monkeypatch.delenv(tester.LEVEL_VARIABLE, raising=False)
+    monkeypatch.setenv(tester.MODE_VARIABLE, "1")
+    assert tester.main(["--dir", str(tmp_path), "--temp", "27", "--vdd", "1.2", "--gain", "high"]) == 0
+    out = capsys.readouterr().out
+    assert "tester_pin_dbm" not in out
+    assert gain_error(out) == pytest.approx(
+        20 * math.log10(4 * 0.10 * tester.LOAD_RATIO / EMF_AT_MINUS_25_DBM) - 12.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("option, value", [("--gain", "medium"), (None, "0.5"), (None, "low")])
+def test_unknown_gain_mode_fails(tmp_path, monkeypatch, capsys, option, value):
+    write_run(tmp_path, 0.10, 12.0)
+    monkeypatch.delenv(tester.LEVEL_VARIABLE, raising=False)
+    arguments = ["--dir", str(tmp_path), "--temp", "27", "--vdd", "1.2"]
+    if option:
+        arguments += [option, value]
+        monkeypatch.delenv(tester.MODE_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(tester.MODE_VARIABLE, value)
+    assert tester.main(arguments) == 2
     assert "tester: error:" in capsys.readouterr().err

@@ -8,7 +8,7 @@ from fustic_lane.tester import TesterError, existing_file, run_folder_and_temp, 
 SUMMARY_FILE = "noise_summary.txt"
 LISTING_FILE = "listing.txt"
 TOTAL = "onoise_total"
-GROUPS = ("source", "gate_coils", "pair", "bias_resistors", "rest")
+GROUPS = ("source", "gain_step", "gate_coils", "pair", "bias_resistors", "rest")
 
 # The device entries add up to 1 to 3% more than the summary's total on the
 # extracted core, so the difference is printed as its own share. Beyond this
@@ -70,8 +70,11 @@ def read_listing(path):
 def group_of(name, nodes):
     """Which share a noisy device belongs to, from its place and its nets."""
     net_set = set(nodes)
-    if "." not in name and net_set & {"src_p", "src_n"}:
+    if "." not in name and net_set & {"gen_p", "gen_n"}:
         return "source"
+    if name.startswith(("n.xdut.xcore.", "r.xdut.xcore.")) \
+            and net_set & {"rf_inp", "rf_inn", "xdut.pad_p", "xdut.pad_n"}:
+        return "gain_step"
     if name.startswith("r.xdut.xcoils.") and net_set & {"xdut.gin_p", "xdut.gin_n"}:
         return "gate_coils"
     if name.endswith("sg13_lv_nmos") and net_set & {"rf_outp", "rf_outn"} \
@@ -103,7 +106,7 @@ def shares(summary, devices):
 
 
 def main(argv=None):
-    args = run_parser("Share of the output noise by source, gate coils, pair, bias resistors and the rest.").parse_args(argv)
+    args = run_parser("Share of the output noise by source, gain step, gate coils, pair, bias resistors and the rest.").parse_args(argv)
     try:
         folder, _ = run_folder_and_temp(args)
         result = shares(read_summary(folder / SUMMARY_FILE), read_listing(folder / LISTING_FILE))

@@ -25,6 +25,12 @@ SOURCE_EMF_PEAK = math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (AVAILABLE_DBM / 10)
 # A run swept in tone level (--at pin_dbm=...) passes its level here
 LEVEL_VARIABLE = "SIGNOFF_PIN_DBM"
 
+# Low gain is screened with the tone raised by the step's nominal size, so
+# the detector sees the swing it sees in high gain.
+NOMINAL_STEP_DB = 13.0
+MODES = ("high", "low")
+MODE_VARIABLE = "SIGNOFF_GAIN_LOW"
+
 # Read timing after each select edge
 SETTLE_S = 30e-9
 WINDOW_S = 8e-9
@@ -177,21 +183,40 @@ def run_folder_and_temp(args):
     return Path(folder), temp_c
 
 
+def tone_level(mode):
+    """The tone a tester applies in each gain mode."""
+    if mode not in MODES:
+        raise TesterError(f"gain mode {mode!r} is neither high nor low")
+    return AVAILABLE_DBM + (NOMINAL_STEP_DB if mode == "low" else 0.0)
+
+
+def mode_from_environment():
+    if MODE_VARIABLE not in os.environ:
+        return "high"
+    value = environment_float(MODE_VARIABLE)
+    if value not in (0.0, 1.0):
+        raise TesterError(f"{MODE_VARIABLE}={value:g} is neither 0 nor 1")
+    return "low" if value else "high"
+
+
 def main(argv=None):
     parser = run_parser("Infer S21 from the detector readings of one run.")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--gain", help=f"gain mode, high or low (default from ${MODE_VARIABLE}, else high)")
     parser.add_argument("--pin-dbm", type=float,
-                        help=f"available tone power in dBm (default ${LEVEL_VARIABLE}, else {AVAILABLE_DBM:g})")
+                        help=f"available tone power in dBm (default ${LEVEL_VARIABLE}, "
+                             f"else {AVAILABLE_DBM:g} in high gain and {AVAILABLE_DBM + NOMINAL_STEP_DB:g} in low)")
     args = parser.parse_args(argv)
     try:
         folder, temp_c = run_folder_and_temp(args)
         vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
+        mode = args.gain if args.gain is not None else mode_from_environment()
         level = args.pin_dbm
         if level is None and LEVEL_VARIABLE in os.environ:
             level = environment_float(LEVEL_VARIABLE)
         if level is not None and not math.isfinite(level):
             raise TesterError(f"tone level {level} is not a number")
-        result = measure(folder, temp_c, vdd, AVAILABLE_DBM if level is None else level)
+        result = measure(folder, temp_c, vdd, tone_level(mode) if level is None else level)
     except TesterError as error:
         print(f"tester: error: {error}", file=sys.stderr)
         return 2
@@ -200,9 +225,9 @@ def main(argv=None):
             print(f"tester: {value}")
         else:
             print(f"{name} = {value:.6g}")
-    # Only a run told its level says so, which keeps the default printout as it was.
-    if level is not None:
-        print(f"tester_pin_dbm = {level:.6g}")
+    # Only a run told its level or mode says so, which keeps the default printout as it was.
+    if level is not None or mode == "low":
+        print(f"tester_pin_dbm = {tone_level(mode) if level is None else level:.6g}")
     return 0
 
 
