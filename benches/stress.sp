@@ -35,7 +35,7 @@ let vds_p = v(rf_outp) - v(xdut.src_p)
 let vds_n = v(rf_outn) - v(xdut.src_n)
 meas tran peak_p max vds_p from=3n to=4n
 meas tran peak_n max vds_n from=3n to=4n
-let vds_peak_low_v = max(peak_p, peak_n)
+let vds_peak_low_v = peak_p + (peak_n - peak_p)*(peak_n gt peak_p)
 echo "vds_peak_low_v = $&vds_peak_low_v"
 
 * high gain at the same level, for the record
@@ -46,7 +46,7 @@ let vds_p = v(rf_outp) - v(xdut.src_p)
 let vds_n = v(rf_outn) - v(xdut.src_n)
 meas tran peak_p max vds_p from=3n to=4n
 meas tran peak_n max vds_n from=3n to=4n
-let vds_peak_high_v = max(peak_p, peak_n)
+let vds_peak_high_v = peak_p + (peak_n - peak_p)*(peak_n gt peak_p)
 echo "vds_peak_high_v = $&vds_peak_high_v"
 .endc
 .end

@@ -1,4 +1,4 @@
-two_tone: third-order intercept of lna_top from two tones 10 MHz either side of 5.8 GHz
+two_tone: third-order intercept of lna_top from two tones 50 MHz either side of 5.8 GHz
 
 .include spice/lna_top.spice
 
@@ -8,10 +8,10 @@ two_tone: third-order intercept of lna_top from two tones 10 MHz either side of 
 .csparam tone_dbm={pin_dbm}
 .option method=trap
 
-Vinp1 rf_inp tone_p 0 sin(0 {emf} 5.79G)
-Vinp2 tone_p 0 0 sin(0 {emf} 5.81G)
-Vinn1 rf_inn tone_n 0 sin(0 {-emf} 5.79G)
-Vinn2 tone_n 0 0 sin(0 {-emf} 5.81G)
+Vinp1 rf_inp tone_p 0 sin(0 {emf} 5.75G)
+Vinp2 tone_p 0 0 sin(0 {emf} 5.85G)
+Vinn1 rf_inn tone_n 0 sin(0 {-emf} 5.75G)
+Vinn2 tone_n 0 0 sin(0 {-emf} 5.85G)
 Rsrcp rf_inp rf_inp_pin 50
 Rsrcn rf_inn rf_inn_pin 50
 
@@ -36,21 +36,19 @@ Ctester test_out 0 2p
 Rtester test_out 0 10meg
 
 .control
+* The products sit 60 to 80 dB under the tones, which only a 1 ps step
+* resolves. Tones 100 MHz apart put every line on a 50 MHz grid, so 20 ns
+* of settled waveform hold whole periods of each.
 option reltol=1e-4
-save v(loadp) v(loadn)
-tran 5p 110n 0 5p
+save v(loadp) v(loadn) v(rf_inp) v(rf_inn) v(xdut.pad_p) v(xdut.pad_n)
+tran 1p 28n 0 1p
 
-* Spectrum of the load voltage over 100 ns from 10 ns, 20000 points. Every
-* line sits on the 10 MHz grid, so the window holds whole periods of each
-* and needs no taper. The waveform is first put on a uniform 5 ps grid
-* because the solver cuts its step here and there, and a plain integral
-* over the uneven grid leaves about 1e-3 of each tone in the product bins,
-* which is where the products are.
+* Spectrum of the load voltage over 20 ns from 8 ns, on a uniform 1 ps grid
 let vload = v(loadp) - v(loadn)
 linearize vload
-let window = vload[2000,21999]
-let phase = 2*pi*1e7*time[2000,21999]
-foreach line 577 579 581 583
+let window = vload[8000,27999]
+let phase = 2*pi*5e7*time[8000,27999]
+foreach line 113 115 117 119
   let line_c = mean(window*cos($line*phase))
   let line_s = mean(window*sin($line*phase))
   let line_$line = 2*sqrt(line_c^2 + line_s^2)
@@ -58,16 +56,16 @@ end
 
 * per-tone power at the load and intercepts from each product
 let pavail_dbm = tone_dbm
-let p_low = 10*log10(line_579^2/200/1e-3)
-let p_high = 10*log10(line_581^2/200/1e-3)
-let im3_low = 10*log10(line_577^2/200/1e-3)
-let im3_high = 10*log10(line_583^2/200/1e-3)
+let p_low = 10*log10(line_115^2/200/1e-3)
+let p_high = 10*log10(line_117^2/200/1e-3)
+let im3_low = 10*log10(line_113^2/200/1e-3)
+let im3_high = 10*log10(line_119^2/200/1e-3)
 let gain_db = (p_low + p_high)/2 - pavail_dbm
 let im3_low_dbc = im3_low - p_low
 let im3_high_dbc = im3_high - p_high
 let iip3_low_dbm = pavail_dbm - im3_low_dbc/2
 let iip3_high_dbm = pavail_dbm - im3_high_dbc/2
-let iip3_dbm = (iip3_low_dbm + iip3_high_dbm)/2
+let iip3_dbm = iip3_low_dbm - (iip3_low_dbm - iip3_high_dbm)*(iip3_high_dbm lt iip3_low_dbm)
 echo "gain_db = $&gain_db"
 echo "im3_low_dbc = $&im3_low_dbc"
 echo "im3_high_dbc = $&im3_high_dbc"
