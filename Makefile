@@ -79,12 +79,17 @@ mismatch: all
 
 # Outside CI: the datasheet runs and their plots in doc/, and the model's
 # NF, P1dB and IIP3 against transistor runs, recorded in doc/model.rst
-.PHONY: datasheet model-check
+.PHONY: datasheet model-check step-linearity
 datasheet: all
 	$(PYTHON) doc/plots.py
 
 model-check: all
 	$(PYTHON) doc/plots.py --model-check
+
+# Outside CI: P1dB, two-tone IIP3 and the off switches' currents in both
+# gains at typical, recorded in doc/sizing.rst
+step-linearity: all
+	$(PYTHON) doc/step_linearity.py
 
 pending:
 	@cat signoff/pending
