@@ -5,6 +5,8 @@ pair_op: one side of lna_pair at the mirror's own bias, Cgs, Cgd, gm and Rg
 * Gate on vbias from lna_bias, drain at vdd less the 40 mV across the
 * windings. The 1 F bench cap holds vbias at AC ground for the Y parameters.
 Xbias iref vbias vbdet vdd 0 lna_bias
+Xref_p vbias 0 0 lna_pair_ref
+Xref_n vbias 0 0 lna_pair_ref
 Iref 0 iref 100u
 Cground vbias 0 1
 Vdd vdd 0 {vdd}

@@ -92,6 +92,8 @@ DETECTOR_WIDTH = 81.4
 JOG_Y = (3.0, 6.0)
 VBIAS_Y = (1.0, 2.2)
 VDD_RAIL = 2.0
+BIAS_VDD_W = 1.2
+BIAS_VBIAS_W = 1.0
 GDS = "build/gds/lna_core.gds"
 
 
@@ -177,47 +179,85 @@ def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
         via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
 
 
+# pair array: two rows of 2-finger units (A is p, B is n, R the reference),
+# common centroid, dummies at every row end, the two reference units
+# point-symmetric about the centre
+PATTERN = "ABBABAABABBABAAB"
+ROWS = ("-R" + PATTERN + "-", "-" + PATTERN + "R-")
+PITCH = 1.8
+UNIT_W = 1.32
+ACTIVE_H = 2.5
+ARRAY_X = 65.2
+ROW_Y = (6.9, 18.8)
+
+# zones measured from each row's outer and inner active edge, nearest first
+OUTER_GATE = (1.3, 4.58)
+INNER_SOURCE = (1.6, 3.2)
+SOURCE_W = 1.2
+DRAIN_RAILS = ((-0.2, 1.05), (1.3, 2.55))
+CONTACT_D = 0.5
+RING_D = 5.6
+TIE_D = 4.2
+STRIP_W = 0.3
+STUB_W = 0.6
+DRAIN_VIAS = 6
+SOURCE_VIAS = 2
+VIA_PITCH = 0.41
+LINK_W = 0.6
+
+# columns left of the array (the n side is their mirror image)
+CB_SIZE = 44.7
+RB_X, RB_Y, RB_L = 47.6, 22.5, 35.2
+CEX_SIZE, CEX_X, CEX_Y = 2.55, 47.15, 4.9
+SOURCE_X = (49.9, 54.3)
+OUT_X = (55.3, 59.3)
+GATE_BAR_X = (60.0, 61.64)
+VSS_X = (62.2, 63.2)
+RISER_X = (63.35, 63.95)
+TAP_X = 63.7
+CT_SIZE, CT_X, CT_Y = 8.0, 65.0, 35.4
+HEIGHT = 58.9
+TM1_W = 1.64
+TOP_VIA = 0.42
+
+
+def pair_rows():
+    """Each row's units as (kind, x), kind one of '-', 'p', 'n' and 'ref_p' or 'ref_n'."""
+    rows = []
+    for row, pattern in enumerate(ROWS):
+        units = []
+        for slot, letter in enumerate(pattern):
+            kind = {"-": "-", "A": "p", "B": "n", "R": "ref_p" if row == 0 else "ref_n"}[letter]
+            units.append((kind, ARRAY_X + slot * PITCH))
+        rows.append(units)
+    return rows
+
+
+def row_sides(row):
+    # Lower row has p nearest in every zone, upper row n, so the array is
+    # point-symmetric with p and n exchanged.
+    return ("p", "n") if row == 0 else ("n", "p")
+
+
+def pair_y(row, inner, d):
+    """y of a point d from a row's outer (inner=False) or inner active edge."""
+    low, high = ROW_Y[row], ROW_Y[row] + ACTIVE_H
+    if row == 0:
+        return high + d if inner else low - d
+    return low - d if inner else high + d
+
+
 def draw_pair(top, x0, y0):
-    # array: two identical rows of 2-finger units (A is p, B is n), common centroid
-    # in every group of eight and mirror image of itself with p and n exchanged
-    PATTERN = "ABBABAABABBABAAB"
-    PITCH = 1.8
-    UNIT_W = 1.32
-    ACTIVE_H = 2.5
-    ARRAY_X = 63.2
-    ROW_Y = (3.9, 14.0)
-    CONTACT_Y = (3.4, 17.0)
-    STRIP_W = 0.3
-
-    # rails, lower row first
-    GATE_RAILS = {"p": ((0.6, 1.4), (17.4, 18.2)), "n": ((2.2, 3.0), (19.0, 19.8))}
-    DRAIN_RAILS = {"p": ((3.9, 4.75), (14.0, 14.85)), "n": ((5.55, 6.4), (15.65, 16.5))}
-    SOURCE_RAILS = {"p": (10.5, 13.2), "n": (7.2, 9.9)}
-
-    # columns left of the array (the n side is their mirror image)
-    CB_SIZE = 44.7
-    RB_X, RB_Y, RB_L = 47.6, 9.6, 35.2
-    CEX_SIZE, CEX_X, CEX_Y = 2.55, 47.15, 3.7
-    SOURCE_X = (50.3, 53.3)
-    OUT_X = (54.3, 57.3)
-    GATE_BAR_X = (58.0, 59.64)
-    VSS_X = (60.2, 61.2)
-    TAP_X = 61.7
-    CT_SIZE, CT_X, CT_Y = 8.0, 63.0, 22.5
-
-    HEIGHT = 46.0
-    CENTRE = ARRAY_X + (17 * PITCH + UNIT_W) / 2
+    CENTRE = ARRAY_X + (len(ROWS[0]) - 1) * PITCH / 2 + UNIT_W / 2
     WIDTH = 2 * CENTRE
-    TM1_PAD = 0.82
 
     layout = top.layout()
     unit = pcell(layout, "nmos", model="sg13_lv_nmos", w="5u", l="0.13u", ng="2")
-    tap = pcell(layout, "ptap1", w="1u", l="2.5u")
     cb = pcell(layout, "cmim", model="cap_cmim", w=f"{CB_SIZE}u", l=f"{CB_SIZE}u")
     cex = pcell(layout, "cmim", model="cap_cmim", w=f"{CEX_SIZE}u", l=f"{CEX_SIZE}u")
     ct = pcell(layout, "cmim", model="cap_cmim", w=f"{CT_SIZE}u", l=f"{CT_SIZE}u")
     rb = pcell(layout, "rppd", model="res_rppd", w="0.5u", l=f"{RB_L}u", b="0")
-    rect, via, _, _ = frame(top, x0, y0)
+    rect, via, put, _ = frame(top, x0, y0)
 
     def both(layer, x1, y1, x2, y2):
         rect(layer, x1, y1, x2, y2)
@@ -228,104 +268,186 @@ def draw_pair(top, x0, y0):
         via(bottom, upper, WIDTH - x, y, columns, rows)
 
     def both_place(device, x, y, width):
-        place(top, device, x0 + x, y0 + y)
-        place(top, device, x0 + WIDTH - x - width, y0 + y)
+        put(device, x, y)
+        put(device, WIDTH - x - width, y)
 
-    def middle(rail):
-        return (rail[0] + rail[1]) / 2
+    def span(side, start, end):
+        """x range of a rail that starts at start on its own side and ends at end."""
+        return (start, end) if side == "p" else (WIDTH - end, WIDTH - start)
 
-    unit_x = [ARRAY_X + k * PITCH for k in range(18)]
-    kinds = "-" + PATTERN + "-"  # dummies at both ends
-    array_end = unit_x[16] + UNIT_W
-    strip_y = (ROW_Y[0], ROW_Y[1] + ACTIVE_H)
-
-    # units and dummies, lower row mirrored so both gate rows face outwards
-    for k, x in enumerate(unit_x):
-        place(top, unit, x0 + x, y0 + ROW_Y[1])
-        place(top, unit, x0 + x, y0 + ROW_Y[0] + ACTIVE_H, mirror=True)
-        for row, sign in ((0, -1), (1, 1)):
-            edge = ROW_Y[row] + (ACTIVE_H if row else 0)
-            rect("GatPoly", x + 0.34, edge + sign * 0.18, x + 0.98, edge + sign * 0.8)
-            via("GatPoly", "Metal1", x + 0.66, CONTACT_Y[row], 2, 1)
-
-    # gate stubs, each unit to the rail of its side on its row
-    for k in range(1, 17):
-        x = unit_x[k] + 0.66
-        side = "p" if kinds[k] == "A" else "n"
-        for row in (0, 1):
-            rail_y = middle(GATE_RAILS[side][row])
-            rect("Metal1", x - STRIP_W / 2, CONTACT_Y[row], x + STRIP_W / 2, rail_y)
-            via("Metal1", "Metal2", x, rail_y)
-
-    # drain stacks up to the drain rails over the active
-    for k in range(1, 17):
-        side = "p" if kinds[k] == "A" else "n"
-        for row in (0, 1):
-            x, y = unit_x[k] + 0.66, middle(DRAIN_RAILS[side][row])
-            via("Metal1", "Metal5", x, y, 1, 2)
-            for layer in ("Metal2", "Metal3"):
-                rect(layer, x - 0.15, y - 0.35, x + 0.15, y + 0.35)
-
-    # source strips run through the band between the rows
-    for k in range(1, 17):
-        x = unit_x[k]
-        side = "p" if kinds[k] == "A" else "n"
-        rail_y = middle(SOURCE_RAILS[side])
-        rect("Metal1", x - 0.07, strip_y[0], x + 0.23, strip_y[1])
-        rect("Metal1", x + 1.09, strip_y[0], x + 1.39, strip_y[1])
-        if kinds[k + 1] == kinds[k]:
-            rect("Metal1", x + 1.09, strip_y[0], unit_x[k + 1] + 0.23, strip_y[1])
-        via("Metal1", "Metal3", x + 0.08, rail_y, 1, 6)
-        via("Metal1", "Metal3", x + 1.24, rail_y, 1, 6)
-
-    # rails, each running from its own side's strap to the far end of the array
-    for rails, layers, start in (
-            (GATE_RAILS, ("Metal2",), GATE_BAR_X[0] + 0.47),
-            (DRAIN_RAILS, ("Metal3", "Metal4", "Metal5"), OUT_X[0]),
-            ({side: (rail,) for side, rail in SOURCE_RAILS.items()}, ("Metal2", "Metal3"), SOURCE_X[0])):
+    def hrail(layers, side, start, end, y, width):
+        x1, x2 = span(side, start, end)
         for layer in layers:
-            for low, high in rails["p"]:
-                rect(layer, start, low, array_end, high)
-            for low, high in rails["n"]:
-                rect(layer, WIDTH - array_end, low, WIDTH - start, high)
+            rect(layer, x1, y - width / 2, x2, y + width / 2)
 
-    # dummies and substrate ties on vss
+    rows = pair_rows()
+    array_end = rows[0][-1][1] + UNIT_W
+    gate_start = GATE_BAR_X[0]
+    metals = ("Metal3", "Metal4", "Metal5")
+
+    # units, lower row mirrored so both rows face the band with their sources
+    for row, units in enumerate(rows):
+        for kind, x in units:
+            if row:
+                put(unit, x, ROW_Y[1])
+            else:
+                put(unit, x, ROW_Y[0] + ACTIVE_H, mirror=True)
+
+    # gate contacts, 2x2 on the outer poly end
+    for row, units in enumerate(rows):
+        for kind, x in units:
+            rect("GatPoly", x + 0.34, pair_y(row, False, 0.18), x + 0.98, pair_y(row, False, 0.82))
+            via("GatPoly", "Metal1", x + 0.66, pair_y(row, False, CONTACT_D), 2, 2)
+
+    # drain strips, a Via1 column down each drain into Metal2
+    for row, units in enumerate(rows):
+        y_low, y_high = ROW_Y[row], ROW_Y[row] + ACTIVE_H
+        for kind, x in units:
+            if kind == "-":
+                continue
+            middle = x + 0.66
+            rect("Metal1", middle - STRIP_W / 2, y_low, middle + STRIP_W / 2, y_high)
+            via("Metal1", "Metal2", middle, y_low + ACTIVE_H / 2, 1, DRAIN_VIAS)
+            d1, d2 = pair_y(row, False, -DRAIN_RAILS[0][0]), pair_y(row, False, -DRAIN_RAILS[1][1])
+            rect("Metal2", middle - STRIP_W / 2, min(d1, d2), middle + STRIP_W / 2, max(d1, d2))
+
+    # drain rails over each row, Metal3 to Metal5, fed into the strap
     for row in (0, 1):
-        y = ROW_Y[row]
-        both_place(tap, TAP_X, y, 1.0)
-        both("Metal1", VSS_X[1], y + 0.1, TAP_X + 0.5, y + 2.4)
-        both("Metal1", TAP_X + 0.5, y + 0.1, ARRAY_X + 1.25, y + 2.4)
-        both("Metal1", VSS_X[1], CONTACT_Y[row] - 0.15, ARRAY_X + 0.96, CONTACT_Y[row] + 0.15)
+        for side, (near, far) in zip(row_sides(row), DRAIN_RAILS):
+            y1, y2 = pair_y(row, False, -near), pair_y(row, False, -far)
+            y = (y1 + y2) / 2
+            hrail(metals, side, OUT_X[0], array_end, y, abs(y2 - y1))
+            strap_x = (OUT_X[0] + OUT_X[1]) / 2
+            via("Metal3", "Metal5", strap_x if side == "p" else WIDTH - strap_x, y, 8, 2)
+            for kind, x in rows[row]:
+                if kind == side:
+                    via("Metal2", "Metal5", x + 0.66, y, 1, 2)
+
+    # source strips into the band, each to its own side's rail
+    for row, units in enumerate(rows):
+        edge = pair_y(row, True, 0.0)
+        near, far = row_sides(row)
+        for kind, x in units:
+            if kind == "-":
+                continue
+            side = kind[-1]
+            y = pair_y(row, True, INNER_SOURCE[0 if side == near else 1])
+            for strip in (x + 0.08, x + 1.24):
+                y_low, y_high = ROW_Y[row], ROW_Y[row] + ACTIVE_H
+                rect("Metal1", strip - STRIP_W / 2, y_low, strip + STRIP_W / 2, y_high)
+                rect("Metal1", strip - STRIP_W / 2, min(edge, y + 0.35), strip + STRIP_W / 2,
+                     max(edge, y - 0.35))
+                via("Metal1", "Metal5", strip, y, 1, SOURCE_VIAS)
+                rect("Metal2", strip - 0.15, y - 0.35, strip + 0.15, y + 0.35)
+
+    # source rails, Metal3 to Metal5, down to Metal2 and Metal3 under the drain strap
+    for row in (0, 1):
+        zone = sorted(pair_y(row, True, d) for d in (INNER_SOURCE[0] - SOURCE_W / 2,
+                                                     INNER_SOURCE[1] + SOURCE_W / 2))
+        for side, d in zip(row_sides(row), INNER_SOURCE):
+            y = pair_y(row, True, d)
+            hrail(metals, side, GATE_BAR_X[0] + 0.5, array_end, y, SOURCE_W)
+            x1, x2 = span(side, SOURCE_X[0], GATE_BAR_X[1])
+            # The Metal4 and Metal5 rails stop short of the drain strap, so
+            # under it the source runs on Metal2 and Metal3 over the whole zone.
+            for layer in ("Metal2", "Metal3"):
+                rect(layer, x1, zone[0], x2, zone[1])
+            junction = GATE_BAR_X[0] + 1.0
+            via("Metal2", "Metal5", junction if side == "p" else WIDTH - junction, y, 2, 2)
+            strap = (SOURCE_X[0] + SOURCE_X[1]) / 2
+            via("Metal2", "Metal5", strap if side == "p" else WIDTH - strap, (zone[0] + zone[1]) / 2, 8, 6)
+
+    # gate stubs, Metal1 to TopMetal1 at each unit
+    for row, units in enumerate(rows):
+        near, far = row_sides(row)
+        for kind, x in units:
+            if kind not in ("p", "n"):
+                continue
+            middle = x + 0.66
+            pad = pair_y(row, False, CONTACT_D)
+            y = pair_y(row, False, OUTER_GATE[0 if kind == near else 1])
+            rect("Metal1", middle - STUB_W / 2, min(pad, y), middle + STUB_W / 2, max(pad, y))
+            via("Metal1", "Metal5", middle, y, 3, 2)
+            rect("Metal5", middle - 0.73, y - 0.31, middle + 0.73, y + 0.31)
+            for offset in (-0.42, 0.42):
+                rect("TopVia1", middle + offset - TOP_VIA / 2, y - TOP_VIA / 2,
+                     middle + offset + TOP_VIA / 2, y + TOP_VIA / 2)
+
+    # gate rails on TopMetal1 alone
+    # Stacked Metal3 to Metal5 rails and a second set of rails in the band cut
+    # the resistance further but added 40 to 90 fF to each gate, which moved
+    # the input match down to 4.2 to 4.9 GHz. TopMetal1 sits far above the
+    # drain and source rails, so it carries the gate for little capacitance.
+    for row in (0, 1):
+        for side, d in zip(row_sides(row), OUTER_GATE):
+            hrail(("TopMetal1",), side, gate_start, array_end, pair_y(row, False, d), TM1_W)
+
+    # gate bar down the outer strips' ends, and the link from Cb on the
+    # lower strip's level
+    outer = [pair_y(row, False, d) for row in (0, 1) for d in OUTER_GATE]
+    both("TopMetal1", GATE_BAR_X[0], min(outer) - TM1_W / 2, GATE_BAR_X[1], max(outer) + TM1_W / 2)
+    link_y = pair_y(0, False, OUTER_GATE[0])
+    both("TopMetal1", CB_SIZE + 0.3, link_y - TM1_W / 2, GATE_BAR_X[0], link_y + TM1_W / 2)
+
+    # reference units, gate to drain on Metal1, out to the vbias riser on Metal2
+    riser = (RISER_X[0] + RISER_X[1]) / 2
+    for row, units in enumerate(rows):
+        for kind, x in units:
+            if not kind.startswith("ref"):
+                continue
+            middle = x + 0.66
+            y1, y2 = sorted((pair_y(row, False, CONTACT_D), pair_y(row, True, 0.0)))
+            rect("Metal1", middle - STRIP_W / 2, y1, middle + STRIP_W / 2, y2)
+            y = ROW_Y[row] + ACTIVE_H / 2
+            end = riser if kind == "ref_p" else WIDTH - riser
+            rect("Metal2", min(end, middle) - LINK_W / 2, y - LINK_W / 2, max(end, middle) + 0.15, y + LINK_W / 2)
+    vbias_y = 58.2
+    for row, (x1, x2) in ((0, RISER_X), (1, (WIDTH - RISER_X[1], WIDTH - RISER_X[0]))):
+        rect("Metal2", x1, ROW_Y[row] + ACTIVE_H / 2 - 0.3, x2, vbias_y)
+
+    # guard ring and the tie strip through the band, dummies shorted to it
+    ring_low, ring_high = pair_y(0, False, RING_D + 1.0), pair_y(1, False, RING_D + 1.0)
+    inside = (TAP_X + 1.0, WIDTH - TAP_X - 1.0)
+    tie_y = pair_y(0, True, TIE_D)
+    side_tap = pcell(layout, "ptap1", w="1u", l=f"{ring_high - ring_low:.2f}u")
+    cross_tap = pcell(layout, "ptap1", w=f"{inside[1] - inside[0]:.2f}u", l="1u")
+    both_place(side_tap, TAP_X, ring_low, 1.0)
+    for y in (ring_low, tie_y, ring_high - 1.0):
+        put(cross_tap, inside[0], y)
+        rect("Metal1", TAP_X, y + 0.08, WIDTH - TAP_X, y + 0.92)
+    both("Metal1", TAP_X + 0.08, ring_low, TAP_X + 0.92, ring_high)
+    both("Metal1", VSS_X[0], ring_low, TAP_X + 0.5, ring_high)
+    for row, units in enumerate(rows):
+        y1, y2 = sorted((pair_y(row, False, 0.8), pair_y(row, True, 0.0)))
+        for kind, x in (units[0], units[-1]):
+            if x < CENTRE:
+                rect("Metal1", TAP_X + 0.5, y1, x + 1.25, y2)
+            else:
+                rect("Metal1", x + 0.07, y1, WIDTH - TAP_X - 0.5, y2)
+
+    # vss straps, and across the top
     both("Metal1", VSS_X[0], 0, VSS_X[1], HEIGHT)
-    rect("Metal1", VSS_X[0], 43.6, WIDTH - VSS_X[0], 44.4)
+    rect("Metal1", VSS_X[0], HEIGHT - 2.4, WIDTH - VSS_X[0], HEIGHT - 1.6)
 
     # source straps to the bottom edge
+    source_top = max(pair_y(row, True, INNER_SOURCE[1] + SOURCE_W / 2) for row in (0, 1))
+    source_top = max(source_top, pair_y(1, True, INNER_SOURCE[0] - SOURCE_W / 2))
     for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        both(layer, SOURCE_X[0], 0, SOURCE_X[1], SOURCE_RAILS["p"][1])
-    for y in (1.5, 5.0, 8.5, 12.0):
-        both_via("Metal2", "Metal5", middle(SOURCE_X), y, 6, 6)
+        both(layer, SOURCE_X[0], 0, SOURCE_X[1], source_top)
+    for y in (1.5, 4.0, 6.5, 9.0):
+        both_via("Metal2", "Metal5", (SOURCE_X[0] + SOURCE_X[1]) / 2, y, 8, 6)
 
-    # drain straps to the top edge
+    # drain straps to the top edge, Metal4 and Metal5
+    drain_low = pair_y(0, False, -DRAIN_RAILS[0][0])
     for layer in ("Metal4", "Metal5"):
-        both(layer, OUT_X[0], DRAIN_RAILS["p"][0][0], OUT_X[1], HEIGHT)
-    for y in (4.4, 14.5, 20.0, 26.0, 32.0, 38.0, 44.0):
-        both_via("Metal4", "Metal5", middle(OUT_X), y, 6, 2)
-
-    # gate bar on TopMetal1, joined to both gate rails and across to Cb
-    bar_x = middle(GATE_BAR_X)
-    for rail in GATE_RAILS["p"]:
-        via("Metal2", "TopMetal1", bar_x, middle(rail), 2, 2)
-    for rail in GATE_RAILS["n"]:
-        via("Metal2", "TopMetal1", WIDTH - bar_x, middle(rail), 2, 2)
-    rail_ends = [middle(rail) for rails in GATE_RAILS.values() for rail in rails]
-    bar_low, bar_high = min(rail_ends) - TM1_PAD, max(rail_ends) + TM1_PAD
-    both("TopMetal1", GATE_BAR_X[0], bar_low, GATE_BAR_X[1], bar_high)
-    both("TopMetal1", CB_SIZE + 0.3, 2.1, GATE_BAR_X[1], 2.1 + 2 * TM1_PAD)
+        both(layer, OUT_X[0], drain_low, OUT_X[1], HEIGHT)
+    for y in (30.0, 36.0, 42.0, 48.0, 54.0, HEIGHT - 1.2):
+        both_via("Metal4", "Metal5", (OUT_X[0] + OUT_X[1]) / 2, y, 8, 2)
 
     # DC blocks, bottom plate on gin
     both_place(cb, 0.6, 0.6, CB_SIZE)
 
-    # neutralization trim, bottom plate merged into the source strap
+    # neutralization trim, top plate on the Cb link, bottom plate merged into the source strap
     both_place(cex, CEX_X, CEX_Y, CEX_SIZE)
     both("Metal5", CEX_X - 0.6, CEX_Y - 0.6, SOURCE_X[0], CEX_Y + CEX_SIZE + 0.6)
 
@@ -335,19 +457,19 @@ def draw_pair(top, x0, y0):
     gate_y = RB_Y - 0.85
     both("Metal1", RB_X + 0.02, gate_y, RB_X + 0.48, RB_Y - 0.13)
     both_via("Metal1", "TopMetal1", rb_x, gate_y, 2, 2)
-    both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_PAD, rb_x + TM1_PAD, gate_y + TM1_PAD)
-    vbias_y = 45.3
+    both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_W / 2, rb_x + TM1_W / 2, gate_y + TM1_W / 2)
     both("Metal1", RB_X + 0.02, RB_Y + RB_L + 0.13, RB_X + 0.48, vbias_y + 0.1)
     both_via("Metal1", "Metal2", rb_x, vbias_y)
     rect("Metal2", rb_x - 0.3, vbias_y - 0.3, WIDTH - rb_x + 0.3, vbias_y + 0.3)
 
     # tank caps, top plate to the drain strap, bottom plate to the vss strap
     both_place(ct, CT_X, CT_Y, CT_SIZE)
-    link_y = CT_Y + 1.0
-    both_via("Metal5", "TopMetal1", middle(OUT_X), link_y)
-    both("TopMetal1", middle(OUT_X) - TM1_PAD, link_y - TM1_PAD, CT_X + 1.0, link_y + TM1_PAD)
-    both("Metal5", VSS_X[0] + 0.15, 26.0, CT_X - 0.6, 27.5)
-    both_via("Metal1", "Metal5", middle(VSS_X), 26.75, 2, 2)
+    link = CT_Y + 1.0
+    out_middle = (OUT_X[0] + OUT_X[1]) / 2
+    both_via("Metal5", "TopMetal1", out_middle, link)
+    both("TopMetal1", out_middle - TM1_W / 2, link - TM1_W / 2, CT_X + 1.0, link + TM1_W / 2)
+    both("Metal5", VSS_X[0] + 0.15, CT_Y + 3.5, CT_X - 0.6, CT_Y + 5.0)
+    both_via("Metal1", "Metal5", (VSS_X[0] + VSS_X[1]) / 2, CT_Y + 4.25, 2, 2)
 
     def mirrored(x1, y1, x2, y2):
         return (WIDTH - x2, y1, WIDTH - x1, y2)
@@ -532,9 +654,7 @@ def draw_bias(top, x0, y0):
     TAIL_DIODE_X = 3.0
     MIRROR_X = 18.0
     MIRROR_FINGERS = 4
-    REF_X = 60.0
-    REF_FINGERS = 4
-    REF_PITCH = 0.51
+    VBIAS_X = 61.68
 
     # pMOS row in one NWell, gate bars below
     PROW_Y = 9.0
@@ -605,28 +725,6 @@ def draw_bias(top, x0, y0):
     via("Metal1", "Metal2", input_drains[-1], NROW_Y + 4.44)
     rect("Metal2", input_drains[-1] - 0.2, NROW_Y + 4.24, width, NROW_Y + 4.64)
 
-    # reference diode, shorted dummy finger at each end
-    ref = pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{2.5 * (REF_FINGERS + 2)}u", l="0.13u",
-                ng=str(REF_FINGERS + 2))
-    put(ref, REF_X, NROW_Y)
-    ref_strips = [REF_X + 0.15 + k * REF_PITCH for k in range(REF_FINGERS + 3)]
-    ref_drains = ref_strips[2:-2:2]
-    for x in ref_strips:
-        if x not in ref_drains:
-            rect("Metal1", x - 0.08, 0.5, x + 0.08, NROW_Y + 0.1)
-    for dummy in (ref_strips[0] + 0.255, ref_strips[-2] + 0.255):
-        rect("GatPoly", dummy - 0.065, NROW_Y - 0.7, dummy + 0.065, NROW_Y - 0.18)
-        via("GatPoly", "Metal1", dummy, NROW_Y - 0.55)
-        rect("Metal1", dummy - 0.33, 0.5, dummy + 0.33, NROW_Y - 0.35)
-    rect("GatPoly", ref_strips[1] + 0.19, NROW_Y + 2.68, ref_strips[-2] - 0.19, NROW_Y + 3.2)
-    for x in ref_drains:
-        rect("Metal1", x - 0.08, NROW_Y + 2.4, x + 0.08, NROW_Y + 2.94)
-        gate_contact(x, NROW_Y + 2.94)
-    vbias_x = (ref_drains[0] + ref_drains[-1]) / 2
-    rect("Metal1", ref_drains[0] - 0.15, NROW_Y + 2.78, ref_drains[-1] + 0.15, NROW_Y + 3.1)
-    via("Metal1", "Metal3", vbias_x, NROW_Y + 2.94, 2, 1)
-    rect("Metal2", vbias_x - 0.5, NROW_Y + 2.79, vbias_x + 0.5, NROW_Y + 3.09)
-
     # pMOS tail leg, Mpd then Mpm on one diffusion
     small = pcell(layout, "pmos", model="sg13_lv_pmos", w="4u", l="1u", ng="2")
     put(small, LEG_X, PROW_Y)
@@ -686,10 +784,11 @@ def draw_bias(top, x0, y0):
     rect("NWell", LEG_X - 0.31, PROW_Y - 0.31, row_end + 0.31, NTAP_Y + 1.24)
     rect("Metal1", LEG_X, NTAP_Y + 0.08, row_end, NTAP_Y + 0.92)
     via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
-    rect("Metal3", VDD_X - 0.6, NTAP_Y + 0.1, VDD_X + 0.6, height)
+    rect("Metal3", VDD_X - BIAS_VDD_W / 2, NTAP_Y + 0.1, VDD_X + BIAS_VDD_W / 2, height)
 
-    # vbias from the bottom edge through the ref and output row to its cap
-    rect("Metal3", vbias_x - 0.5, 0, vbias_x + 0.5, CAP_Y - 1.0)
+    # vbias from the bottom edge through the output row to its cap
+    vbias_x = VBIAS_X
+    rect("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, CAP_Y - 1.0)
     via("Metal2", "Metal3", vbias_x, PROW_Y + sum(VBIAS_BUS) / 2, 2, 3)
 
     # vbdet from the tail diode to the pMOS leg, its cap and the side edge
@@ -707,12 +806,72 @@ def draw_bias(top, x0, y0):
 
     return {
         "iref": port("Metal2", width - 1.0, NROW_Y + 4.24, width, NROW_Y + 4.64),
-        "vbias": port("Metal3", vbias_x - 0.5, 0, vbias_x + 0.5, 1.0),
+        "vbias": port("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, 1.0),
         "vbdet": port("Metal2", 0, VBDET_PORT_Y, 1.0, VBDET_PORT_Y + 0.4),
-        "vdd": port("Metal3", VDD_X - 0.6, height - 1.0, VDD_X + 0.6, height),
+        "vdd": port("Metal3", VDD_X - BIAS_VDD_W / 2, height - 1.0, VDD_X + BIAS_VDD_W / 2, height),
         "vss": port("Metal1", width - STRAP_W, 0, width, height),
         "bbox": (x0, y0, x0 + width, y0 + height),
     }
+
+
+# DC current density at the kit's limits (technology LEF, DCCURRENTDENSITY)
+LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "Via": 0.4}
+
+
+def current_table(pair_ma, ref_ma, supply_ma):
+    """Rows of (segment, layer, width or cuts, current, density, limit) for the high-current paths."""
+    # each row holds half a side's units, so a side has len(PATTERN) of them
+    unit_ma = pair_ma / len(PATTERN)
+    finger_ma = unit_ma / 2
+    row_ma = pair_ma / 2
+    drain_w = DRAIN_RAILS[0][1] - DRAIN_RAILS[0][0]
+    source_zone = INNER_SOURCE[1] - INNER_SOURCE[0] + SOURCE_W
+    strap_w = OUT_X[1] - OUT_X[0]
+    source_strap_w = SOURCE_X[1] - SOURCE_X[0]
+    metals = ("Metal3", "Metal4", "Metal5")
+    rows = [
+        ("unit drain strip between Via1 cuts", "Metal1", STRIP_W, unit_ma * VIA_PITCH / ACTIVE_H),
+        ("unit drain strip", "Metal2", STRIP_W, unit_ma),
+        ("unit drain Via1 column", "Via", DRAIN_VIAS, unit_ma),
+        ("unit drain Via2 to its rail", "Via", 2, unit_ma),
+    ]
+    rows += [(f"drain rail of one row ({layer}, a third)", layer, drain_w, row_ma / 3) for layer in metals]
+    rows += [
+        ("drain strap at the pin (Metal5 alone)", "Metal5", strap_w, pair_ma),
+        ("finger source strip into the band", "Metal1", STRIP_W, finger_ma),
+        ("finger source Via1", "Via", SOURCE_VIAS, finger_ma),
+    ]
+    rows += [(f"source rail of one row with a reference unit ({layer}, a third)", layer, SOURCE_W,
+              (row_ma + ref_ma / 2) / 3) for layer in metals]
+    rows += [(f"source under the drain strap ({layer}, a half)", layer, source_zone,
+              (row_ma + ref_ma / 2) / 2) for layer in ("Metal2", "Metal3")]
+    rows += [
+        ("source strap at the pin (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
+        ("reference unit drain strip", "Metal2", STRIP_W, ref_ma / 2),
+        ("reference link and riser", "Metal2", LINK_W, ref_ma / 2),
+        ("vbias across the channel", "Metal2", VBIAS_Y[1] - VBIAS_Y[0], ref_ma),
+        ("vbias riser in the bias block", "Metal3", BIAS_VBIAS_W, ref_ma),
+        ("vdd riser into the bias block", "Metal3", BIAS_VDD_W, supply_ma),
+        ("vdd rail over detector and bias", "Metal4", VDD_RAIL, supply_ma),
+    ]
+    table = []
+    for name, layer, size, current in rows:
+        limit = LIMITS[layer]
+        density = current / size
+        table.append((name, layer, size, current, density, limit))
+    return table
+
+
+def print_currents(pair_ma, ref_ma, supply_ma):
+    print(f"{'segment':62} {'layer':7} {'width um':>9} {'mA':>7} {'mA/um':>7} {'limit':>6}")
+    worst = 0.0
+    for name, layer, size, current, density, limit in current_table(pair_ma, ref_ma, supply_ma):
+        if layer == "Via":
+            print(f"{name:62} {layer:7} {size:6d} cut {current:7.3f} {density:7.3f} {limit:6.1f}  per cut")
+        else:
+            print(f"{name:62} {layer:7} {size:9.2f} {current:7.3f} {density:7.3f} {limit:6.1f}")
+        worst = max(worst, density / limit)
+    print(f"worst density against its limit: {worst:.2f}")
 
 
 def picture(gds, png):
@@ -729,7 +888,13 @@ def picture(gds, png):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Draw lna_core into build/gds/lna_core.gds.")
     parser.add_argument("--png", help="also write a picture of the layout")
+    parser.add_argument("--currents", nargs=3, type=float, metavar=("PAIR_MA", "REF_MA", "SUPPLY_MA"),
+                        help="print the current density of every high-current segment for one pair "
+                             "side's current, the reference's and the bias block's supply current")
     args = parser.parse_args()
+    if args.currents:
+        print_currents(*args.currents)
+        sys.exit(0)
     write(draw_core(), GDS)
     if args.png:
         picture(GDS, args.png)

@@ -4,6 +4,7 @@
 from pathlib import Path
 
 FINGERS = 32
+REF_FINGERS = 2
 FINGER_W = "2.5u"
 LENGTH = "0.13u"
 
@@ -16,14 +17,27 @@ HEADER = """\
 .subckt lna_pair_half d g s b
 """
 
-BODY = """\
+REF = """\
 .ends lna_pair_half
+
+* Reference unit, one of the pair's own 2-finger units as a diode. One sits
+* at each end of the array and returns through that side's source, so the
+* four reference fingers see the pair's own diffusion and source drop.
+.subckt lna_pair_ref d s b
+"""
+
+BODY = """\
+.ends lna_pair_ref
 
 .subckt lna_pair gin_p gin_n src_p src_n rf_outp rf_outn vbias vss
 
-* pair, {fingers} x {width}m per side, about 7 mA each
+* pair, {fingers} x {width}m per side, about 6.3 mA each
 Xhalf_p rf_outp gate_p src_p vss lna_pair_half
 Xhalf_n rf_outn gate_n src_n vss lna_pair_half
+
+* reference, 4 fingers against 32 a side with the bias block's 1:8 mirror
+Xref_p vbias src_p vss lna_pair_ref
+Xref_n vbias src_n vss lna_pair_ref
 
 * DC blocks, 3 pF (about 9 ohm at 5.8 GHz)
 * The bottom plate (minus) faces gin, so its substrate parasitic after
@@ -42,7 +56,7 @@ XCex_n gate_n src_n cap_cmim w=2.55u l=2.55u
 
 * tank caps, 100 fF
 * Small, because the detector followers put 240 fF on each drain and the
-* drawn wiring adds more. Ct keeps 60 fF for extraction.
+* drawn wiring adds more.
 XCt_p rf_outp vss cap_cmim w=8u l=8u
 XCt_n rf_outn vss cap_cmim w=8u l=8u
 
@@ -54,6 +68,9 @@ def main():
     lines = [HEADER]
     for index in range(1, FINGERS + 1):
         lines.append(f"XM{index} d g s b sg13_lv_nmos w={FINGER_W} l={LENGTH} ng=1 rfmode=1\n")
+    lines.append(REF)
+    for index in range(1, REF_FINGERS + 1):
+        lines.append(f"XM{index} d d s b sg13_lv_nmos w={FINGER_W} l={LENGTH} ng=1 rfmode=1\n")
     lines.append(BODY.format(fingers=FINGERS, width=FINGER_W))
     out = Path(__file__).with_name("lna_pair.spice")
     out.write_text("".join(lines))

@@ -1,4 +1,4 @@
-* lna_bias: pair reference, vbias bypass and detector tail bias
+* lna_bias: pair bias mirror, vbias bypass and detector tail bias
 
 .subckt lna_bias iref vbias vbdet vdd vss
 
@@ -17,11 +17,7 @@ XMpo6 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMpo7 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMpo8 vbias pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
-* reference diode, 4 of the pair's own fingers
-XMref1 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-XMref2 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-XMref3 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-XMref4 vbias vbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+* The reference diode that vbias feeds is in lna_pair, inside the pair's array.
 
 * vbias bypass, 5.1 pF
 XCbias vbias vss cap_cmim w=58u l=58u
