@@ -77,6 +77,30 @@ mismatch: all
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 100; \
 	done 2>&1 | tee build/records/mismatch.log
 
+# Outside CI: the core's wiring resistance. The sparams and noise benches run
+# at typical on the C-only sign-off netlist and on an RC extraction of the
+# same layout, and the figures are printed side by side.
+RC_CONFIG := build/rc/lna_rc.toml
+RC_FIGURES := s21_db s11_db s12_db nf_db
+
+.PHONY: rc-check
+rc-check: all
+	mkdir -p build/rc build/records
+	# The noise shares post finds no pair devices by name in the RC netlist,
+	# so the copy drops it and keeps the deck's own nf_db.
+	sed -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/fustic_lane.noise_shares/d' $(CONFIG) > $(RC_CONFIG)
+	test $$(grep -c '^parasitics = "rc"' $(RC_CONFIG)) = 1
+	for config in $(CONFIG) $(RC_CONFIG); do \
+	    for bench in sparams noise; do \
+	        signoff sim $$config $$bench --corner typical --samples 0 | grep "^$$bench typical:" | sed "s|^|$$config |"; \
+	    done; \
+	done > build/records/rc_check.log
+	awk 'BEGIN { split("$(RC_FIGURES)", names, " ") } \
+	    { gsub(",", ""); for (i = 4; i <= NF; i++) { split($$i, pair, "="); value[$$1, pair[1]] = pair[2] } } \
+	    END { printf "%-8s %10s %10s %10s\n", "figure", "C only", "RC", "RC - C"; \
+	          for (k = 1; k in names; k++) { c = value["$(CONFIG)", names[k]]; r = value["$(RC_CONFIG)", names[k]]; \
+	              printf "%-8s %10.3f %10.3f %10.3f\n", names[k], c, r, r - c } }' build/records/rc_check.log
+
 # Outside CI: the datasheet runs and their plots in doc/, and the model's
 # NF, P1dB and IIP3 against transistor runs, recorded in doc/model.rst
 .PHONY: datasheet model-check
