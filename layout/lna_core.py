@@ -376,6 +376,8 @@ def draw_detector(top, x0, y0):
     # P and N follow rf_outp and rf_outn, R is a replica, common centroid
     PATTERN = "PRNR" * 5 + "RNRP" * 5
     ROW_Y = 9.0
+    # dummy unit at each end, gate on vss and both diffusions on vdd
+    ROW = "D" + PATTERN + "D"
 
     # midpoint resistors, 4 stripes of 23.21 um (95 um in the model)
     RES_L = "23.21u"
@@ -384,10 +386,15 @@ def draw_detector(top, x0, y0):
     RES_TOP = 4.94
 
     # gate buses below the row and output buses over it
+    # The P and N buses each have the CM bus on one side and a vss shield on
+    # the other, and every gate stub, riser and jog spans the whole band, so
+    # rf_outp and rf_outn see mirror images of each other about CM_Y.
     BUS_W = 0.4
     CM_Y = 6.6
     RF_OUTN_Y = 5.6
     RF_OUTP_Y = 7.6
+    SHIELD_Y = (4.6, 8.6)
+    BAND = (4.8, 8.4)
     VDD_BUS = (0.6, 2.6)
     DET_BUS = (3.8, 5.3)
     REP_BUS = (6.5, 8.0)
@@ -421,31 +428,42 @@ def draw_detector(top, x0, y0):
     rect("Metal1", 0, HEIGHT - STRAP_W, WIDTH, HEIGHT)
     rect("Metal1", 0, 0, STRAP_W, HEIGHT)
     rect("Metal1", WIDTH - STRAP_W, 0, WIDTH, HEIGHT)
-    tie = pcell(layout, "ptap1", w=f"{WIDTH - 2.6:.2f}u", l="1u")
-    put(tie, 1.3, 0)
-    put(tie, 1.3, TIE_Y)
+    tie = pcell(layout, "ptap1", w=f"{WIDTH - 2.0:.2f}u", l="1u")
+    put(tie, 1.0, TIE_Y)
     rect("Metal1", 0, TIE_Y + 0.1, WIDTH, TIE_Y + 0.9)
+
+    # guard ring under the straps
+    across = pcell(layout, "ptap1", w=f"{WIDTH:.2f}u", l="1u")
+    side = pcell(layout, "ptap1", w="1u", l=f"{HEIGHT - 2.0:.2f}u")
+    put(across, 0, 0)
+    put(across, 0, HEIGHT - 1.0)
+    put(side, 0, 1.0)
+    put(side, WIDTH - 1.0, 1.0)
 
     # followers, drains outside and source in the middle of each unit
     unit = pcell(layout, "nmos", model="sg13_lv_nmos", w=FOLLOWER_W, l=FOLLOWER_L, ng="2")
-    row_x = centre - (len(PATTERN) * UNIT_PITCH + 0.3) / 2
+    row_x = centre - (len(ROW) * UNIT_PITCH + 0.3) / 2
     gate_bus = {"P": RF_OUTP_Y, "N": RF_OUTN_Y, "R": CM_Y}
-    source_bus = {"P": DET_BUS, "N": DET_BUS, "R": REP_BUS}
-    for index, kind in enumerate(PATTERN):
+    source_bus = {"P": DET_BUS, "N": DET_BUS, "R": REP_BUS, "D": VDD_BUS}
+    for index, kind in enumerate(ROW):
         x = row_x + index * UNIT_PITCH
         put(unit, x, ROW_Y)
         middle = x + 0.73
         rect("GatPoly", x + 0.34, ROW_Y - 0.8, x + 1.12, ROW_Y - 0.18)
         via("GatPoly", "Metal1", middle, ROW_Y - 0.6)
-        rect("Metal1", middle - 0.1, gate_bus[kind] - 0.1, middle + 0.1, ROW_Y - 0.6)
-        via("Metal1", "Metal2", middle, gate_bus[kind])
+        if kind == "D":
+            rect("Metal1", middle - 0.15, ROW_Y - 0.8, middle + 0.15, ROW_Y - 0.4)
+            via("Metal1", "Metal2", middle, ROW_Y - 0.6)
+        else:
+            rect("Metal1", middle - 0.1, BAND[0], middle + 0.1, BAND[1])
+            via("Metal1", "Metal2", middle, gate_bus[kind])
         low, high = source_bus[kind]
         via("Metal1", "Metal2", middle, ROW_Y + (low + high) / 2, 1, 3)
-    for strip in range(len(PATTERN) + 1):
+    for strip in range(len(ROW) + 1):
         x = row_x + 0.15 + strip * UNIT_PITCH
         via("Metal1", "Metal2", x, ROW_Y + sum(VDD_BUS) / 2, 1, 4)
 
-    row_end = row_x + len(PATTERN) * UNIT_PITCH + 0.3
+    row_end = row_x + len(ROW) * UNIT_PITCH + 0.3
     for low, high in (VDD_BUS, DET_BUS, REP_BUS):
         rect("Metal2", row_x, ROW_Y + low, row_end, ROW_Y + high)
 
@@ -462,18 +480,24 @@ def draw_detector(top, x0, y0):
         jog = centre + side * (centre - left_x + 1.65)
         cm_pad = res_y - 0.25
         rf_pad = res_y - 2.29
-        rect("Metal1", pad - 0.15, cm_pad, pad + 0.15, CM_Y)
+        rect("Metal1", pad - 0.15, cm_pad, pad + 0.15, BAND[1])
         via("Metal1", "Metal2", pad, CM_Y)
         rect("Metal1", pad, rf_pad - 0.23, jog, rf_pad + 0.23)
-        rect("Metal1", jog - 0.15, rf_pad - 0.23, jog + 0.15, rf_y)
+        rect("Metal1", jog - 0.15, rf_pad - 0.23, jog + 0.15, BAND[1])
         via("Metal1", "Metal2", jog, rf_y)
     for y in (RF_OUTN_Y, CM_Y, RF_OUTP_Y):
         rect("Metal2", bus_x, y - BUS_W / 2, WIDTH - bus_x, y + BUS_W / 2)
 
+    # shields on vss, out to the side straps
+    for y in SHIELD_Y:
+        rect("Metal2", 0.2, y - BUS_W / 2, WIDTH - 0.2, y + BUS_W / 2)
+        via("Metal1", "Metal2", 0.5, y)
+        via("Metal1", "Metal2", WIDTH - 0.5, y)
+
     # rf_outp and rf_outn down to the bottom edge
     for side, y in ((-1, RF_OUTP_Y), (1, RF_OUTN_Y)):
         x = centre + side * PORT_OFFSET
-        rect("Metal3", x - 0.3, 0, x + 0.3, y + 0.2)
+        rect("Metal3", x - 0.3, 0, x + 0.3, SHIELD_Y[1] + BUS_W / 2)
         via("Metal2", "Metal3", x, y)
 
     # tails, sources on the outer strips

@@ -24,6 +24,12 @@ def main():
         "* L stays at 0.2u so the channel follows the 170 ps period, and W L is",
         "* held at 40 um2 because input capacitance grows with it.",
     ]
+    lines += [
+        "* dummy unit at each end of the row, off with its gate on vss and both",
+        "* diffusions on vdd, which it shares with the end followers' drains",
+    ]
+    lines += [f"XMdummy{i} vdd vss vdd vss sg13_lv_nmos w={FINGER_W} l={FINGER_L} ng=1 rfmode=1"
+              for i in range(4)]
     lines += ["* detector, p side"] + followers("Mdp", "rf_outp", "det")
     lines += ["* detector, n side"] + followers("Mdn", "rf_outn", "det")
     lines += ["* replica, both gates on the midpoint"]
