@@ -113,8 +113,11 @@ build/sg13g2_stdcell_stubs.v: $(DECODER_CELL_SPICE)
 	    print "endmodule" }' $< > $@
 
 # Synthesis and netlist
-# The supplies are appended after write_spice, which knows no power pins. The
-# build stops if Yosys had to guess a cell's pin order or wrote a jumper source.
+# en_low is gain_low itself, so insbuf gives it a buffer cell. Without one
+# write_spice joins the two ports with a jumper source and the flow gets an
+# assign. The supplies are appended after write_spice, which knows no power
+# pins. The build stops if Yosys had to guess a cell's pin order or wrote a
+# jumper source.
 build/lna_decoder.spice build/lna_decoder_gates.v &: rtl/lna_decoder.sv build/sg13g2_stdcell_stubs.v
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/lna_decoder_synth.log -p " \
@@ -122,6 +125,7 @@ build/lna_decoder.spice build/lna_decoder_gates.v &: rtl/lna_decoder.sv build/sg
 	    synth -flatten -top lna_decoder; \
 	    abc -liberty $(DECODER_LIBERTY); \
 	    opt_clean -purge; \
+	    insbuf -buf sg13g2_buf_1 A X; \
 	    read_verilog -lib build/sg13g2_stdcell_stubs.v; \
 	    setattr -mod -unset top lna_decoder; \
 	    tee -o build/lna_decoder_cells.txt stat -liberty $(DECODER_LIBERTY); \
@@ -139,5 +143,5 @@ build/lna_decoder.spice build/lna_decoder_gates.v &: rtl/lna_decoder.sv build/sg
 logic: decoder venv
 	$(PYTHON) tb/run_logic.py
 
-flow: venv
+flow: decoder venv
 	$(PYTHON) flow/run_flow.py

@@ -9,7 +9,8 @@ Xcoils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss lna_coils k
 Xcore gin_p gin_n src_p src_n rf_outp rf_outn iref det rep vbias vdd vss lna_core
 
 * test mux and its select decoder
-Xdecoder test_sel1 test_sel0 en_det en_rep en_bias vdd vss lna_decoder
+* gain_low is held at high gain until lna_top gets its gain step
+Xdecoder test_sel1 test_sel0 vss en_det en_rep en_bias en_high en_low vdd vss lna_decoder
 Xmux det rep vbias en_det en_rep en_bias test_out vdd vss lna_mux
 
 * Wire loads on the nets that leave the drawn core, at 0.1 fF/um: the run
