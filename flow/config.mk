@@ -8,6 +8,14 @@ export VERILOG_FILES = $(FLOW_DIR)../rtl/lna_decoder.sv
 export SDC_FILE = $(FLOW_DIR)lna_decoder.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The flow places and routes the gates that the Makefile synthesized, which
+# the logic bench and lna_top simulate, and skips its own synthesis. We keep
+# the ports unbuffered, since port buffers would add five cells that no
+# simulation sees.
+export SYNTH_NETLIST_FILES = $(FLOW_DIR)../build/lna_decoder_gates.v
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)keep_netlist.tcl
+
 # One thread, as each sign-off worker holds one core
 export NUM_CORES = 1
 
@@ -20,7 +28,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# Three cells would fit in a few microns, but the platform's power ring needs
+# Five cells would fit in a few microns, but the platform's power ring needs
 # a core of at least 100 um with 20 um around it.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
@@ -29,3 +37,4 @@ export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 # Routing and fill
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 1

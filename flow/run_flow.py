@@ -5,18 +5,28 @@ import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from pathlib import Path
+
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 TOOLS = ["make", "yosys", "openroad", "sta", "klayout"]
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+KIT_FILLER = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py"
+SYNTHESIZED = ROOT / "build" / "lna_decoder_gates.v"
 CORNERS = {
     "slow": KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": KIT_LIB / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 NUMBER = r"(-?\d+(?:\.\d+)?)"
+PHYSICAL_CELLS = re.compile(r"fill|decap|tap|tie|antenna")
+DENSITY_RULES = re.compile(r"^(AFil|GFil|M\dFil|TM\dFil)\.|^M\d\.j/k$")
+EDGE_SEAL = (39, 0)
 
 
 class FlowError(Exception):
@@ -65,19 +75,70 @@ def route_violations(reports, logs):
     return max(reported, logged), antenna
 
 
-# Platform's DRC deck on the final GDS, as make drc runs it
-# Density rules are left out because they are judged on the whole chip after
-# its fill. On this 140 um block Metal1 to Metal5, Activ and GatPoly stay
-# under their minimum density even with the flow's own metal fill.
-def layout_violations(flow_home, results, env):
+# Routed cells against the synthesized ones
+def logic_cells(path):
+    text = re.sub(r"//.*|/\*.*?\*/", "", read(path), flags=re.S)
+    cells = re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\(", text, re.M)
+    return Counter(cell for cell, _ in cells if not PHYSICAL_CELLS.search(cell))
+
+
+def netlist_changes(results):
+    synthesized = logic_cells(SYNTHESIZED)
+    routed = logic_cells(results / "6_final.v")
+    added = routed - synthesized
+    dropped = synthesized - routed
+    print(f"# routed netlist: {sum(routed.values())} logic cells, "
+          f"{sum(added.values())} added and {sum(dropped.values())} dropped against {SYNTHESIZED.name}")
+    if added or dropped:
+        changes = [f"+{cell}" for cell in sorted(added.elements())] + \
+                  [f"-{cell}" for cell in sorted(dropped.elements())]
+        raise FlowError("the routed decoder is not the simulated one: " + " ".join(changes))
+
+
+# Kit's Activ and GatPoly fill, and its metal fill over the flow's own
+# The kit's filler fills only inside the holes of an EdgeSeal ring, so we
+# frame the die with one for the fill and take it out again afterwards.
+def seal_frame(source, target, add):
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    seal = layout.layer(*EDGE_SEAL)
+    if add:
+        die = top.bbox()
+        top.shapes(seal).insert(db.Region(die) - db.Region(die.enlarged(-1000, -1000)))
+    else:
+        layout.clear_layer(seal)
+    layout.write(str(target))
+
+
+def kit_fill(results, env):
+    sealed = WORK / "kit_fill_sealed.gds"
+    filled = WORK / "kit_fill_filled.gds"
+    seal_frame(need(results / "6_final.gds"), sealed, add=True)
+    command = ["klayout", "-n", "sg13g2", "-zz", "-r", str(need(KIT_FILLER)),
+               "-rd", f"output_file={filled}", "-rd", "no_topmetal", str(sealed)]
+    run(command, WORK / "kit_fill.log", dict(env, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"))
+    final = WORK / "lna_decoder_filled.gds"
+    seal_frame(need(filled), final, add=False)
+    return final
+
+
+# Platform's DRC deck on the filled GDS, with its density rules as make drc
+# runs it. The density errors that remain are a property of a small block on
+# an otherwise empty die and are counted like any other.
+def layout_violations(flow_home, gds, env):
     deck = flow_home / "platforms" / "ihp-sg13g2" / "drc" / "sg13g2_minimal.lydrc"
     command = ["klayout", "-b", "-r", str(deck),
-               "-rd", f"in_gds={need(results / '6_final.gds')}",
-               "-rd", f"report_file={WORK / 'drc.lyrdb'}",
-               "-rd", "densityRules=false"]
+               "-rd", f"in_gds={gds}",
+               "-rd", f"report_file={WORK / 'drc.lyrdb'}"]
     log = run(command, WORK / "drc.log", env)
-    need(WORK / "drc.lyrdb")
-    return int(last_match(r"^Number of DRC errors: (\d+)", log, "DRC count"))
+    total = int(last_match(r"^Number of DRC errors: (\d+)", log, "DRC count"))
+    root = ElementTree.parse(need(WORK / "drc.lyrdb")).getroot()
+    rules = Counter(item.findtext("category").strip("'") for item in root.iter("item"))
+    if sum(rules.values()) != total:
+        raise FlowError(f"DRC log counts {total} errors, its report {sum(rules.values())}")
+    density = sorted(rule for rule in rules.elements() if DENSITY_RULES.search(rule))
+    return total - len(density), density
 
 
 # Routed netlist at one Liberty corner
@@ -102,22 +163,27 @@ def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/nonexistent"))
     if not (flow_home / "platforms" / "ihp-sg13g2" / "config.mk").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts with ihp-sg13g2")
+    if not SYNTHESIZED.is_file():
+        raise FlowError(f"{SYNTHESIZED} is missing, run make decoder first")
 
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     env = dict(os.environ, TMPDIR="/tmp")
 
     results, reports, logs = stock_flow(flow_home, env)
+    netlist_changes(results)
     routing, antenna = route_violations(reports, logs)
-    layout = layout_violations(flow_home, results, env)
+    layout, density = layout_violations(flow_home, kit_fill(results, env), env)
     slack = {corner: corner_slack(corner, results, env) for corner in CORNERS}
 
     for corner, (setup, hold) in slack.items():
         print(f"# {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns")
-    print(f"# detailed routing {routing}, antenna {antenna}, layout DRC {layout}")
+    print(f"# detailed routing {routing}, antenna {antenna}, layout DRC {layout}, density {len(density)}")
+    if density:
+        print(f"# density rules unmet: {' '.join(density)}")
     for corner, (setup, hold) in slack.items():
         print(f"{corner}_slack_ns = {min(setup, hold):.4f}")
-    print(f"violations = {routing + antenna + layout}")
+    print(f"violations = {routing + antenna + layout + len(density)}")
 
 
 if __name__ == "__main__":
