@@ -1,9 +1,9 @@
-// Test mux select and gain step decoder of the LNA.
+// Test mux select decoder and gain step drive of the LNA.
 // The two select pins pick at most one analog source for test_out: 01 the
 // detector, 10 its replica and 11 the bias sense, while 00 leaves every
-// transmission gate open. The enables are one-hot and active high, and the
-// mux builds its own complements next to the switches. gain_low picks the
-// gain step's mode: en_high closes the bypass switches, en_low the shunt.
+// transmission gate open. gain_low picks the gain, 0 for high gain with the
+// bypass switches on (en_high) and 1 for low gain with the shunt switch on
+// (en_low), so exactly one of the two is asserted. Every enable is active high.
 module lna_decoder (
     input  logic test_sel1,
     input  logic test_sel0,
@@ -18,6 +18,7 @@ module lna_decoder (
     assign en_det  = ~test_sel1 &  test_sel0;
     assign en_rep  =  test_sel1 & ~test_sel0;
     assign en_bias =  test_sel1 &  test_sel0;
+
     assign en_high = ~gain_low;
     assign en_low  =  gain_low;
 
