@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""lna_core layout: pair, bias and detector from the kit's device cells."""
+"""lna_core layout: gain step, pair, bias and detector from the kit's device cells."""
 import argparse
 import os
 import shutil
@@ -92,6 +92,8 @@ DETECTOR_WIDTH = 81.4
 JOG_Y = (3.0, 6.0)
 VBIAS_Y = (1.0, 2.2)
 VDD_RAIL = 2.0
+STEP_SIZE = (66.0, 22.5)
+STEP_GAP = 4.0
 GDS = "build/gds/lna_core.gds"
 
 
@@ -104,6 +106,7 @@ def draw_core():
     row_y = pair["bbox"][3] + CHANNEL
     detector = draw_detector(top, centre - DETECTOR_WIDTH / 2, row_y)
     bias = draw_bias(top, detector["bbox"][2], row_y)
+    step = draw_step(top, centre - STEP_SIZE[0] / 2, -STEP_SIZE[1] - STEP_GAP)
 
     # drains up to the detector inputs, jogged alike on both sides
     for side in ("rf_outp", "rf_outn"):
@@ -128,6 +131,10 @@ def draw_core():
     for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
         box(top, "Metal1", x, pair["bbox"][3] - 2.4, x + 1.0, row_y + 1.0)
 
+    # the step's ring up to the pair's vss straps
+    for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
+        box(top, "Metal1", x, -STEP_GAP - 1.0, x + 1.0, 1.0)
+
     # vdd rail over the detector and the bias
     rail_y = max(detector["bbox"][3], bias["bbox"][3]) + 1.0
     for block in (detector, bias):
@@ -138,6 +145,7 @@ def draw_core():
 
     # ports
     ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
+    ports.update({name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")})
     ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
                  vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
     for name, (layer, *area) in ports.items():
@@ -712,6 +720,159 @@ def draw_bias(top, x0, y0):
         "vdd": port("Metal3", VDD_X - 0.6, height - 1.0, VDD_X + 0.6, height),
         "vss": port("Metal1", width - STRAP_W, 0, width, height),
         "bbox": (x0, y0, x0 + width, y0 + height),
+    }
+
+
+def draw_step(top, x0, y0):
+    # p half on the left, n half its mirror image about the shunt switch
+    WIDTH, HEIGHT = STEP_SIZE
+    CENTRE = WIDTH / 2
+
+    # bypass with the two series arms over it, and the shunt leg over those
+    ARM_X = 4.0
+    BYPASS_Y = 4.0
+    BYPASS_W = 20.7
+    SOURCE_PLATE = (4.2, 6.6)
+    DRAIN_PLATE = (7.4, 10.05)
+    ARM_Y = 12.75
+    ARM_W = 10.0
+    ARM_GAP = 0.9
+    ARM_L = 0.95
+    LEG_X = 4.35
+    LEG_Y = 14.86
+    LEG_L = 0.755
+    INPUT_METAL3 = (4.0, 13.8)
+    PAD_METAL3 = (14.9, 24.9)
+
+    # shunt switch turned on its side at the centre, legs in from both sides
+    SHUNT_Y = 17.0
+    LEG_BAND = (17.0, 20.36)
+
+    # gate feeds and DC ties
+    GATE_X, GATE_Y = 25.9, 4.5
+    TIE_X, TIE_Y = 2.9, 14.0
+    GATE_LOW_Y = 16.0
+    EN_HIGH_BUS = (1.6, 2.2)
+
+    layout = top.layout()
+    bypass = pcell(layout, "nmos", model="sg13_lv_nmos", w="250u", l="0.13u", ng="40")
+    shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w="30u", l="0.13u", ng="6")
+    arm = pcell(layout, "rppd", model="res_rppd", w=f"{ARM_W}u", l=f"{ARM_L}u", b="0")
+    leg = pcell(layout, "rppd", model="res_rppd", w="20u", l=f"{LEG_L}u", b="0")
+    gate_feed = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.08u", b="3")
+    tie = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.24u", b="1")
+    rect, via, put, port = frame(top, x0, y0)
+
+    def both(layer, x1, y1, x2, y2):
+        rect(layer, x1, y1, x2, y2)
+        rect(layer, WIDTH - x2, y1, WIDTH - x1, y2)
+
+    def both_via(bottom, upper, x, y, columns=1, rows=1):
+        via(bottom, upper, x, y, columns, rows)
+        via(bottom, upper, WIDTH - x, y, columns, rows)
+
+    def both_place(device, x, y, turned=False):
+        # n copy mirrored in x, so bent resistors keep their pads facing the same way
+        put(device, x, y, 2 if turned else 0, False)
+        put(device, WIDTH - x, y, 0 if turned else 2, True)
+
+    # substrate ring
+    for y in (0.0, HEIGHT - 1.0):
+        put(pcell(layout, "ptap1", w=f"{WIDTH - 2.6:.2f}u", l="1u"), 1.3, y)
+    side_tap = pcell(layout, "ptap1", w="1u", l=f"{HEIGHT - 2.6:.2f}u")
+    put(side_tap, 0.0, 1.3)
+    put(side_tap, WIDTH - 1.0, 1.3)
+    rect("Metal1", 0, 0, WIDTH, 1.0)
+    rect("Metal1", 0, HEIGHT - 1.0, WIDTH, HEIGHT)
+    rect("Metal1", 0, 0, 1.0, HEIGHT)
+    rect("Metal1", WIDTH - 1.0, 0, WIDTH, HEIGHT)
+
+    # bypass switches, odd strips on rf_in and even strips on pad
+    both_place(bypass, ARM_X, BYPASS_Y)
+    for k in range(41):
+        x = ARM_X + 0.15 + 0.51 * k
+        plate = DRAIN_PLATE if k % 2 else SOURCE_PLATE
+        both_via("Metal1", "Metal2", x, sum(plate) / 2, 1, 4)
+    both("Metal2", ARM_X, SOURCE_PLATE[0], ARM_X + BYPASS_W, SOURCE_PLATE[1])
+    both("Metal2", ARM_X, DRAIN_PLATE[0], ARM_X + BYPASS_W, DRAIN_PLATE[1])
+
+    # bypass gate bar along the bottom of the fingers
+    both("GatPoly", ARM_X + 0.34, BYPASS_Y - 0.7, ARM_X + BYPASS_W - 0.34, BYPASS_Y - 0.18)
+    for k in range(0, 40, 4):
+        both_via("GatPoly", "Metal1", ARM_X + 0.66 + 0.51 * k, BYPASS_Y - 0.44)
+    both("Metal1", ARM_X + 0.3, BYPASS_Y - 0.6, GATE_X + 0.48, BYPASS_Y - 0.28)
+
+    # series arms, rf_in below the left arm and pad below the right one
+    both_place(arm, ARM_X, ARM_Y)
+    both_place(arm, ARM_X + ARM_W + ARM_GAP, ARM_Y)
+    foot = (ARM_Y - 1.45, ARM_Y - 0.13)
+    both("Metal1", ARM_X + 0.02, foot[0], ARM_X + ARM_W - 0.02, foot[1])
+    both("Metal1", ARM_X + ARM_W + ARM_GAP + 0.02, foot[0], ARM_X + 2 * ARM_W + ARM_GAP - 0.02, foot[1])
+    both("Metal2", ARM_X, DRAIN_PLATE[0], ARM_X + ARM_W, foot[1])
+    for k in range(8):
+        both_via("Metal1", "Metal2", ARM_X + 0.9 + 1.17 * k, sum(foot) / 2, 2, 2)
+        both_via("Metal1", "Metal3", ARM_X + ARM_W + ARM_GAP + 1.2 + 1.17 * k, sum(foot) / 2, 2, 2)
+
+    # rf_in and pad down to the bottom edge on Metal3
+    both("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], foot[1])
+    both("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], foot[1])
+    for k in range(7):
+        x = INPUT_METAL3[0] + 0.9 + 1.3 * k
+        both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 4)
+        x = PAD_METAL3[0] + 0.9 + 1.3 * k
+        both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 3)
+
+    # midpoint of each side: the arms' upper pads and the leg's lower pad
+    both_place(leg, LEG_X, LEG_Y)
+    both("Metal1", TIE_X - 0.48, ARM_Y + 1.08, ARM_X + 2 * ARM_W + ARM_GAP, LEG_Y - 0.13)
+
+    # DC tie from the midpoint to the ring
+    both_place(tie, TIE_X, TIE_Y, turned=True)
+    both("Metal1", 1.0, TIE_Y + 0.13, TIE_X - 0.7, TIE_Y + 0.43)
+
+    # legs over to the shunt switch
+    leg_top = LEG_Y + LEG_L + 0.13
+    both("Metal1", LEG_X + 0.02, leg_top, LEG_X + 19.98, LEG_BAND[0] + 0.8)
+    for k in range(10):
+        both_via("Metal1", "Metal2", LEG_X + 1.0 + 2.0 * k, LEG_BAND[0] + 0.4, 2, 1)
+    both("Metal2", LEG_X, LEG_BAND[0], CENTRE - 0.2, LEG_BAND[1])
+
+    # shunt switch, strips across: odd ones to the p leg, even ones to the n leg
+    put(shunt, CENTRE + 2.5, SHUNT_Y, 1)
+    for k in range(7):
+        y = SHUNT_Y + 0.15 + 0.51 * k
+        x = CENTRE - 1.3 if k % 2 else CENTRE + 1.3
+        via("Metal1", "Metal2", x, y, 3, 1)
+    rect("GatPoly", CENTRE + 2.68, SHUNT_Y + 0.34, CENTRE + 3.6, SHUNT_Y + 3.02)
+    via("GatPoly", "Metal1", CENTRE + 3.15, SHUNT_Y + 1.68)
+
+    # bypass gate feeds from the en_high bus
+    both_place(gate_feed, GATE_X, GATE_Y)
+    both("Metal1", GATE_X + 0.02, BYPASS_Y - 0.6, GATE_X + 0.48, GATE_Y - 0.13)
+    both("Metal1", GATE_X + 2.06, EN_HIGH_BUS[0], GATE_X + 2.52, GATE_Y - 0.15)
+    both_via("Metal1", "Metal2", GATE_X + 2.29, sum(EN_HIGH_BUS) / 2)
+    rect("Metal2", GATE_X + 2.0, EN_HIGH_BUS[0], WIDTH - GATE_X - 2.0, EN_HIGH_BUS[1])
+    en_high_x = CENTRE + 4.0
+    rect("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, EN_HIGH_BUS[1])
+
+    # shunt gate feed, pads up, from en_low on Metal3
+    gate_low_x = CENTRE + 3.4
+    put(gate_feed, gate_low_x, GATE_LOW_Y, 2)
+    rect("Metal1", gate_low_x - 0.48, GATE_LOW_Y + 0.13, gate_low_x - 0.02, SHUNT_Y + 1.88)
+    en_low_x = gate_low_x - 2.29
+    via("Metal1", "Metal3", en_low_x, GATE_LOW_Y + 0.3)
+    rect("Metal2", en_low_x - 0.3, GATE_LOW_Y, en_low_x + 0.3, GATE_LOW_Y + 0.6)
+    rect("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, GATE_LOW_Y + 0.6)
+
+    return {
+        "rf_inp": port("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], 1.0),
+        "pad_p": port("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], 1.0),
+        "rf_inn": port("Metal3", WIDTH - INPUT_METAL3[1], 0, WIDTH - INPUT_METAL3[0], 1.0),
+        "pad_n": port("Metal3", WIDTH - PAD_METAL3[1], 0, WIDTH - PAD_METAL3[0], 1.0),
+        "en_high": port("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, 1.0),
+        "en_low": port("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, 1.0),
+        "vss": port("Metal1", 0, 0, 1.0, HEIGHT),
+        "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
 
 
