@@ -4,7 +4,7 @@
 
 * Every coil is an ideal L with the series R for Q = q (8) at 5.8 GHz,
 * R = 2 pi 5.8e9 L / q, because the PDK has no inductor model.
-.param lg=4.8n ld=1.15n ls=0.25n
+.param lg=4.7n ld=1.15n ls=0.25n
 .param rq={2*3.14159265*5.8e9/q}
 
 * gate coils

@@ -4,8 +4,8 @@
 
 * series arms, 31.7 ohm each
 * A matched T pad of K = 10^(13/20) needs 50 (K - 1)/(K + 1) per arm. The off
-* bypass bridges the arms with its own capacitance, which takes about 0.4 dB
-* off the step, so the pad is drawn for 13 dB to give about 12.6 dB.
+* bypass bridges the arms with its own capacitance, which takes about 0.7 dB
+* off the step, so the pad is drawn for 13 dB to give about 12.3 dB.
 XRa_p rf_inp mid_p vss rppd w=10u l=0.95u b=0
 XRb_p mid_p pad_p vss rppd w=10u l=0.95u b=0
 XRa_n rf_inn mid_n vss rppd w=10u l=0.95u b=0
@@ -23,9 +23,10 @@ XRleg_n mid_n leg_n vss rppd w=20u l=0.755u b=0
 XMshunt leg_p gate_low leg_n vss sg13_lv_nmos w=30u l=0.13u ng=6
 
 * bypass switches, 250 um each, 2.5 ohm at typical
-* Sized for the least high-gain cost with Lg retuned (0.34 dB of S21 and
-* 0.35 dB of NF at typical). Wider ones lose more to their capacitance at the
-* input than they save in Ron.
+* Sized for the least high-gain cost, 0.39 dB of S21 and 0.39 dB of NF at
+* typical on the extracted core. Wider ones lose more to their capacitance at
+* the input than they save in Ron. Lg stays at 4.7 nH: a longer one improves
+* S11 but its own loss pushes the NF cost over 0.4 dB.
 XMbypass_p rf_inp gate_high_p pad_p vss sg13_lv_nmos w=250u l=0.13u ng=40
 XMbypass_n rf_inn gate_high_n pad_n vss sg13_lv_nmos w=250u l=0.13u ng=40
 
