@@ -737,10 +737,10 @@ def draw_step(top, x0, y0):
     ARM_Y = 12.75
     ARM_W = 10.0
     ARM_GAP = 0.9
-    ARM_L = 0.95
+    ARM_L = 1.01
     LEG_X = 4.35
     LEG_Y = 14.86
-    LEG_L = 0.755
+    LEG_L = 0.555
     INPUT_METAL3 = (4.0, 13.8)
     PAD_METAL3 = (14.9, 24.9)
 
@@ -824,7 +824,7 @@ def draw_step(top, x0, y0):
 
     # midpoint of each side: the arms' upper pads and the leg's lower pad
     both_place(leg, LEG_X, LEG_Y)
-    both("Metal1", TIE_X - 0.48, ARM_Y + 1.08, ARM_X + 2 * ARM_W + ARM_GAP, LEG_Y - 0.13)
+    both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, LEG_Y - 0.13)
 
     # DC tie from the midpoint to the ring
     both_place(tie, TIE_X, TIE_Y, turned=True)

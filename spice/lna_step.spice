@@ -2,19 +2,20 @@
 
 .subckt lna_step rf_inp rf_inn pad_p pad_n en_high en_low vss
 
-* series arms, 31.7 ohm each
-* A matched T pad of K = 10^(13/20) needs 50 (K - 1)/(K + 1) per arm. The off
+* series arms, 33.2 ohm each
+* A matched T pad of K = 10^(13.9/20) needs 50 (K - 1)/(K + 1) per arm. The off
 * bypass bridges the arms with its own capacitance, which takes about 0.7 dB
-* off the step, so the pad is drawn for 13 dB to give about 12.3 dB.
-XRa_p rf_inp mid_p vss rppd w=10u l=0.95u b=0
-XRb_p mid_p pad_p vss rppd w=10u l=0.95u b=0
-XRa_n rf_inn mid_n vss rppd w=10u l=0.95u b=0
-XRb_n mid_n pad_n vss rppd w=10u l=0.95u b=0
+* off the step, so the pad is drawn for 13.9 dB to give about 13.1 dB. The
+* stress at fast_cold (1.45 V) needs about 13.3 dB there.
+XRa_p rf_inp mid_p vss rppd w=10u l=1.01u b=0
+XRb_p mid_p pad_p vss rppd w=10u l=1.01u b=0
+XRa_n rf_inn mid_n vss rppd w=10u l=1.01u b=0
+XRb_n mid_n pad_n vss rppd w=10u l=1.01u b=0
 
-* shunt legs, 13.3 ohm each, plus half the shunt switch (about 10 ohm)
-* The shunt needs 100 K/(K^2 - 1) = 23.6 ohm a side to the midpoint.
-XRleg_p mid_p leg_p vss rppd w=20u l=0.755u b=0
-XRleg_n mid_n leg_n vss rppd w=20u l=0.755u b=0
+* shunt legs, 10.7 ohm each, plus half the shunt switch (about 10 ohm)
+* The shunt needs 100 K/(K^2 - 1) = 21.0 ohm a side to the midpoint.
+XRleg_p mid_p leg_p vss rppd w=20u l=0.555u b=0
+XRleg_n mid_n leg_n vss rppd w=20u l=0.555u b=0
 
 * shunt switch at the midpoint, 30 um
 * Kept small on purpose: off in high gain, its junction and channel
