@@ -4,7 +4,9 @@
 
 * Every coil is an ideal L with the series R for Q = q (8) at 5.8 GHz,
 * R = 2 pi 5.8e9 L / q, because the PDK has no inductor model.
-.param lg=4.7n ld=1.15n ls=0.25n
+* Lg of 4.5 nH tunes the input with the drawn gate wiring and the gain step's
+* bypass switches. A longer one improves S11 but adds its own loss to NF.
+.param lg=4.5n ld=1.15n ls=0.25n
 .param rq={2*3.14159265*5.8e9/q}
 
 * gate coils
