@@ -4,7 +4,8 @@ mode: gain and vbias through a change of gain_low each way, with a tone applied
 
 * -25 dBm available, as EMF in antiphase through 50 ohm a side
 * The tone is applied only in bursts around each read, because a tone over
-* the whole 600 ns holds the step near 10 ps and costs about 20 minutes.
+* the whole 600 ns holds the step near 10 ps, and one such run of the
+* schematic was still going after 16 minutes.
 * Each burst is on 6 ns before its read, and the tank settles in 2 ns.
 Vburst burst 0 pwl(0 0 204n 0 205n 1 215n 1 216n 0 284n 0 285n 1 295n 1 296n 0
 + 494n 0 495n 1 505n 1 506n 0 584n 0 585n 1 595n 1 596n 0)

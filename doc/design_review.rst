@@ -7,8 +7,12 @@ calculation, R13 to R18 from a reader who also ran ngspice on half circuits,
 and S1 from a second reading of the plan. R19 to R27 came from a review of
 the first cut, which read its netlists, benches and tester code, ran the
 README's two commands on a fresh clone and simulated the landed circuit
-outside the project. Each row gives the failing case in short, its
-severity, the fix and what covers it.
+outside the project. R28 to R42 came from a review of the drawn core, the
+model and the datasheet, which also ran an RC extraction of the core and
+the flow's DRC with the deck's defaults. G1 to G9 came from the review of
+the gain step's plan, first a switched shunt across the tank (rejected) and
+then the switched pad at the input that was built. Each row gives the
+failing case in short, its severity, the fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +273,189 @@ severity, the fix and what covers it.
        sense settles with about 50 ns into the tester's 2 pF.
      - top at every corner prints vbias_knock_mv (0.8 mV at typical).
        mux_ron holds the gate itself to 5 kOhm and prints the whole path.
+   * - R28
+     - The model re-solves the extracted core's own admittance and noise
+       matrices around the coil file, so model_agreement read 2.8e-6 dB and
+       stayed there with a slip planted in the core or the coils.
+     - voids model_agreement
+     - Open. A compact model of the half circuit with the pad as a two-port
+       is the next piece of work. Until then the model leaves the gain
+       step's pad out, so its S21 error now carries the pad's loss, and the
+       compact model stands in signoff/pending.
+     - model at every corner (row model_agreement); signoff/pending
+       (compact_model).
+   * - R29
+     - gm3 came from a degree-5 fit over +-80 mV, which refits moved by a
+       factor of four, and P1dB was IIP3 less 9.63 dB by construction.
+     - voids the IIP3 stretch row's basis
+     - Open, with the compact model.
+     - None yet.
+   * - R30
+     - The two-tone bench averaged its two products and stepped at 5 ps,
+       which did not resolve them below -20 dBm a tone.
+     - misstates IIP3
+     - The bench steps at 1 ps with tones 100 MHz apart on a 50 MHz grid,
+       prints both products' intercepts and quotes the worse. The model's
+       products and the datasheet's table are open, with the compact model.
+     - ``make step-linearity`` (both products at two levels in each gain,
+       doc/sizing.rst).
+   * - R31
+     - The failure note on an NF below the gate coil's loss blamed
+       ngspice, where the bench's generator nets src_p and src_n had met the
+       core's source windings.
+     - misstates a failure's cause
+     - The note names the collision. Bench generators are gen_p and gen_n.
+     - Reading doc/failures.rst and the benches.
+   * - R32
+     - The drawn gate path had about 6.5 ohm a side, which C-only
+       extraction leaves out (RC S21 12.13 against 12.68 dB).
+     - costs S21 and NF unseen
+     - TopMetal1 gate rails fed at every unit through a Metal1 to Metal5
+       stack with six Via1 and two TopVia1, joined at a TopMetal1 bar. The
+       gate wiring extracts 1.02 ohm a side. Poly is contacted at the outer
+       end of each finger only, because rails in the band between the rows
+       cost more in capacitance than the inner contact saves. The RC
+       extraction misses its target on S21 (doc/sizing.rst).
+     - ``make rc-check`` at typical: RC less C-only is -0.47 dB of S21 and
+       +0.11 dB of NF with the step in, -0.38 and +0.05 dB on the pair
+       alone (doc/sizing.rst, RC record).
+   * - R33
+     - The drain metal ran 1.4 to 2.2 mA/um at fast_cold, over the kit's
+       DC density.
+     - reliability
+     - A six-cut Via1 column down each drain into Metal2, drain rails of
+       1.25 um on Metal3 to Metal5, the Metal3 rail tied into the strap,
+       source rails of 1.2 um and straps of 4 um.
+     - ``layout/lna_core.py --currents`` with the fast_cold currents of the
+       bias bench: worst segment at 0.94 of its limit (doc/sizing.rst).
+   * - R34
+     - The bias reference was a shared-diffusion device 113 um from the
+       pair, with its own 4 ohm vss return.
+     - risks power and gain spread
+     - Two of the pair's own units inside its array, point-symmetric at
+       opposite row ends inside the dummies, each with its source on its
+       side's source net. Four fingers against 64, so the 1:8 pre-mirror
+       ratio stands.
+     - bias at every corner (pair current unchanged, 6.98 mA at typical);
+       LVS of the core.
+   * - R35
+     - No guard ring round the pair or the detector, and ties only at the
+       row ends.
+     - risks noise and coupling
+     - A ptap ring round the pair with a tie strip between its rows, one
+       round the detector and one round the gain step.
+     - core DRC, LVS and the own LU.b count (signoff/core.toml); the layout
+       fault removes the pair's ring and strip.
+   * - R36
+     - The detector row had no dummies, so rf_outp extracted 3.34 fF to
+       vdd against 2.18 fF for rf_outn.
+     - risks detector offset
+     - An off dummy unit at each row end, and vss shields that make the P
+       and N gate buses mirror images about the CM bus. rf_outp and
+       rf_outn now agree within 0.3% to vdd and 2.2% to the CM net.
+     - detector_law and detector at every corner, detector_gain_mismatch.
+   * - R37
+     - The flow passed densityRules=false, so flow_violations read 0 where
+       the deck reports 15 density errors, and the open item sat under a
+       key signoff ignores.
+     - signs off a failing check
+     - The count includes the density rules, with the flow's metal fill and
+       the kit's filler inside a temporary EdgeSeal frame. 7 errors remain,
+       listed as lna:spec:flow_violations.
+     - flow (violations = 7, pending).
+   * - R38
+     - The routed decoder was never simulated, because the flow
+       synthesized its own netlist with buffers.
+     - leaves the routed block unverified
+     - The flow routes the project's synthesized netlist with its cells
+       held, and the flow script fails if the routed netlist adds or drops
+       a logic cell.
+     - flow (prints 0 added and 0 dropped); logic on that netlist.
+   * - R39
+     - With the mixer's load alone the lv drain passes 1.45 V near -23 dBm
+       at 1.32 V, and the datasheet gave its input limit with the rows'
+       ports.
+     - datasheet, reliability
+     - The gain step lifts the input limit. The strong-signal sweeps at the
+       application load are open for the datasheet.
+     - stress at every corner in low gain (row stress_low); the datasheet
+       part is open.
+   * - R40
+     - The datasheet lacked S22, the coils' specification, test_out's
+       windows and more, and its plots had no limit lines.
+     - datasheet
+     - Open for the datasheet.
+     - None yet.
+   * - R41
+     - Two tests of the tester's level compared a formula or a call with
+       itself.
+     - tests that cannot fail
+     - Both compare with a typed value, 50.30 mV of EMF at -25 dBm.
+     - pytest (tests/test_tester_level.py).
+   * - R42
+     - Stale comments: Ct's size in lna_pair, the decoder's reason in
+       signoff/lna.toml, the sizing note's reason for the null's distance.
+     - stale
+     - Updated.
+     - Reading.
+   * - G1
+     - A tank shunt sized as a load divider left out the source winding's
+       feedback and gave a 6.4 dB step, not 10 dB.
+     - blocks the step
+     - Superseded: the step is a pad at the input.
+     - sparams in both modes at every corner (row step).
+   * - G2
+     - At fast_cold the tank shunt left a drain-source peak of 1.517 V at
+       -10 dBm with the mixer load alone.
+     - blocks the stress row
+     - The pad is sized from the stress row at fast_cold: drawn for
+       13.9 dB, it gives a 13.4 dB step there and 1.437 V.
+     - stress at every corner (row stress_low).
+   * - G3
+     - An off switch AC-coupled to the drain forward-biased and conducted.
+     - off switch conducts
+     - The pad's switches see only the input's swing, every terminal at
+       0 V DC.
+     - ``make step-linearity`` prints the off switches' DC currents.
+   * - G4
+     - A drain shunt changes the tester's load ratio, so low gain would
+       read 3.5 to 4.5 dB high.
+     - voids the low-gain test
+     - With the pad the output side is the same in both modes. The tester
+       takes the mode and raises the tone by the nominal 13 dB step.
+     - detector at typical in low gain (row detector_gain_low).
+   * - G5
+     - Shunting the drain removes the transformer's feedback and raises the
+       gate swing, so low gain would be less linear at its input.
+     - defeats the mode's purpose
+     - The pad lowers the gate swing by its loss.
+     - ``make step-linearity`` (P1dB and IIP3 in both gains).
+   * - G6
+     - A bypass gate tied hard to vdd puts about 0.63 pF a side on the
+       input, which no retune of Lg absorbs.
+     - fails nf in high gain
+     - Every switch gate is fed through its own 20 kOhm of rppd. The
+       bypass is 250 um and the shunt 30 um, for the least high-gain cost.
+     - sparams and noise in high gain at every corner; the switch sizes
+       tried are in doc/sizing.rst.
+   * - G7
+     - Ron inside the shunt leg and the off bypass's capacitance pull the
+       step under the pad's nominal loss.
+     - misses the step
+     - The pad is designed with the shunt's Ron inside its leg and drawn
+       for 13.9 dB, so the step lands in its 10 to 14 dB window.
+     - sparams at every corner (row step).
+   * - G8
+     - With hard-driven gates the off bypass rectifies 0.72 mA at +8 dBm
+       and masks compression.
+     - a row met by a leak
+     - The gate resistors of G6.
+     - ``make step-linearity`` prints the off switches' currents at each
+       level.
+   * - G9
+     - With no DC reference the pad floats up on gate leakage and the
+       bypass loses drive.
+     - shifts nf, floats the switches
+     - 10 kOhm of rppd from each shunt node to vss.
+     - sparams prints the pad's DC in low gain (vpad_low_mv); noise with
+       the floating source.

@@ -316,3 +316,130 @@ runs, beside the other seven workers. Fix: the detector, top, S-parameter
 and detector-law benches factor with KLU (same figures, 25 to 45% less time;
 Block sizing, Transient accuracy), the flow runs with one thread and the
 model bench one ngspice run at a time.
+
+Stacked gate rails that loaded the gate
+---------------------------------------
+
+The first redraw for the gate resistance ran the gate rails on Metal3 to
+Metal5 under TopMetal1, 0.4 um from the other side's rail. The gate wiring
+fell under 1 ohm, but its capacitance rose from 35 to 127 fF, 37 fF of it
+between gate_p and gate_n, and S21 fell to 5.9 dB with S11 at -2.7 dB and
+the peak at 4.21 GHz (``make rc-check``, C-only half). Fix: the gate runs
+on TopMetal1 alone and drops to each unit through a small stack.
+
+Inner poly contacts that cost more than they saved
+--------------------------------------------------
+
+Contacting each finger at its inner end as well needed gate rails in the
+band between the rows, next to the source rails. They added about 20 fF,
+mostly to the sources and the other gate, and S11 stayed at -6.1 dB
+(``make rc-check``, second attempt). Fix: the poly is contacted at the outer
+end only. With the rails fed at every unit the gate wiring extracts
+1.02 ohm a side.
+
+A gate strip fed only through the band
+--------------------------------------
+
+The n side's gate bar was drawn over the p side's height only, so the
+lower outer strip of the n side was cut off and its units were fed through
+the band rails alone. LVS still passed, because the band joined them. A
+variant without the band rails showed it. Fix: the bar spans every outer
+strip.
+
+A vbias riser over the vss strap
+--------------------------------
+
+The Metal2 riser from the reference units crossed the tank cap's Metal1 to
+Metal5 stack on the vss strap and shorted vbias to vss (LVS). Fix: the
+riser moved 0.95 um.
+
+New vias against the minimum-area rules
+---------------------------------------
+
+The redrawn pair, detector and gain step each failed DRC first: Metal2
+under 1 by 2 stacks and a single-via Metal2 pad under its minimum area
+(M2.d), a dummy's gate contact under the Metal1 minimum area (M1.d),
+TopVia1 enclosure at strip ends, the detector ring less than 0.31 um of pSD
+from the tie strip (pSD.b), rppd heads 0.7 um apart (Sal.b, EXTB.b, pSD.b)
+and a leg length off the 5 nm grid. Fix: pads of the minimum area, cuts
+placed inside their enclosure, the tie strip merged into the ring, a 0.9 um
+arm gap and lengths on the grid.
+
+Noise shares on the RC netlist
+------------------------------
+
+The noise bench's post found no pair devices by name in the RC netlist and
+stopped. Fix: ``make rc-check`` drops the post in its copy of the
+configuration and reads the deck's own nf_db.
+
+A decoder output that was its own input
+---------------------------------------
+
+en_low is gain_low itself, so Yosys wrote the decoder with a jumper source
+between the two ports, which the Makefile refuses, and the flow's placement
+later removed the buffer that replaced it and left an assign. Fix: the
+synthesis inserts a buffer cell (``insbuf``), and the flow holds every cell
+of our netlist with set_dont_touch before the floorplan. The flow script
+fails if the routed netlist adds or drops a logic cell.
+
+A mode change that ngspice did not see
+--------------------------------------
+
+The first both-mode S-parameter deck changed gain_low with ``alter`` on its
+DC source between two ``sp`` runs. ngspice printed no error, the
+operating point still read gain_low at 0 V, and the step read 0.00 dB
+(``signoff sim signoff/lna.toml sparams --corner typical --schematic``).
+Fix: gain_low is a parameter, changed with alterparam and reset, as the
+detector bench already changed its terminations.
+
+A mode bench that ran for the length of its tone
+------------------------------------------------
+
+The first mode bench applied its tone over the whole 600 ns. The tone held
+the step near 10 ps, and one run of the schematic was still going after
+16 minutes. Fix: the tone is applied in bursts around the four reads only.
+The same run then took a few minutes.
+
+The shunt switch at its planned size
+------------------------------------
+
+A 130 um shunt switch, off in high gain, hangs its junction and channel
+capacitance on the input through the legs and cost 0.16 dB of NF (plain
+ngspice decks of the schematic pad on the extracted core). Fix: a 30 um
+shunt whose Ron is designed into the leg.
+
+Lg retuned up for the pad
+-------------------------
+
+A longer gate coil improves S11 with the bypass switches' capacitance on
+the input, but R(Lg) grows with it at Q = 8 and NF rises about 0.025 dB
+for each 0.1 nH. At 4.8 nH the pad's NF cost on the extracted core was
+0.41 dB, over its 0.4 dB budget. Fix: Lg is not lengthened for the pad.
+
+The step under its pad's nominal loss
+-------------------------------------
+
+The off bypass bridges the series arms with about 34 fF between rf_inp and
+pad_p, mostly its own interleaved strips, and the step came out about
+0.7 dB under the pad's nominal loss. Narrowing the Metal3 crossings took off
+only 3 fF. Fix: the pad is drawn for 13.9 dB and steps 13.1 dB at typical.
+
+A stress level read 3 dB low
+----------------------------
+
+The gain step's first sizing used 0.2 V of peak differential EMF for
+-10 dBm available, where 100 ohm differential needs 0.283 V (141 mV a side,
+as the stress bench applies). Its own decks read 1.401 V at fast_cold,
+where the stress bench read 1.453 V, over the 1.45 V limit. Fix: the pad
+was redrawn for 13.9 dB, and the bench reads 1.437 V.
+
+The drawn core detuned
+----------------------
+
+With the pair redrawn for its gate resistance and current density, the
+gate and drain wiring grew, and S21 at typical fell from 12.68 to 11.72 dB
+with S11 at -9.6 dB and the gain peak at 5.21 GHz (``signoff sim
+signoff/lna.toml sparams --corner typical``, extracted, before the step).
+With the step in, the peak sat at 5.46 GHz and the tank at 5.62 GHz. Fix:
+Lg 4.5 nH in place of 4.7 nH and tank caps of 5.5 um in place of 8 um, so
+S21 is 11.87 dB with S11 at -15.3 dB.

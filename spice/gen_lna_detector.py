@@ -27,8 +27,10 @@ def main():
     lines += [
         "* dummy unit at each end of the row, off with its gate on vss and both",
         "* diffusions on vdd, which it shares with the end followers' drains",
+        "* No rfmode here: the RF card's non-quasi-static channel, held in",
+        "* accumulation, cut every transient step of the core to about 0.3 ps.",
     ]
-    lines += [f"XMdummy{i} vdd vss vdd vss sg13_lv_nmos w={FINGER_W} l={FINGER_L} ng=1 rfmode=1"
+    lines += [f"XMdummy{i} vdd vss vdd vss sg13_lv_nmos w={FINGER_W} l={FINGER_L} ng=1"
               for i in range(4)]
     lines += ["* detector, p side"] + followers("Mdp", "rf_outp", "det")
     lines += ["* detector, n side"] + followers("Mdn", "rf_outn", "det")

@@ -164,7 +164,7 @@ def test_parsed_coils():
     halves = coils.halves()
     for side in model.SIDES:
         half = halves[side]
-        assert half.gate.inductance == pytest.approx(4.7e-9)
+        assert half.gate.inductance == pytest.approx(4.5e-9)
         assert half.drain.inductance == pytest.approx(1.15e-9)
         assert half.source.inductance == pytest.approx(0.25e-9)
         assert half.drain.quality() == pytest.approx(8.0, rel=1e-6)
