@@ -37,6 +37,8 @@ Rtester test_out 0 10meg
 * A 0 dBm run over 40 ns held its gain within 0.01 dB and its current within
 * 0.2% from 5 ns on, so 29 periods from 5 ns are read.
 save v(loadp) v(loadn) i(vdd) v(rf_outp) v(rf_outn) v(xdut.src_p) v(xdut.src_n) v(xdut.det)
++ v(xdut.pad_p) v(xdut.pad_n) v(xdut.xcore.xstep_mid_p) v(xdut.xcore.xstep_mid_n)
++ v(xdut.xcore.xstep_leg_p) v(xdut.xcore.xstep_leg_n)
 tran 5p 10n 0 5p
 let pavail = 1e-3 * 10^(tone_dbm/10)
 
@@ -75,5 +77,22 @@ echo "drain_low_n_v = $&drain_low_n"
 echo "vds_peak_p_v = $&vds_peak_p"
 echo "vds_peak_n_v = $&vds_peak_n"
 echo "det_v = $&det_v"
+
+* DC through the off switches of the gain step, from the drop across the
+* pad's own resistors at their drawn values (arm 33.2 ohm, leg 10.7 ohm)
+* The gate coil's side of pad is DC-blocked, so a series arm carries the
+* bypass's DC and a leg the shunt switch's.
+let arm_p = v(xdut.pad_p) - v(xdut.xcore.xstep_mid_p)
+let arm_n = v(xdut.pad_n) - v(xdut.xcore.xstep_mid_n)
+let leg_p = v(xdut.xcore.xstep_mid_p) - v(xdut.xcore.xstep_leg_p)
+let leg_n = v(xdut.xcore.xstep_mid_n) - v(xdut.xcore.xstep_leg_n)
+meas tran arm_p_dc avg arm_p from=5n to=10n
+meas tran arm_n_dc avg arm_n from=5n to=10n
+meas tran leg_p_dc avg leg_p from=5n to=10n
+meas tran leg_n_dc avg leg_n from=5n to=10n
+let bypass_dc_ua = 1e6*(abs(arm_p_dc) + abs(arm_n_dc))/2/33.2
+let shunt_dc_ua = 1e6*(abs(leg_p_dc) + abs(leg_n_dc))/2/10.7
+echo "bypass_dc_ua = $&bypass_dc_ua"
+echo "shunt_dc_ua = $&shunt_dc_ua"
 .endc
 .end

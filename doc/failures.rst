@@ -398,7 +398,7 @@ A mode bench that ran for the length of its tone
 The first mode bench applied its tone over the whole 600 ns. The tone held
 the step near 10 ps, and one run of the schematic was still going after
 16 minutes. Fix: the tone is applied in bursts around the four reads only.
-The same run then took a few minutes.
+With bursts the schematic run finished and printed its figures.
 
 The shunt switch at its planned size
 ------------------------------------
@@ -443,3 +443,18 @@ signoff/lna.toml sparams --corner typical``, extracted, before the step).
 With the step in, the peak sat at 5.46 GHz and the tank at 5.62 GHz. Fix:
 Lg 4.5 nH in place of 4.7 nH and tank caps of 5.5 um in place of 8 um, so
 S21 is 11.87 dB with S11 at -15.3 dB.
+
+Dummies that stalled every transient
+------------------------------------
+
+With the detector's new dummies in, the top and mode benches ran past
+30 minutes a corner where the top bench had taken about 7. A 0.3 ns run of
+the mode deck from its operating point took 1,116 time points, about
+0.27 ps a step with a third of the steps rejected, and it stayed so with
+the gain step's switches and resistors taken out. Taking the RF card off
+the four detector dummies alone brought the same run to 172 points (plain
+ngspice runs of the deck that ``signoff run`` left, extracted core). The
+dummies had been written with ``rfmode=1`` like the followers, and the
+card's non-quasi-static channel, held in accumulation with the gate at vss
+and both diffusions at vdd, set the step. Fix: the dummies are plain
+devices. They carry no signal, so the RF card has nothing to model there.

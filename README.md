@@ -8,103 +8,127 @@ inductor, is coupled to its source degeneration winding, so the source swings
 against the drain by k/n and cancels the Miller current of Cgd. A series gate
 coil matches the input, a current mirror fed from an outside reference biases
 the pair, and a peak detector with a matched replica lets a production tester
-screen the gain with a CW tone and a DC voltmeter.
+screen the gain with a CW tone and a DC voltmeter. A switched, matched
+resistive pad ahead of the gate coils gives a low-gain mode about 13 dB down
+for strong signals.
 
 ```
-                        vdd
-                         |
-                         Ld        drain winding and tank coil
-                         |
- rf_inp -- Lg -- Cb --+-- G  D --+------- rf_outp --> mixer, 150 fF
-                      |   M_p    +-- Ct -- vss
-                     R_B  S      +-- lna_detector (det, rep)
-                      |   |
-                  vbias   Ls       source winding, coupled to Ld by k
-                          |
-                         vss
+                                        vdd
+                                         |
+                                         Ld        drain winding and tank coil
+                                         |
+ rf_inp -- lna_step -- pad_p -- Lg -- Cb --+-- G  D --+---- rf_outp --> mixer, 150 fF
+            (pad)                          |   M_p    +-- Ct -- vss
+                                          R_B  S      +-- lna_detector (det, rep)
+                                           |   |
+                                       vbias   Ls       source winding, coupled to Ld by k
+                                               |
+                                              vss
 
- The n half mirrors it from rf_inn to rf_outn.
+ The n half mirrors it from rf_inn to rf_outn, and the pad's shunt switch
+ sits between the two halves.
  iref --> lna_bias --> vbias and the detector tail bias
- test_sel1, test_sel0 --> lna_decoder --> lna_mux (det, rep, vbias) --> test_out
+ test_sel1, test_sel0, gain_low --> lna_decoder --> lna_mux (det, rep, vbias) --> test_out
+                                                --> en_high, en_low --> lna_step
 ```
 
 ## Results
 
 Every transistor figure below comes from the whole lna_top with lna_core
-extracted from its layout (pair, bias and detector with their wiring
-capacitance), the coils as their lumped models and the test mux and decoder
-as schematics, at 5.8 GHz with 100 ohm differential ports and 150 fF per
-side at the output. The detector_law and mux_ron rows simulate their own
-blocks' schematics, the model rows come from the Python model on block runs
-of the extracted core, and the decoder rows from its RTL and gates in
-Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
-printed by `signoff run signoff/lna.toml` in `bash .ci/run` on a fresh
-clone of commit 45828b4, which ended SIGNOFF PASS for signoff/lna.toml and
-signoff/core.toml. signoff reports the transistor rows as met on the
-schematic because the coils and the mux stay schematic.
+extracted from its layout (gain step, pair, bias and detector with their
+wiring capacitance), the coils as their lumped models and the test mux and
+decoder as schematics, at 5.8 GHz with 100 ohm differential ports and
+150 fF per side at the output, in high gain unless the row says low gain.
+The detector_law and mux_ron rows simulate their own blocks' schematics,
+the model rows come from the Python model on block runs of the extracted
+core, and the decoder rows from its RTL and gates in Icarus and its layout
+routed by the kit's OpenROAD flow. Each figure was printed by
+`signoff run signoff/lna.toml` on commit 4090ff7 in the work tree
+(13.4 minutes on 8 cores, 83 CPU-minutes), which ended SIGNOFF OPEN with
+flow_violations alone open, and `signoff run signoff/core.toml` ended
+SIGNOFF PASS. signoff reports the transistor rows as met on the schematic
+because the coils and the mux stay schematic.
 
 | Row | Kind | Limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 (sparams) | extracted | at least 10 dB | 12.68 | 12.01 | 13.12 | 12.56 |
-| NF (noise) | extracted | at most 4.5 dB | 2.11 | 2.49 | 1.70 | 1.72 |
-| S11, worst in 5.725 to 5.85 GHz (sparams) | extracted | at most -8 dB | -14.6 | -14.0 | -15.0 | -14.1 |
-| S12 (sparams) | extracted | at most -25 dB | -38.9 | -41.1 | -38.1 | -39.8 |
-| Rollett K, least over 1 to 20 GHz (sparams) | extracted | above 1 | 3.68 | 3.92 | 3.49 | 3.68 |
-| abs(Delta), greatest over 1 to 20 GHz (sparams) | extracted | below 1 | 0.77 | 0.78 | 0.77 | 0.77 |
-| detector gain error (detector) | extracted | within 2 dB | -0.04 | 0.55 | -0.37 | 0.32 |
-| supply power, idle (top) | extracted | at most 20 mW at typical | 17.16 | | | |
-| whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 12.65 | 11.99 | 13.09 | 12.54 |
-| model S21 less transistor S21 (model) | model | within 1 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| IIP3, stretch (model) | model | at least -10 dBm | 5.65 | 3.75 | 6.75 | 6.76 |
+| S21 (sparams) | extracted | at least 10 dB | 11.87 | 11.10 | 12.36 | 11.73 |
+| NF (noise) | extracted | at most 4.5 dB | 2.44 | 2.95 | 1.93 | 2.02 |
+| S11, worst in 5.725 to 5.85 GHz (sparams) | extracted | at most -8 dB | -15.3 | -15.3 | -15.6 | -16.2 |
+| S12 (sparams) | extracted | at most -25 dB | -34.0 | -35.0 | -33.9 | -34.8 |
+| Rollett K, least over 1 to 20 GHz (sparams) | extracted | above 1 | 5.88 | 6.41 | 5.38 | 6.08 |
+| abs(Delta), greatest over 1 to 20 GHz (sparams) | extracted | below 1 | 0.76 | 0.76 | 0.76 | 0.76 |
+| detector gain error (detector) | extracted | within 2 dB | -0.22 | 0.39 | -0.58 | 0.12 |
+| supply power, idle (top) | extracted | at most 20 mW at typical | 17.95 | | | |
+| whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 11.85 | 11.08 | 12.34 | 11.71 |
+| model S21 less transistor S21 (model) | model | within 1 dB | 0.10 | 0.18 | 0.06 | 0.09 |
+| IIP3, stretch (model) | model | at least -10 dBm | 6.61 | 4.70 | 7.36 | 7.58 |
 | decoder bench failures (logic) | RTL and gates | 0 | 0 | | | |
 | decoder outputs unknown after reset (logic) | RTL and gates | 0 | 0 | | | |
-| decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.41 | | | |
-| decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.19 | | | |
-| decoder routing, DRC and antenna violations (flow) | routed | 0 | 0 | | | |
-| S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -32.9 | -33.9 | -32.8 | -33.6 |
-| model's design k against its S12 null (model, own row) | model | within 30% | -9.3 | -5.9 | -10.1 | -6.8 |
+| decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.20 | | | |
+| decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.11 | | | |
+| decoder routing, DRC, antenna and density violations (flow) | routed | 0 | **7, unmet** | | | |
+| S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -29.8 | -30.3 | -29.9 | -30.3 |
+| model's design k against its S12 null (model, own row) | model | within 30% | -19.7 | -17.4 | -20.2 | -17.9 |
 | detector read-back error (detector_law, own row) | schematic | within 1 dB | -0.02 | 0.07 | -0.04 | 0.20 |
 | worst mux gate on-resistance (mux_ron, own row) | schematic | at most 5 kOhm | 0.19 | 0.55 | 0.09 | 3.01 |
 | noise bench's 3 dB pad error (noise_pad, own row) | ideal pad | within 0.02 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| gain step, S21 high less low (sparams, own row) | extracted | 10 to 14 dB | 13.14 | 12.48 | 13.48 | 12.96 |
+| S11 in low gain (sparams, own row) | extracted | at most -8 dB | -18.4 | -17.3 | -18.2 | -17.8 |
+| S12 in low gain (sparams, own row) | extracted | at most -25 dB | -47.1 | -47.5 | -47.4 | -47.7 |
+| K in low gain, least (sparams, own row) | extracted | above 1 | 128 | 134 | 128 | 136 |
+| abs(Delta) in low gain, greatest (sparams, own row) | extracted | below 1 | 0.27 | 0.31 | 0.23 | 0.29 |
+| NF in low gain (noise) | extracted | | 15.65 | 15.71 | 14.99 | 14.28 |
+| step + NF high + 1 dB less NF low (noise, own row) | extracted | at least 0 dB | 0.93 | 0.72 | 1.42 | 1.71 |
+| drain-source peak, low gain, -10 dBm, mixer load alone (stress, own row) | extracted | at most 1.45 V | 1.31 | 1.20 | 1.42 | 1.19 |
+| the same in high gain, for the record (stress) | extracted | | 1.84 | 1.70 | 1.97 | 1.73 |
+| gain 200 ns after a mode change against final (mode, own row) | extracted | within 0.5 dB | 0.0001 | | | |
+| vbias move through both mode changes (mode, own row) | extracted | under 5 mV | 0.38 | | | |
+| low-gain detector error, tone at -12 dBm (detector, own row) | extracted | within 2 dB | -0.25 | | | |
 
-Every row is met at every corner. The detector row with ten fixed-seed
-mismatch samples at typical reads -0.16 to 0.11 dB, and the noise figure
-meets the 3 dB stretch row at typical. The model agrees with the
-transistors to within 0.001 dB because it solves the coils and ports
-around the core's own admittance matrix (doc/model.rst). signoff/core.toml
-holds the core's DRC (zero errors) and LVS, and rows on the core with its
-coils alone at the four corners and at three crossings (doc/corners.rst).
-All four planted faults are caught: a source winding entered backwards
+Every row of the specification is met at every corner but the decoder's
+violation count: 7 global minimum-density errors remain on its 140 um die
+after the flow's metal fill and the kit's filler, and signoff/pending lists
+the row with that reason. The detector row with ten fixed-seed mismatch
+samples at typical reads -0.32 to -0.12 dB, and the noise figure meets the
+3 dB stretch row at typical. Power at fast_cold is 21.2 mW, which no row
+limits.
+
+The model row does not yet show what the specification asks of it: the
+model solves the coils and ports around the extracted core's own admittance
+matrix, so its S21 error holds by construction except for the gain step's
+pad, which it leaves out (doc/model.rst, design review finding R28).
+signoff/pending lists the compact model as a part not built.
+
+Sign-off extracts capacitance only. `make rc-check` on the same design
+puts S21 0.47 dB and NF 0.11 dB worse with the wiring's resistance
+(11.40 against 11.87 dB, 2.55 against 2.44 dB at typical), over the targets
+of 0.1 dB and 0.05 dB after three recorded attempts at the pair's wiring
+(doc/sizing.rst, RC record). No high-current segment is over the kit's DC
+current density at fast_cold (doc/sizing.rst, Current density).
+
+All five planted faults are caught: a source winding entered backwards
 (fails s12 and the model's null row), replica gates tied to vdd (fails
-detector_law), the substrate ties removed from the pair (fails the core's
-DRC and the own LU.b count) and swapped select bits (fails logic_bench).
-
-What stays open is listed in `signoff/pending`, which CI prints: the
-decoder's routed block is checked without the density rules of the
-platform's DRC deck, because the kit's fill works only inside a seal ring.
-The datasheet is doc/datasheet.rst. The bias feeds cost 0.12 dB of NF at
-typical, over the 0.1 dB that the plan's noise budget gave them (doc/sizing.rst,
-Noise).
-
-On that fresh clone, `make typical` with an empty HOME took 12.7 minutes,
-and `bash .ci/run` then took 17.5 minutes on 8 cores with 101 minutes of
-CPU. Two earlier fresh-clone runs took 36.2 and 33.6 minutes, over the
-30-minute aim, until the benches with the extracted core factored their
-matrix with KLU, with the same figures (Design failures, CI over its 30
-minutes).
+detector_law), the bypass switches driven from the low-gain enable (fails
+s21, 6.1 to 7.8 dB over the corners), the pair's guard ring and tie strip removed
+(fails the core's DRC and the own LU.b count) and swapped select bits
+(fails logic_bench).
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_inp, rf_inn | input | RF input, 100 ohm differential, DC-blocked inside |
+| rf_inp, rf_inn | input | RF input, 100 ohm differential, held at 0 V DC by the gain step's pad and DC-blocked ahead of the gates |
 | rf_outp, rf_outn | output | RF output to the mixer, DC a few tens of mV below vdd |
 | iref | input | bias reference, 100 uA into the pin; 0 powers the IP down |
 | test_sel1, test_sel0 | input | test mux select: 00 off, 01 detector, 10 replica, 11 bias sense |
+| gain_low | input | gain step: 0 high gain (the specification's rows), vdd low gain, about 13 dB less |
 | test_out | output | analog test pin, read at DC |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
 
-The SPICE port order of `lna_top` is the order of this table.
+The SPICE port order of `lna_top` is the order of this table. In low gain a
+tester screens the gain with the tone raised by the nominal step, to
+-12 dBm available, and the tester procedure takes the mode
+(`python -m fustic_lane.tester --gain low`).
 
 ## Getting started
 
@@ -132,6 +156,11 @@ Two records are made outside CI and kept in doc/corners.rst:
 `make crossings` runs each block's shortest bench at the ten crossings of
 the supply, temperature and process ranges that no locked corner holds,
 and `make mismatch` runs 100 fixed-seed mismatch samples at typical.
+`make rc-check` extracts the core with its wiring resistance as well and runs
+the S-parameter and noise benches at typical beside the signed-off C-only
+extraction, and `make step-linearity` records the input P1dB, the two-tone
+IIP3 and the off switches' DC currents in both gains at typical; both are
+recorded in doc/sizing.rst.
 `make datasheet`, also outside CI, runs the strong-signal, two-tone and
 detector sweeps of doc/datasheet.toml with the S-parameter, noise and model
 benches and redraws the plots of doc/datasheet.rst. `make model-check` runs
@@ -149,8 +178,11 @@ release is cut from such a run.
 signoff/lna.toml holds every row of the specification, on lna_top with the
 core extracted from its layout. The model, the decoder's logic bench and
 its flow are command benches there (python/fustic_lane/model_bench.py,
-tb/run_logic.py, flow/run_flow.py), and three of the planted faults
-(tests/faults/) rerun their rows at every corner. signoff/core.toml checks the drawn core: DRC
+tb/run_logic.py, flow/run_flow.py), and four of the planted faults
+(tests/faults/) rerun their rows at every corner. The gain step's rows are
+the project's own and sit there too: the step, S11, S12 and stability in
+low gain, the low-gain NF, the drain stress in low gain at -10 dBm with the
+mixer's load alone, the mode change and the low-gain detector screen. signoff/core.toml checks the drawn core: DRC
 in the kit's deck, LVS, extraction, rows on the core with its coils alone at
 the four corners and at the three crossings where the short benches read
 worst, the project's own LU.b and wide-metal spacing counts, and the planted
@@ -160,8 +192,8 @@ layout fault.
 
 | Path | What it holds |
 |---|---|
-| spice/ | one subcircuit a file, lna_core, which joins the drawn blocks, and lna_top, which joins lna_core to the coils and the test mux |
-| rtl/ | the select decoder |
+| spice/ | one subcircuit a file (the gain step, pair, bias, detector, coils and mux), lna_core, which joins the drawn blocks, and lna_top, which joins lna_core to the coils, the decoder and the test mux |
+| rtl/ | the select and gain step decoder |
 | tb/ | the decoder's logic bench and reset test, and the script that runs them in Icarus |
 | flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | layout/ | the core layout script and the project's own LU.b and wide-metal spacing count |
@@ -170,4 +202,4 @@ layout fault.
 | python/fustic_lane/ | the tester procedure, the detector read-back, the noise shares and the network model with its bench |
 | tests/ | the Python tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table and the design failures |
+| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table, the design failures and the step's linearity script |
