@@ -1,6 +1,13 @@
 Corners, crossings and mismatch
 ===============================
 
+.. note::
+
+   The crossings and the mismatch record below were run before the core
+   was redrawn and the gain step was added, and were not run again on the
+   redrawn design. CI's three crossing corners of signoff/core.toml do run
+   on it, and pass.
+
 CI runs four corners, typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V,
 85 C, wcs passives), fast_cold (ff, 1.32 V, -40 C, bcs passives) and
 slow_cold (ss, 1.08 V, -40 C, wcs passives), and the three crossings below

@@ -1,6 +1,15 @@
 fustic-lane LNA datasheet
 =========================
 
+.. note::
+
+   The figures and plots of this datasheet were made on commits e874488
+   and 45828b4, before the core was redrawn and the gain step was added.
+   The redrawn design reads about 0.8 dB less S21 and 0.3 dB more NF in
+   high gain (the README's results, ``signoff run signoff/lna.toml`` on
+   4090ff7), and its low-gain mode is not covered here yet. The datasheet
+   for both gains, at the application load, is the next piece of work.
+
 fustic-lane is a 5.8 GHz differential low-noise amplifier for the receiver
 of a Wi-Fi radio on IHP SG13G2. It gives about 12.7 dB of gain with a noise
 figure of 2.1 dB from one 1.2 V supply at 17 mW. Each half is one

@@ -1,6 +1,15 @@
 Network model
 =============
 
+.. note::
+
+   Since the gain step was added the model leaves its pad out: the port
+   drives the gate coil directly, where the transistor run has the pad in
+   high gain ahead of it. The model's S21 error, 0.06 to 0.18 dB over the
+   corners on 4090ff7, is mostly that pad's loss. The model still holds the
+   rest of the circuit by construction (design review finding R28), and a
+   compact model with the pad as a two-port is the next piece of work.
+
 The model in python/fustic_lane/model.py solves the whole LNA at one corner
 as a nodal network at 5.8 GHz. The core (pair, bias, detector and their
 wiring) enters as its admittance matrix and noise current correlation at
