@@ -43,6 +43,23 @@ option reltol=1e-4
 save v(loadp) v(loadn) v(xdut.pad_p) v(xdut.pad_n) v(xdut.xcore.xstep_mid_p) v(xdut.xcore.xstep_mid_n)
 + v(xdut.xcore.xstep_leg_p) v(xdut.xcore.xstep_leg_n)
 tran 1p 28n 0 1p
+* DC through the off switches of the gain step, from the drop across the
+* pad's own resistors at their drawn values (arm 33.2 ohm, leg 10.7 ohm)
+* The gate coil's side of pad is DC-blocked, so a series arm carries the
+* bypass's DC and a leg the shunt switch's.
+let arm_p = v(xdut.pad_p) - v(xdut.xcore.xstep_mid_p)
+let arm_n = v(xdut.pad_n) - v(xdut.xcore.xstep_mid_n)
+let leg_p = v(xdut.xcore.xstep_mid_p) - v(xdut.xcore.xstep_leg_p)
+let leg_n = v(xdut.xcore.xstep_mid_n) - v(xdut.xcore.xstep_leg_n)
+meas tran arm_p_dc avg arm_p from=8n to=28n
+meas tran arm_n_dc avg arm_n from=8n to=28n
+meas tran leg_p_dc avg leg_p from=8n to=28n
+meas tran leg_n_dc avg leg_n from=8n to=28n
+let bypass_dc_ua = 1e6*(abs(arm_p_dc) + abs(arm_n_dc))/2/33.2
+let shunt_dc_ua = 1e6*(abs(leg_p_dc) + abs(leg_n_dc))/2/10.7
+echo "bypass_dc_ua = $&bypass_dc_ua"
+echo "shunt_dc_ua = $&shunt_dc_ua"
+
 
 * Spectrum of the load voltage over 20 ns from 8 ns, on a uniform 1 ps grid
 let vload = v(loadp) - v(loadn)
@@ -74,21 +91,5 @@ echo "iip3_low_dbm = $&iip3_low_dbm"
 echo "iip3_high_dbm = $&iip3_high_dbm"
 echo "iip3_dbm = $&iip3_dbm"
 
-* DC through the off switches of the gain step, from the drop across the
-* pad's own resistors at their drawn values (arm 33.2 ohm, leg 10.7 ohm)
-* The gate coil's side of pad is DC-blocked, so a series arm carries the
-* bypass's DC and a leg the shunt switch's.
-let arm_p = v(xdut.pad_p) - v(xdut.xcore.xstep_mid_p)
-let arm_n = v(xdut.pad_n) - v(xdut.xcore.xstep_mid_n)
-let leg_p = v(xdut.xcore.xstep_mid_p) - v(xdut.xcore.xstep_leg_p)
-let leg_n = v(xdut.xcore.xstep_mid_n) - v(xdut.xcore.xstep_leg_n)
-meas tran arm_p_dc avg arm_p from=8n to=28n
-meas tran arm_n_dc avg arm_n from=8n to=28n
-meas tran leg_p_dc avg leg_p from=8n to=28n
-meas tran leg_n_dc avg leg_n from=8n to=28n
-let bypass_dc_ua = 1e6*(abs(arm_p_dc) + abs(arm_n_dc))/2/33.2
-let shunt_dc_ua = 1e6*(abs(leg_p_dc) + abs(leg_n_dc))/2/10.7
-echo "bypass_dc_ua = $&bypass_dc_ua"
-echo "shunt_dc_ua = $&shunt_dc_ua"
 .endc
 .end

@@ -428,7 +428,8 @@ failing case in short, its severity, the fix and what covers it.
      - Shunting the drain removes the transformer's feedback and raises the
        gate swing, so low gain would be less linear at its input.
      - defeats the mode's purpose
-     - The pad lowers the gate swing by its loss.
+     - The pad lowers the gate swing by its loss. Low gain lifts P1dB by
+       14.0 dB and the worse IIP3 by 14.1 dB.
      - ``make step-linearity`` (P1dB and IIP3 in both gains).
    * - G6
      - A bypass gate tied hard to vdd puts about 0.63 pF a side on the
@@ -449,9 +450,12 @@ failing case in short, its severity, the fix and what covers it.
      - With hard-driven gates the off bypass rectifies 0.72 mA at +8 dBm
        and masks compression.
      - a row met by a leak
-     - The gate resistors of G6.
+     - The gate resistors of G6. They are not enough at the top of the
+       low-gain sweep: the off bypass carries 4.7 uA at +7 dBm and 181 uA
+       at +11 dBm, so the low-gain P1dB of 11.95 dBm is met with it
+       conducting, and the low-gain input limit is about +7 dBm. Open.
      - ``make step-linearity`` prints the off switches' currents at each
-       level.
+       level (doc/sizing.rst, Gain step linearity).
    * - G9
      - With no DC reference the pad floats up on gate leakage and the
        bypass loses drive.

@@ -458,3 +458,23 @@ dummies had been written with ``rfmode=1`` like the followers, and the
 card's non-quasi-static channel, held in accumulation with the gate at vss
 and both diffusions at vdd, set the step. Fix: the dummies are plain
 devices. They carry no signal, so the RF card has nothing to model there.
+
+The main command stopped on a known miss
+----------------------------------------
+
+Once the flow's violation count included the density rules, ``make
+typical`` on a fresh clone stopped at the flow bench with exit 2, because
+``signoff sim`` exits non-zero on a missed row and the target stopped on
+any bench's failure (11.6 minutes, every other bench met). Fix: the
+target runs the flow bench last and reports its miss, which
+signoff/pending lists, and the full ``signoff run`` in CI still holds the
+row to its limit.
+
+Switch currents read after the spectrum's linearize
+---------------------------------------------------
+
+The first ``make step-linearity`` run measured the off switches' DC in the
+two-tone deck after ``linearize``, which makes a new plot that holds only
+the load voltage, so every switch measure failed and signoff voided the
+four two-tone runs, though they had printed both products. Fix: the deck
+takes the switch currents right after the transient.

@@ -69,8 +69,8 @@ def p1db(levels, gains):
 
 def main():
     RUNS.mkdir(parents=True, exist_ok=True)
-    jobs = [("two_tone", mode, level) for mode, levels in TWO_TONE_DBM.items() for level in levels]
-    jobs += [("compression", mode, level) for mode, levels in COMPRESSION_DBM.items() for level in levels]
+    jobs = [("compression", mode, level) for mode, levels in COMPRESSION_DBM.items() for level in levels]
+    jobs += [("two_tone", mode, level) for mode, levels in TWO_TONE_DBM.items() for level in levels]
     with ThreadPoolExecutor(max_workers=LANES) as pool:
         results = dict(pool.map(lambda job: run(*job), jobs))
 

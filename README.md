@@ -106,12 +106,26 @@ of 0.1 dB and 0.05 dB after three recorded attempts at the pair's wiring
 (doc/sizing.rst, RC record). No high-current segment is over the kit's DC
 current density at fast_cold (doc/sizing.rst, Current density).
 
+In low gain the input P1dB is 11.95 dBm against -2.08 dBm in high gain,
+and the worse two-tone product's IIP3 19.29 against 5.20 dBm (`make
+step-linearity` at typical, extracted). The off bypass starts to conduct
+above about +7 dBm (4.7 uA there, 181 uA at +11 dBm), so the low-gain
+P1dB is reached with it conducting, and +7 dBm is the low-gain input limit
+(doc/sizing.rst, Gain step linearity).
+
 All five planted faults are caught: a source winding entered backwards
 (fails s12 and the model's null row), replica gates tied to vdd (fails
 detector_law), the bypass switches driven from the low-gain enable (fails
 s21, 6.1 to 7.8 dB over the corners), the pair's guard ring and tie strip removed
 (fails the core's DRC and the own LU.b count) and swapped select bits
 (fails logic_bench).
+
+On a fresh clone of commit 8a1e442, `make typical` with an empty HOME took
+12.0 minutes (every bench met its rows but the flow's violation count,
+which it reports and goes on), and `bash .ci/run` then took 20.6 minutes
+on 8 cores, with 195 pytest tests passed, SIGNOFF PASS for
+signoff/core.toml and SIGNOFF OPEN for signoff/lna.toml with
+flow_violations alone open, and every figure equal to the table above.
 
 ## Pins
 
