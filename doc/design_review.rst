@@ -11,8 +11,13 @@ outside the project. R28 to R42 came from a review of the drawn core, the
 model and the datasheet, which also ran an RC extraction of the core and
 the flow's DRC with the deck's defaults. G1 to G9 came from the review of
 the gain step's plan, first a switched shunt across the tank (rejected) and
-then the switched pad at the input that was built. Each row gives the
-failing case in short, its severity, the fix and what covers it.
+then the switched pad at the input that was built. R43 to R53 came from a
+review of the redrawn core with the gain step, which ran the kit's antenna
+deck, an RC extraction net by net, stress and leak runs over input level, a
+common-mode AC run and the decoder's flow with other fill settings. W1 to W5
+came from a review of the plan for the whole IP's layout. Each row gives the
+failing case in short, its severity, the fix and what covers it. A row whose
+fix is not built says "Open" and what is planned.
 
 .. list-table::
    :header-rows: 1
@@ -463,3 +468,142 @@ failing case in short, its severity, the fix and what covers it.
      - 10 kOhm of rppd from each shunt node to vss.
      - sparams prints the pad's DC in low gain (vpad_low_mv); noise with
        the floating source.
+   * - R43
+     - The kit's antenna deck flags all 64 pair gates (Ant.b on TopMetal1
+       and TopMetal2, ratio 212 to 215 against 200): the DC block's top
+       plate and the TopMetal1 rails hang on the gates with no diode.
+       signoff checks no antennas on a drawn cell.
+     - blocks a release
+     - Open. A dantenna on gate_p and gate_n and on every other gate net the
+       deck flags, and the kit's antenna deck run on the drawn cell as a
+       check of our own, with a pending row whose reason starts with
+       'tool:'.
+     - None yet (planned: ``make antenna``, zero errors on lna_core and
+       lna_ip).
+   * - R44
+     - The Metal4 and Metal5 source rails stop 5.4 um short of the source
+       strap, where the 1.2 um Metal3 rail alone carries the row's current,
+       about 2.8 mA/um at fast_cold against the kit's 2 mA/um.
+     - reliability
+     - Open. Metal4 and Metal5 carried through to the strap, and a density
+       table row for every segment and via array from a source to its port.
+     - None yet (planned: ``lna_core.py --currents`` against the drawn
+       widths).
+   * - R45
+     - The wiring's resistance takes 0.47 dB of S21 at typical, mostly in
+       the source wiring (0.14 dB), the detector's gate feed (0.12 dB) and
+       the step's plates (0.10 dB), which the RC record's attempts did not
+       touch.
+     - costs S21
+     - Open. Source on Metal4 and Metal5, the detector's buses fed at their
+       centre through via arrays and widened, more cuts on the bypass
+       plates.
+     - ``make rc-check`` (today RC less C-only is -0.466 dB of S21).
+   * - R46
+     - Ports sit inside the cell (src 26.5 um in, rf_outp and rf_outn 55
+       and 84 um in), the bias block makes the outline asymmetric, and the
+       decoder's enables sit between the two input leads.
+     - blocks the whole IP's layout
+     - Open. Every port on the outline of lna_ip, p and n halves mirror
+       images, control and test pins away from the RF leads.
+     - None yet (planned: the port table against the outline, LVS of
+       lna_ip).
+   * - R47
+     - With the mixer's load alone the pair's drain-source peak passes
+       1.45 V near -9 dBm in low gain and below -20 dBm in high gain at
+       fast_cold, while the README gave +7 dBm as the low-gain limit and the
+       stress row reads only Vds at -10 dBm in low gain.
+     - misstates the input limit
+     - Open for the rows. The datasheet now states each gain's largest
+       continuous input from a level sweep of the stress bench with the
+       mixer alone, and the +7 dBm claim is withdrawn. Rows at typed levels
+       in both gains, with Vgd and Vgs printed, follow on the final layout.
+     - Datasheet, Strong signals (a record); rows planned.
+   * - R48
+     - The pad's only shunt sits between the legs, so common mode steps by
+       5.1 dB against 13.8 dB differential, and a balun 1 dB and 10 degrees
+       out of balance uses up the low gain's stress margin.
+     - risks the stress row
+     - Open. A shunt from each leg to vss, with the NF cost measured, and a
+       stress row with the imbalanced input.
+     - None yet.
+   * - R49
+     - The off bypass conducts above about +7 dBm at typical, its gate
+       following the channel's midpoint.
+     - a target missed, moot
+     - Under R47 the low gain's input limit lies near -9 dBm, where the
+       bypass does not conduct, so G8 closes as moot once the limit rows
+       stand. The datasheet states the leak's onset.
+     - Datasheet, Strong signals (switch currents over level).
+   * - R50
+     - The crossings and the mismatch run predate the redraw and the step,
+       and at ff_wcs_cold_high the schematic reads a 14.25 dB step.
+     - corners not closed
+     - Open. Both rerun on the final layout in both gains, with the worst
+       crossing of the short benches kept as rows.
+     - None yet (planned: ``make crossings``, ``make mismatch``).
+   * - R51
+     - mode_settling compares the gain early and late in each mode, so a
+       gain_low that never takes effect reads 0 dB and passes.
+     - a row that cannot fail
+     - Open. The bench's mode_step_db held in the step's 10 to 14 dB
+       window, shown to fail once with gain_low held.
+     - None yet.
+   * - R52
+     - Stale figures: 1.437 V and 13.4 dB in G2 and a failure note (signed
+       off 1.419 V and 13.48 dB), the datasheet's pin table without
+       gain_low, and lna_step's comment on a 4.7 nH Lg (built 4.5 nH).
+     - stale
+     - The datasheet's pin table is rewritten with gain_low. The others are
+       open.
+     - Reading.
+   * - R53
+     - The decoder's flow leaves 7 global minimum-density errors on its
+       140 um die.
+     - blocks a release
+     - Open. The platform's default fill cells, a PDN script of our own,
+       the kit's TopMetal fill and the fill frame outside the die, which
+       reached 0 in a trial; the LVS netlist then carries the physical
+       cells.
+     - flow (row flow_violations, pending with its count).
+   * - W1
+     - The decoder's density decaps inside lna_core would put several
+       hundred MOS devices into every row's extracted netlist (a 3 ns tone
+       run went from 18.7 s to 147 s).
+     - blocks CI
+     - The decoder stays a block of its own, assembled with lna_core in
+       lna_ip and checked in a configuration of its own; the rows keep
+       simulating lna_core with the decoder's gates.
+     - None yet (planned: ip.toml's DRC, LVS and row).
+   * - W2
+     - An input limit set where 1.45 V is reached, with a row at that same
+       level, holds no margin, and a level derived in each run cannot
+       fail.
+     - risks a release
+     - Open. One fixed level a gain, where the worst corner with the input
+       1 dB and 10 degrees out of balance reaches 1.45 V, less 1 dB, typed
+       into the rows.
+     - None yet.
+   * - W3
+     - The differential current returns across the IP through the supply
+       straps, whose inductance no bench sees: 100 pH a side takes S12 at
+       k = 0.6 from -29.8 to -26.5 dB.
+     - risks s12
+     - Open. Each side's winding ends side by side with the taps joined at
+       the axis, and a series L of about 1 pH/um on every coil lead and
+       return in lna_top. The datasheet gives the return inductance that
+       the rows allow, from a sweep.
+     - Datasheet, Coils (return inductance sweep); rows planned.
+   * - W4
+     - With the routed decoder inside the extracted core, the planted fault
+       bypass_gate_swap would no longer reach the simulated netlist.
+     - voids a planted fault
+     - Settled by W1: the rows keep simulating the decoder's gates.
+     - bypass_gate_swap at every corner.
+   * - W5
+     - Two 60 um shunt switches to vss raise the high-gain NF from 2.442 to
+       2.463 dB, over the pad's 0.4 dB budget.
+     - budget
+     - Open, with R48: the legs trimmed so that narrower switches serve, and
+       the cost recorded.
+     - None yet.
