@@ -1,4 +1,4 @@
-model_detector: lna_detector alone at the drains' operating point, its load in the band
+model_detector: lna_detector alone at the drains' operating point, its load at 5.8 GHz
 
 * The model bench completes this template and runs it in its run folder.
 * This is the detector's schematic, as the extracted core holds it only flat.
@@ -26,9 +26,9 @@ Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 
-* the band in 25 MHz steps, as the core deck
-sp lin 6 5.725e9 5.85e9
+sp lin 3 5.775e9 5.825e9
 wrdata detector_y.txt y_1_1 y_1_2 y_2_1 y_2_2
 .endc
 .end

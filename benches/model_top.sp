@@ -1,4 +1,4 @@
-model_top: transistor S-parameters of lna_top in the band, beside the model
+model_top: transistor S-parameters of lna_top in the band, both gains, beside the model
 
 * The model bench completes this template and runs it in its run folder.
 .include @HEADER@
@@ -31,9 +31,15 @@ V4 out_n 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 
 * the band in 25 MHz steps, 5.8 GHz at index 3
 sp lin 6 5.725e9 5.85e9
-wrdata top_s.txt @S@
+wrdata top_high.txt @S@
+
+alterparam gain_low=1
+reset
+sp lin 6 5.725e9 5.85e9
+wrdata top_low.txt @S@
 .endc
 .end

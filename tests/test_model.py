@@ -1,394 +1,321 @@
+import importlib.util
 import math
-import shutil
+import os
+import subprocess
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fustic_lane import model, model_bench
-from fustic_lane.model import ModelError, Network
+from fustic_lane import distortion, model, model_bench
+from fustic_lane.model import Device, Half, ModelError, Pad, Windings
 
 ROOT = Path(__file__).resolve().parents[1]
-COILS = ROOT / "spice" / "lna_coils.spice"
+CASES = ROOT / "tests" / "cases"
 OMEGA = 2 * math.pi * model.FREQUENCY
+KT4 = 4 * model.BOLTZMANN * model.T0
 
 
-def two_port_s(network):
-    return model.s_from_y(network.reduce(("1", "2")))
+def typical():
+    return tomllib.loads((CASES / "model_typical.toml").read_text())
 
 
-# Known networks
-
-def test_matched_lossless_pi_section():
-    network = Network(model.FREQUENCY, ("1", "2"))
-    network.capacitor("1", "0", 1 / (OMEGA * model.Z0))
-    network.windings([("1", "2")], [[model.Z0 / OMEGA]])
-    network.capacitor("2", "0", 1 / (OMEGA * model.Z0))
-    s = two_port_s(network)
-    assert abs(s[0, 0]) < 1e-9
-    assert s[1, 0] == pytest.approx(-1j, abs=1e-9)
-    assert np.allclose(s.conj().T @ s, np.eye(2), atol=1e-9)
+def typical_halves(gain="high", module=model):
+    record = typical()
+    return [module.half_from_record(record[side], gain) for side in "pn"]
 
 
-@pytest.mark.parametrize("resistance", [25.0, 50.0, 200.0])
-def test_series_resistor_s_parameters_and_noise(resistance):
-    network = Network(model.FREQUENCY, ("1", "2"))
-    network.resistor("1", "2", resistance, model.T0)
-    s = two_port_s(network)
-    assert s[0, 0] == pytest.approx(resistance / (resistance + 2 * model.Z0))
-    assert s[1, 0] == pytest.approx(2 * model.Z0 / (resistance + 2 * model.Z0))
-
-    network.resistor("1", "0", model.Z0, model.T0, source=True)
-    network.resistor("2", "0", model.Z0)
-    total, source = network.output_noise(network.impedance(), "2")
-    assert 10 * math.log10(total / source) == pytest.approx(10 * math.log10(1 + resistance / model.Z0))
+def bare_device(**values):
+    """A device with every parasitic negligible, so a closed form holds."""
+    base = dict(gm=0.04 + 0j, gmb=0j, cgs=1e-18, rg=1e-3, cgd=1e-18, gds=0.0, cds=0.0, cdd=0.0, gdd=0.0,
+                csb=0.0, cgb=0.0, rb=1e12, cb=1e-9, r_cb=0.0, c_gin=0.0)
+    return Device(**{**base, **values})
 
 
-def test_differential_matches_the_sparams_bench_formulas():
+def bare_coils(**values):
+    base = dict(lg=1e-12, r_lg=0.0, ld=1.15e-9, r_ld=0.0, ls=0.25e-9, r_ls=0.0, m=0.0)
+    return Windings(**{**base, **values})
+
+
+# Pad and mixed modes
+
+def matched_attenuator(gain):
+    return np.array([[0, gain], [gain, 0]], dtype=complex)
+
+
+@pytest.mark.parametrize("gain", [0.2, 0.5])
+def test_matched_pad_admittance(gain):
+    y = Pad.from_s(matched_attenuator(gain)).y * model.Z0
+    assert y[0, 0] == pytest.approx((1 + gain ** 2) / (1 - gain ** 2))
+    assert y[1, 0] == pytest.approx(-2 * gain / (1 - gain ** 2))
+    assert y[0, 1] == pytest.approx(y[1, 0])
+
+
+@pytest.mark.parametrize("gain", [0.2, 0.5])
+def test_matched_pad_at_290_k_has_its_loss_as_noise_figure(gain):
+    pad = Pad.from_s(matched_attenuator(gain))
+    half = Half(bare_device(), bare_coils(), 0.0, 0.0, 1.0, pad, model.T0)
+    terminated = pad.y + np.eye(2) / model.Z0
+    transfer = np.linalg.solve(terminated.T, [0, 1])
+    sources = list(model.noise_sources(half, OMEGA))
+    powers = [abs(transfer @ vector[[model.RF, model.PAD]]) ** 2 * density for vector, density in sources
+              if not vector[model.GIN:].any()]
+    assert sum(powers) / powers[0] == pytest.approx(1 / gain ** 2, rel=1e-9)
+
+
+def test_lossless_section_is_noiseless():
+    s = np.array([[0, -1j], [-1j, 0]])
+    pad = Pad.from_s(s)
+    assert np.allclose(pad.y.real, 0, atol=1e-12)
+    half = Half(bare_device(), bare_coils(), 0.0, 0.0, 1.0, pad, 300.0)
+    pad_terms = [density for vector, density in model.noise_sources(half, OMEGA)
+                 if vector[model.PAD] != 0 and vector[model.GIN] == 0]
+    assert max(pad_terms) < 1e-12 * KT4 / model.Z0
+
+
+def test_mixed_mode_follows_the_sparams_bench():
     rng = np.random.default_rng(7)
     s = 0.3 * (rng.normal(size=(4, 4)) + 1j * rng.normal(size=(4, 4)))
-    sdd = model.differential(s)
+    sdd = model.mixed_mode(s, "differential")
+    scc = model.mixed_mode(s, "common")
     assert sdd[1, 0] == pytest.approx((s[2, 0] - s[2, 1] - s[3, 0] + s[3, 1]) / 2)
-    assert sdd[0, 0] == pytest.approx((s[0, 0] - s[0, 1] - s[1, 0] + s[1, 1]) / 2)
     assert sdd[0, 1] == pytest.approx((s[0, 2] - s[0, 3] - s[1, 2] + s[1, 3]) / 2)
+    assert scc[1, 0] == pytest.approx((s[2, 0] + s[2, 1] + s[3, 0] + s[3, 1]) / 2)
 
 
-def test_crossed_outputs_flip_the_differential_gain():
-    def pair(crossed):
-        network = Network(model.FREQUENCY, model.PORTS)
-        outputs = ("out_n", "out_p") if crossed else ("out_p", "out_n")
-        network.resistor("rf_inp", outputs[0], 30.0)
-        network.resistor("rf_inn", outputs[1], 30.0)
-        return model.differential(model.s_from_y(network.reduce(model.PORTS)))
+# Windings
 
-    straight, crossed = pair(False), pair(True)
-    assert straight[1, 0] == pytest.approx(2 * model.Z0 / (30.0 + 2 * model.Z0))
-    assert crossed[1, 0] == pytest.approx(-straight[1, 0])
-
-
-@pytest.mark.parametrize("reversed_secondary, sign", [(False, 1), (True, -1)])
-def test_coupled_winding_polarity(reversed_secondary, sign):
-    primary, secondary, coupling = 2e-9, 0.5e-9, 0.6
-    mutual = coupling * math.sqrt(primary * secondary)
-    network = Network(model.FREQUENCY, ("a", "c"))
-    terminal = ("0", "c") if reversed_secondary else ("c", "0")
-    network.windings([("a", "0"), terminal], [[primary, mutual], [mutual, secondary]])
-    voltages = network.impedance() @ network.injection("a")
-    assert network.read(voltages, "c") == pytest.approx(sign * 1j * OMEGA * mutual)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_winding_sense_from_the_coils_run(tmp_path, sign):
+    omega = 2 * math.pi * 5.8e9
+    mutual = 0.7 * math.sqrt(1.15e-9 * 0.25e-9)
+    lines = ["frequency " + " ".join(f"{name} {name}" for name in
+             ("z_1_1", "z_2_2", "z_3_3", "z_4_4", "z_5_5", "z_6_6", "z_3_5", "z_4_6"))]
+    for frequency in (5.775e9, 5.8e9, 5.825e9):
+        w = 2 * math.pi * frequency
+        z = [20 + 1j * w * 4.5e-9] * 2 + [1.1 + 1j * w * 0.25e-9] * 2 + [5.2 + 1j * w * 1.15e-9] * 2
+        z += [-sign * 1j * w * mutual] * 2
+        lines.append(f"{frequency} " + " ".join(f"{value.real} {value.imag}" for value in z))
+    (tmp_path / "coils_z.txt").write_text("\n".join(lines) + "\n")
+    coils = model_bench.windings(tmp_path)
+    assert coils["p"].k == pytest.approx(sign * 0.7)
+    assert coils["n"].n == pytest.approx(math.sqrt(1.15 / 0.25))
+    assert coils["p"].r_ld == pytest.approx(5.2)
+    assert coils["p"].impedance(omega)[1, 0] == pytest.approx(-sign * 1j * omega * mutual)
 
 
-# Weakly nonlinear terms
-
-def amplifier(gm, load):
-    """A transconductor with its gate terminated in Z0, driven from a Z0 source."""
-    network = Network(model.FREQUENCY, ("g", "d"))
-    network.resistor("g", "0", model.Z0)
-    network.resistor("g", "0", model.Z0)
-    network.transconductance("d", "0", "g", "0", gm)
-    network.resistor("d", "0", load)
-    return network
+def test_source_swings_against_the_drain():
+    coils = bare_coils(m=0.7 * math.sqrt(1.15e-9 * 0.25e-9))
+    z = coils.impedance(OMEGA)
+    # current into the drain net, source winding open
+    drain, source = z @ np.array([1.0, 0.0])
+    assert (source / drain).real == pytest.approx(-coils.k / coils.n)
 
 
-def solved(network):
-    return {"fundamental": (network, network.impedance())}
+# Degenerated transconductor
+
+def test_degenerated_transconductor_s21():
+    device, coils = bare_device(), bare_coils()
+    half = Half(device, coils, 0.0, 0.0, 1.0, None, 300.0, c_block=1e-6)
+    zs = 1j * OMEGA * coils.ls
+    load = 1 / (1 / (1j * OMEGA * coils.ld) + 1j * OMEGA * model.C_MIXER + 1 / model.Z0)
+    expected = -2 * device.gm * load / (1 + device.gm * zs)
+    assert model.sparameters(half, model.FREQUENCY)[1, 0] == pytest.approx(expected, rel=1e-4)
 
 
-def test_cubic_intercept_of_a_matched_transconductor():
-    gm, gm3 = 0.04, -0.08
-    network = amplifier(gm, 200.0)
-    drive = network.injection("g") / model.Z0
-    gain, cubic = model.cubic_response(solved(network), drive, "d", "0",
-                                       [model.Device("g", "0", "d", 0.0, gm3)])
-    assert gain == pytest.approx(-gm * 200.0 / 2)
-    # the matched source halves the EMF at the gate
-    amplitude = math.sqrt(4 / 3 * abs(gm / gm3))
-    assert model.intercept_emf(cubic) == pytest.approx(2 * amplitude)
-    assert model.available_dbm(model.intercept_emf(cubic), model.Z0) == pytest.approx(
-        10 * math.log10(amplitude ** 2 / model.Z0 / 2 / 1e-3))
-    ratio = 20 * math.log10(model.compression_emf(cubic) / model.intercept_emf(cubic))
-    assert ratio == pytest.approx(-9.64, abs=0.01)
+def test_null_sits_at_cgd_over_cgs_times_n():
+    device = bare_device(cgs=100e-15, cgd=30e-15)
+    coils = bare_coils(ls=1e-12, ld=4.6e-12)
+    assert model.k_null(device, coils) == pytest.approx(coils.n * 30 / 100, rel=2e-3)
 
 
-def test_expanding_cubic_has_no_compression_point():
-    network = amplifier(0.04, 200.0)
-    drive = network.injection("g") / model.Z0
-    _, cubic = model.cubic_response(solved(network), drive, "d", "0",
-                                    [model.Device("g", "0", "d", 0.0, +0.08)])
+def test_network_s12_is_least_at_the_null():
+    halves = typical_halves()
+    null = model.k_null(halves[0].device, halves[0].coils)
+    def s12(k):
+        return model.db(model.differential_s([replace(half, coils=half.coils.with_k(k)) for half in halves],
+                                             model.FREQUENCY)[0, 1])
+    assert s12(null) < s12(null - 0.1) - 15
+    assert s12(null) < s12(null + 0.1) - 15
+
+
+def test_backwards_winding_lands_far_outside_the_row():
+    half = typical_halves()[0]
+    null = model.k_null(half.device, half.coils)
+    backwards = half.coils.with_k(-half.coils.k)
+    assert model.neutralization_error_pct(backwards, null) == pytest.approx(-100 * (1 + half.coils.k / null))
+    assert model.neutralization_error_pct(backwards, null) < -150
+
+
+# Derivatives, intercepts and describing function
+
+KNOWN = {(1, 0, 0): 0.04, (0, 1, 0): 0.0015, (0, 0, 1): 0.005, (2, 0, 0): 0.065, (1, 1, 0): 0.005,
+         (0, 2, 0): -0.0004, (1, 0, 1): 0.018, (3, 0, 0): -0.031, (2, 1, 0): 0.0027, (1, 2, 0): -0.0018,
+         (0, 0, 3): 0.0015, (1, 1, 1): 0.0007}
+
+
+def polynomial_grid(coefficients, step=1e-3, points=9):
+    axis = step * (np.arange(points) - points // 2)
+    v, u, w = np.meshgrid(axis, axis, axis, indexing="ij")
+    current = sum(k * v ** a * u ** b * w ** c for (a, b, c), k in coefficients.items())
+    return distortion.Grid((axis, axis, axis), current)
+
+
+@pytest.mark.parametrize("stride", [1, 2])
+def test_centred_differences_of_a_known_cubic(stride):
+    found = distortion.taylor(polynomial_grid(KNOWN), (0, 0, 0), stride)
+    # the cubic terms leave (stride h)^2 of their size on the first derivatives
+    for orders, value in found.items():
+        assert value == pytest.approx(KNOWN.get(orders, 0.0), rel=1e-5, abs=1e-7)
+
+
+def test_grid_from_a_nested_sweep_and_its_holes():
+    rows = np.array([[0, v, u, 10 * v + u] for u in range(5) for v in range(6)], dtype=float)
+    sweep = distortion.grid(rows, (1, 2))
+    assert sweep.current.shape == (6, 5)
+    assert sweep.current[3, 2] == 32
     with pytest.raises(ModelError):
-        model.compression_emf(cubic)
+        distortion.grid(rows[:-1], (1, 2))
 
 
-@pytest.mark.parametrize("gm2", [0.0, 0.065, -0.065])
-def test_square_term_through_source_degeneration(gm2):
-    # i = g1 v + g2 v^2 + g3 v^3 with v = E - R i reverts to
-    # i = a1 E + a3 E^3 + ..., a1 = g1 b, a3 = b^4 (g3 - 2 R g2^2 b), b = 1 / (1 + g1 R)
-    gm, gm3, degeneration, load = 0.04, -0.08, 10.0, 200.0
-    network = Network(model.FREQUENCY, ("g", "s", "d"))
-    network.resistor("g", "0", 1e-6)
-    network.transconductance("d", "s", "g", "s", gm)
-    network.resistor("s", "0", degeneration)
-    network.resistor("d", "0", load)
-    z = network.impedance()
-    solutions = {key: (network, z) for key in ("fundamental", "difference", "double")}
-    drive = network.injection("g") / 1e-6
-    _, cubic = model.cubic_response(solutions, drive, "d", "0", [model.Device("g", "s", "d", gm2, gm3)])
-    b = 1 / (1 + gm * degeneration)
-    a1, a3 = gm * b, b ** 4 * (gm3 - 2 * degeneration * gm2 ** 2 * b)
-    assert model.intercept_emf(cubic) == pytest.approx(math.sqrt(4 / 3 * abs(a1 / a3)), rel=1e-6)
+def test_cubic_intercept():
+    # y = x - x^3 / 3 crosses its product at an EMF of 2 V, 20 mW into 100 ohm differential
+    assert distortion.intercept_dbm(1.0, -1 / 3) == pytest.approx(10 * math.log10(20))
 
 
-def test_square_term_needs_its_networks():
-    network = amplifier(0.04, 200.0)
-    with pytest.raises(ModelError):
-        model.cubic_response(solved(network), network.injection("g"), "d", "0",
-                             [model.Device("g", "0", "d", 0.065, -0.08)])
+@pytest.mark.parametrize("amplitude", [0.05, 0.3])
+def test_describing_function_of_a_known_cubic(amplitude):
+    def surface(v, u):
+        return 0.04 * v - 0.031 * v ** 3 + 0.002 * u
+    found = distortion.fundamental(surface, (0.0, 0.0), amplitude, -2.6 * amplitude)
+    expected = 0.04 * amplitude - 0.75 * 0.031 * amplitude ** 3 - 0.002 * 2.6 * amplitude
+    assert found == pytest.approx(expected, rel=1e-9)
 
 
-def test_pair_terms_of_a_known_polynomial():
-    offset = np.concatenate(([0.0], np.linspace(-0.12, 0.12, 25)))
-    vgs = 0.75 + offset
-    current = 7e-3 + 0.04 * offset + 0.065 * offset ** 2 - 0.08 * offset ** 3
-    assert model.pair_terms(vgs, current) == pytest.approx((0.04, 0.065, -0.08), rel=1e-6)
+def test_spline_surface_keeps_a_cubic():
+    axis_v, axis_u = np.linspace(-0.6, 0.6, 41), np.linspace(-1.0, 1.0, 21)
+    v, u = np.meshgrid(axis_v, axis_u, indexing="ij")
+    surface = distortion.Surface(distortion.Grid((axis_v, axis_u), 0.04 * v - 0.031 * v ** 3 + 0.002 * u * v))
+    assert surface(0.123, 0.4) == pytest.approx(0.04 * 0.123 - 0.031 * 0.123 ** 3 + 0.002 * 0.4 * 0.123, rel=1e-9)
+    assert surface.slopes((0.0, 0.0)) == pytest.approx((0.04, 0.0), abs=1e-12)
 
 
-def test_pair_terms_need_points_on_both_sides():
-    offset = np.linspace(0.0, 0.1, 20)
-    with pytest.raises(ModelError):
-        model.pair_terms(0.75 + offset, 7e-3 + 0.04 * offset)
+def test_volterra_products_agree_with_harmonic_balance():
+    # tones on a 50 MHz grid, the nonlinear current balanced by fixed point in both modes
+    differential = typical_halves()[0]
+    common = replace(differential, pad=None)
+    coefficients = {orders: k for orders, k in KNOWN.items() if sum(orders) > 1}
+    found = distortion.two_tone(coefficients, [(differential, common)])
+
+    large = replace(differential, c_block=distortion.C_BLOCK_LARGE)
+    common = replace(common, c_block=distortion.C_BLOCK_LARGE)
+    size, base, emf = 1024, 50e6, 0.01
+    lines = np.arange(1, size // 2)
+    drive = np.array([distortion.controls(distortion.first_order(large, k * base)) for k in lines])
+    unit_d = np.array([distortion.controls(distortion.channel_current(large, k * base, 1.0)) for k in lines])
+    unit_c = np.array([distortion.controls(distortion.channel_current(common, k * base, 1.0)) for k in lines])
+    out_drive = np.array([distortion.first_order(large, k * base)[model.OUT] for k in lines])
+    out_unit = np.array([distortion.channel_current(large, k * base, 1.0)[model.OUT] for k in lines])
+    source = np.zeros(len(lines), complex)
+    source[[114, 116]] = emf
+
+    def waveform(spectrum):
+        full = np.zeros(size, complex)
+        full[1:size // 2] = spectrum / 2
+        full[size // 2 + 1:] = np.conj(spectrum[::-1]) / 2
+        return np.real(np.fft.ifft(full) * size)
+
+    def spectrum(samples):
+        return 2 * (np.fft.fft(samples) / size)[1:size // 2]
+
+    def nonlinear(x):
+        return sum(k * np.prod([x[i] ** power for i, power in enumerate(orders)], axis=0)
+                   for orders, k in coefficients.items())
+
+    odd = even = np.zeros(len(lines), complex)
+    for _ in range(40):
+        xd, xc = drive * source[:, None] + unit_d * odd[:, None], unit_c * even[:, None]
+        p = nonlinear(np.array([waveform(xd[:, i] + xc[:, i]) for i in range(3)]))
+        n = nonlinear(np.array([waveform(-xd[:, i] + xc[:, i]) for i in range(3)]))
+        odd, even = spectrum((p - n) / 2), spectrum((p + n) / 2)
+    out = out_drive * source + out_unit * odd
+    pin = distortion.emf_dbm(emf)
+    assert found["lower"] == pytest.approx(pin + 10 * math.log10(abs(out[114] / out[112])), abs=0.05)
+    assert found["upper"] == pytest.approx(pin + 10 * math.log10(abs(out[116] / out[118])), abs=0.05)
 
 
-# Coils
+# Against the typed transistor run, and a planted slip
 
-def test_parsed_coils():
-    coils = model.read_coils(COILS, params={"k": 0.7})
-    halves = coils.halves()
-    for side in model.SIDES:
-        half = halves[side]
-        assert half.gate.inductance == pytest.approx(4.5e-9)
-        assert half.drain.inductance == pytest.approx(1.15e-9)
-        assert half.source.inductance == pytest.approx(0.25e-9)
-        assert half.drain.quality() == pytest.approx(8.0, rel=1e-6)
-        assert half.turns_ratio == pytest.approx(2.145, abs=1e-3)
-        assert half.signed_coupling == pytest.approx(0.7)
+def slipped_model(tmp_path):
+    copy = tmp_path / "model.py"
+    copy.write_text((ROOT / "python" / "fustic_lane" / "model.py").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(CASES / "model_slip.patch")], check=True)
+    spec = importlib.util.spec_from_file_location("slipped_model", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_reversed_source_winding_flips_its_coupling(tmp_path):
-    text = COILS.read_text()
-    assert "Ls_p src_p ls_p {ls}" in text
-    path = tmp_path / "lna_coils.spice"
-    path.write_text(text.replace("Ls_p src_p ls_p {ls}", "Ls_p ls_p src_p {ls}"))
-    halves = model.read_coils(path).halves()
-    assert halves["p"].source.polarity == -1
-    assert halves["p"].signed_coupling == pytest.approx(-0.7)
-    assert halves["n"].signed_coupling == pytest.approx(0.7)
+@pytest.mark.parametrize("gain, key", [("high", "s21_db"), ("low", "s21_low_db")])
+def test_model_holds_the_transistor_s21(gain, key):
+    s21 = model.small_signal(typical_halves(gain))["s21"]
+    assert abs(s21 - typical()["transistor"][key]) < 1
 
 
-def test_spaces_inside_an_expression(tmp_path):
-    path = tmp_path / "lna_coils.spice"
-    path.write_text(COILS.read_text().replace("Rld_p ld_p rf_outp {rq*ld}", "Rld_p ld_p rf_outp { rq * ld }"))
-    assert model.read_coils(path).halves()["p"].drain.quality() == pytest.approx(8.0, rel=1e-6)
+def test_planted_slip_moves_s21_past_one_db(tmp_path):
+    slipped = slipped_model(tmp_path)
+    assert slipped.source_per_drain is not model.source_per_drain
+    s21 = slipped.small_signal(typical_halves("high", slipped))["s21"]
+    assert abs(s21 - typical()["transistor"]["s21_db"]) > 1
 
 
-def test_instance_parameter_overrides_the_default():
-    assert model.read_coils(COILS, params={"k": 0.6}).halves()["n"].coupling == pytest.approx(0.6)
+# Block files
+
+HEADER = ["frequency", "y_1_1", "y_1_1"]
 
 
-def test_missing_coil_file_fails(tmp_path):
-    with pytest.raises(ModelError, match="missing"):
-        model.read_coils(tmp_path / "lna_coils.spice")
-
-
-@pytest.mark.parametrize("old, new", [
-    ("Lg_p rf_inp lg_p {lg}", "Lg_p rf_inp lg_p {lgg}"),
-    ("Lg_p rf_inp lg_p {lg}", "Lg_p rf_inp lg_p"),
-    ("K_p Ld_p Ls_p {k}", "K_p Ld_p Ls_p 1.5"),
-    ("K_p Ld_p Ls_p {k}", "K_p Ld_p Lx_p {k}"),
-    (".subckt lna_coils", ".subckt other_coils"),
-    (".ends lna_coils", ""),
-    ("Rls_p ls_p vss {rq*ls}", "Rls_p ls_p vss {rq*ls}\nQx ls_p vss 1"),
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    ("frequency y_1_1 y_1_1\n5.8e9 1 2\n", "rows"),
+    ("frequency y_1_1 y_1_1\n5.775e9 1 2\n5.8e9 1 x\n5.825e9 1 2\n", "unreadable"),
+    ("frequency y_1_1 y_1_1\n5.775e9 1 2\n5.8e9 1\n5.825e9 1 2\n", "wrong width"),
+    ("frequency s_1_1 s_1_1\n5.775e9 1 2\n5.8e9 1 2\n5.825e9 1 2\n", "header"),
+    ("frequency y_1_1 y_1_1\n5.775e9 1 2\n5.8e9 nan 2\n5.825e9 1 2\n", "not finite"),
 ])
-def test_garbled_coil_file_fails(tmp_path, old, new):
-    text = COILS.read_text()
-    assert old in text
-    path = tmp_path / "lna_coils.spice"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(ModelError):
-        model.read_coils(path).halves()
+def test_bad_block_file_fails(tmp_path, text, message):
+    path = tmp_path / "pair_y.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.read_table(path, HEADER, 3)
 
 
-def test_spice_values():
-    assert model.evaluate("4.7n", {}) == pytest.approx(4.7e-9)
-    assert model.evaluate("10Meg", {}) == pytest.approx(1e7)
-    assert model.evaluate("{2*3*lg}", {"lg": 1e-9}) == pytest.approx(6e-9)
-    assert model.evaluate("{1.5p*2}", {}) == pytest.approx(3e-12)
-    with pytest.raises(ValueError):
-        model.evaluate("{__import__('os')}", {})
+def test_failed_block_run_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt: lna_core'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(model_bench.BenchError, match="unknown subckt"):
+        model_bench.run(ROOT, tmp_path, "coils", {"NETLIST": "cells.spice"})
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    with pytest.raises(model_bench.BenchError, match="exited with 1"):
+        model_bench.run(ROOT, tmp_path, "coils", {"NETLIST": "cells.spice"})
 
 
-# Block outputs
-
-def write_columns(path, names, rows):
-    header = " ".join(f"{name} {name}" for name in names)
-    path.write_text(f" frequency {header}\n" + "\n".join(" ".join(map(str, row)) for row in rows) + "\n")
-
-
-def test_read_complex_columns(tmp_path):
-    path = tmp_path / "y.txt"
-    write_columns(path, ["y_1_1"], [[5.8e9, 0.01, -0.02]])
-    columns = model.read_columns(path, ["y_1_1"])
-    assert columns["y_1_1"][0] == pytest.approx(0.01 - 0.02j)
-
-
-@pytest.mark.parametrize("rows", [
-    [],
-    [[5.8e9, 0.01]],
-    [[5.8e9, 0.01, "abc"]],
-    [[5.8e9, 0.01, float("nan")]],
-])
-def test_garbled_block_output_fails(tmp_path, rows):
-    path = tmp_path / "y.txt"
-    write_columns(path, ["y_1_1"], rows)
-    with pytest.raises(ModelError):
-        model.read_columns(path, ["y_1_1"])
-
-
-def test_missing_block_output_fails(tmp_path):
-    with pytest.raises(ModelError, match="missing"):
-        model.read_block_results(tmp_path, 27.0)
-
-
-def test_missing_column_fails(tmp_path):
-    path = tmp_path / "y.txt"
-    write_columns(path, ["y_1_1"], [[5.8e9, 0.01, 0.0]])
-    with pytest.raises(ModelError, match="y_1_2"):
-        model.read_columns(path, ["y_1_1", "y_1_2"])
-
-
-# Picking the worst
-
-@pytest.mark.parametrize("values, expected", [
-    ([-9.3, -190.7], -190.7),
-    ([-190.7, -9.3], -190.7),
-    ([20.0, -25.0], -25.0),
-    ([-25.0, 20.0], -25.0),
-])
-def test_worst_side(values, expected):
-    assert model.worst(values) == expected
-
-
-# Bench pieces
-
-def test_top_without_coils():
-    text, nodes, params, core = model_bench.top_without_coils((ROOT / "spice" / "lna_top.spice").read_text())
-    assert "lna_coils" not in text
-    assert core == "xcore"
-    assert params == {"k": pytest.approx(0.7), "q": pytest.approx(8)}
-    assert nodes[-1] == "0"
-    assert " vss" not in text
-
-
-FLAT = """
-.subckt lna_core gin_p gin_n src_p src_n rf_outp rf_outn iref det rep vbias vdd vss
-X1 rf_outp g1 src_p vss sg13_lv_nmos w=2.5u l=0.13u
-X2 src_n g2 rf_outn vss sg13_lv_nmos w=2.5u l=0.13u
-.ends lna_core
-"""
-
-NESTED = """
-.subckt half d g s b
-XM1 d g s b sg13_lv_nmos w=2.5u l=0.13u
-.ends half
-.subckt pair outp outn srcp srcn vss
-Xp outp gate_p srcp vss half
-Xn outn gate_n srcn vss half
-.ends pair
-.subckt lna_core gin_p gin_n src_p src_n rf_outp rf_outn iref det rep vbias vdd vss
-Xpair rf_outp rf_outn src_p src_n vss pair
-.ends lna_core
-"""
-
-
-def test_gate_nets_flat_and_nested():
-    assert model_bench.gate_nets(FLAT) == {"p": "g1", "n": "g2"}
-    assert model_bench.gate_nets(NESTED) == {"p": "xpair.gate_p", "n": "xpair.gate_n"}
-
-
-def test_missing_gate_net_fails():
-    with pytest.raises(model_bench.BenchError):
-        model_bench.gate_nets(FLAT.replace("src_n g2", "src_p g2"))
-
-
-def test_template_left_unfilled_fails():
-    with pytest.raises(model_bench.BenchError):
-        model_bench.fill("a @ONE@ @TWO@", {"ONE": "1"})
-
-
-def test_bench_without_signoff_fails(monkeypatch):
+def test_bench_outside_signoff_says_so(monkeypatch, capsys):
     for name in model_bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 2
+    assert "not set" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_failed_simulation_is_reported(tmp_path):
-    (tmp_path / "bad.sp").write_text("bad deck\nR1 a 0 1k\nQ1 a b\n.control\nop\n.endc\n.end\n")
-    assert model_bench.run_ngspice(tmp_path, "bad.sp") is not None
-
-
-# The LNA on a synthetic core
-
-def synthetic_block(temperature_c=27.0):
-    """Two halves of Cgs, Cgd, gm and a tank capacitor, with the gate on gin."""
-
-    def core(frequency):
-        omega = 2 * math.pi * frequency
-        network = Network(frequency, model.CORE_NODES)
-        for side in model.SIDES:
-            gate, source, drain = f"gin_{side}", f"src_{side}", f"rf_out{side}"
-            network.capacitor(gate, source, 110e-15)
-            network.capacitor(gate, drain, 30e-15)
-            network.transconductance(drain, source, gate, source, 0.04)
-            network.resistor(drain, source, 2000.0)
-            network.capacitor(drain, "0", 400e-15)
-            network.resistor(gate, "0", 18e3)
-        return network.y
-
-    frequencies = np.array([5.725e9, 5.8e9, 5.85e9])
-    mixing = np.array([model.TONE_SPACING, 2 * model.FREQUENCY])
-    gates = np.zeros((2, 6))
-    gates[0, 0] = gates[1, 1] = 1.0
-    offset = np.concatenate(([0.0], np.linspace(-0.12, 0.12, 25)))
-    current = 7e-3 + 0.04 * offset + 0.065 * offset ** 2 - 0.08 * offset ** 3
-    return model.BlockResults(
-        frequencies, np.array([core(f) for f in frequencies]), np.zeros((3, 6, 6)),
-        np.array([gates] * 3), np.array([np.diag([1e-4 + 1e-3j, 1e-4 + 1e-3j])] * 3),
-        mixing, np.array([core(f) for f in mixing]), np.array([gates] * 2),
-        {side: (0.75 + offset, current) for side in model.SIDES}, temperature_c)
-
-
-def test_reversed_winding_moves_the_model_neutralization(tmp_path):
-    block = synthetic_block()
-    clean = model.LnaModel(model.read_coils(COILS), block)
-    path = tmp_path / "lna_coils.spice"
-    path.write_text(COILS.read_text().replace("Ls_p src_p ls_p {ls}", "Ls_p ls_p src_p {ls}"))
-    reversed_p = model.LnaModel(model.read_coils(path), block)
-
-    assert 0.3 < clean.k_null < 0.99
-    assert reversed_p.k_null == pytest.approx(clean.k_null, abs=1e-4)
-    sides = clean.neutralization_by_side
-    assert sides["p"] == pytest.approx(sides["n"])
-    assert sides["p"] == pytest.approx(100 * (0.7 - clean.k_null) / clean.k_null)
-    assert reversed_p.neutralization_error_pct == pytest.approx(100 * (-0.7 - clean.k_null) / clean.k_null)
-    assert reversed_p.neutralization_by_side["n"] == pytest.approx(sides["n"])
-    assert reversed_p.s12_db > clean.s12_db + 10
-
-    grid = np.linspace(0.1, 0.95, 18)
-    s12, errors = clean.s12_against_k(grid)
-    assert abs(grid[np.argmin(s12)] - clean.k_null) <= 0.05
-    assert errors["p"] == pytest.approx(100 * (grid - clean.k_null) / clean.k_null)
-
-
-def test_model_figures_are_finite():
-    figures = model.LnaModel(model.read_coils(COILS), synthetic_block()).figures()
-    assert all(math.isfinite(value) for value in figures.values())
-    assert figures["nf_db"] > 0
+def test_unreadable_parameter_record():
+    record = typical()["p"]
+    del record["device"]["gm"]
+    with pytest.raises(ModelError):
+        model.half_from_record(record)
