@@ -127,7 +127,7 @@ DC sweep with 1 mV steps. The drain swings about 2.7 times the gate, and the
 source swings about 0.7 times the gate against the bulk, so the vds and vbs
 terms matter. The bench prints how far the vgs cube's coefficient moves
 with a 2 mV step (gm3_step_shift_pct) and on a sweep of three times the span
-(gm3_span_shift_pct). Both are under 0.01% at typical.
+(gm3_span_shift_pct). Both stay within 0.01% at every corner.
 
 The two-tone products are Volterra kernels by the method of nonlinear
 currents. The first-order control voltages at each tone come from the

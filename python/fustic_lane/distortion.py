@@ -123,11 +123,11 @@ def intercept_dbm(fundamental, cubic):
 def two_tone(coefficients, pairs, tones=TONES):
     """Lower (2 f1 - f2) and upper (2 f2 - f1) input intercepts in dBm, from (differential, common) halves."""
     f1, f2 = tones
+    loaded = [(replace(d, c_block=C_BLOCK_LARGE), replace(c, c_block=C_BLOCK_LARGE)) for d, c in pairs]
     found = {}
     for name, (near, far) in (("lower", (f1, f2)), ("upper", (f2, f1))):
-        fundamental = np.mean([first_order(replace(d, c_block=C_BLOCK_LARGE), near)[OUT] for d, _ in pairs])
-        cubic = np.mean([third_order(coefficients, replace(d, c_block=C_BLOCK_LARGE), replace(c, c_block=C_BLOCK_LARGE),
-                                     (near, near, -far)) for d, c in pairs])
+        fundamental = np.mean([first_order(d, near)[OUT] for d, _ in loaded])
+        cubic = np.mean([third_order(coefficients, d, c, (near, near, -far)) for d, c in loaded])
         found[name] = intercept_dbm(fundamental, cubic)
     return found
 
