@@ -1059,20 +1059,28 @@ def draw_step(top, x0, y0):
     }
 
 
-def picture(gds, png):
+def picture(gds, png, window=None, size=(1000, 620)):
+    """The whole layout, or the window (x1, y1, x2, y2) in um of it."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 620)
+    if window:
+        view.zoom_box(db.DBox(*window))
+    else:
+        view.zoom_fit()
+    view.save_image(png, *size)
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Draw lna_core into build/gds/lna_core.gds.")
     parser.add_argument("--png", help="also write a picture of the layout")
+    parser.add_argument("--window", nargs=4, type=float, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="picture only this box of the layout, in um")
+    parser.add_argument("--size", nargs=2, type=int, default=(1000, 620), metavar=("WIDTH", "HEIGHT"),
+                        help="picture size in pixels")
     parser.add_argument("--currents", nargs=3, type=float, metavar=("PAIR_MA", "REF_MA", "SUPPLY_MA"),
                         help="print the current density of every high-current segment for one pair "
                              "side's current, the reference's and the bias block's supply current")
@@ -1082,4 +1090,4 @@ if __name__ == "__main__":
         sys.exit(0)
     write(draw_core(), GDS)
     if args.png:
-        picture(GDS, args.png)
+        picture(GDS, args.png, args.window, args.size)
