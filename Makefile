@@ -110,14 +110,15 @@ rc-check: all
 .PHONY: datasheet model-check step-linearity
 datasheet: all
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/linearity.py
 
 model-check: all
-	$(PYTHON) doc/plots.py --model-check
+	$(PYTHON) doc/linearity.py --model-check
 
-# Outside CI: P1dB, two-tone IIP3 and the off switches' currents in both
-# gains at typical, recorded in doc/sizing.rst
+# Outside CI: P1dB, two-tone IIP3, the strong-signal limits and the off
+# switches' currents in both gains, recorded in doc/sizing.rst
 step-linearity: all
-	$(PYTHON) doc/step_linearity.py
+	$(PYTHON) doc/linearity.py
 
 pending:
 	@cat signoff/pending

@@ -109,10 +109,6 @@ ALL_RUNS = (
     + [NOISE, MODEL]
 )
 
-# the runs that the model check compares
-MODEL_CHECK_RUNS = [TWO_TONE] + [COMPRESSION[level] for level in sorted(COMPRESSION_DBM, reverse=True)] \
-    + [NOISE, MODEL]
-
 
 def simulate(runs):
     """Every run, LANES at a time. After a failure no further run starts."""
@@ -235,13 +231,6 @@ def read_model():
     return values
 
 
-def read_model_check():
-    return {"noise": figures(NOISE, ("nf_db",)),
-            "two_tone": figures(TWO_TONE, ("iip3_dbm",)),
-            "compression": read_compression(),
-            "model": figures(MODEL, ("nf_db", "p1db_dbm", "iip3_dbm"), logs=("command.log",))}
-
-
 def read_all():
     return {
         "model": read_model(),
@@ -312,29 +301,6 @@ def plot_detector(sweeps):
     return save(figure, "datasheet_detector.png")
 
 
-def plot_compression(sweeps):
-    sweep = sweeps["compression"]
-    pin = sweep["pin_dbm"]
-    p1db = sweep["p1db_dbm"]
-    figure, panels = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
-    panels[0].plot(pin, sweep["gain_db"], "o-", color="C0")
-    panels[0].axvline(p1db, color="C3", linewidth=0.8, linestyle="--")
-    panels[0].annotate(f"input P1dB {p1db:.1f} dBm", (p1db, sweep["gain_db"][0] - 1), xytext=(-120, -20),
-                       textcoords="offset points", fontsize=8, arrowprops={"arrowstyle": "-", "color": "0.4"})
-    style(panels[0], "gain (dB)")
-    panels[1].plot(pin, sweep["idd_ma"], "o-", color="C2")
-    style(panels[1], "supply current (mA)")
-    panels[2].plot(pin, sweep["drain_peak_p_v"], "o-", color="C0", label="drain, p")
-    panels[2].plot(pin, sweep["drain_peak_n_v"], "x--", color="C1", label="drain, n")
-    panels[2].plot(pin, np.maximum(sweep["vds_peak_p_v"], sweep["vds_peak_n_v"]), "s-", color="C4",
-                   markersize=4, label="drain to source")
-    panels[2].legend(fontsize=8)
-    style(panels[2], "peak voltage (V)")
-    panels[-1].set_xlabel("available input power (dBm)")
-    figure.suptitle("Single tone at 5.8 GHz, typical, 50 ohm and 150 fF per side", fontsize=10)
-    return save(figure, "datasheet_compression.png")
-
-
 def plot_neutralization(sweeps):
     data = sweeps["model"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
@@ -352,20 +318,7 @@ def plot_neutralization(sweeps):
 
 
 # Each plot takes the sweeps of read_all and returns the path it wrote.
-PLOTS = (plot_sparams, plot_nf, plot_detector, plot_compression, plot_neutralization)
-
-
-def model_check_rows(checks):
-    compression = checks["compression"]
-    whole_sweep = relative(RUNS / "compression_*dbm")
-    rows = [("NF at 5.8 GHz (dB)", checks["model"]["nf_db"], checks["noise"]["nf_db"], relative(NOISE.folder)),
-            ("input P1dB (dBm)", checks["model"]["p1db_dbm"], compression["p1db_dbm"], whole_sweep),
-            (f"IIP3 (dBm), tones of {TWO_TONE_DBM:g} dBm", checks["model"]["iip3_dbm"], checks["two_tone"]["iip3_dbm"],
-             relative(TWO_TONE.folder))]
-    lines = ["Model against transistors at typical (model run: " + relative(MODEL.folder) + ")", ""]
-    lines += [f"{name:<34}  model {value:7.2f}  transistors {reference:7.2f}  difference {value - reference:+6.2f}  {run}"
-              for name, value, reference, run in rows]
-    return lines
+PLOTS = (plot_sparams, plot_nf, plot_detector, plot_neutralization)
 
 
 # summary
@@ -412,14 +365,13 @@ def summary_rows(sweeps):
     return [(name, value, run if isinstance(run, str) else relative(run)) for name, value, run in rows]
 
 
-def write_summary(rows, checks, runs, seconds, cpu_seconds):
+def write_summary(rows, runs, seconds, cpu_seconds):
     lines = ["Datasheet figures of lna_top at typical, written by doc/plots.py", ""]
     if rows:
         name_width = max(len(row[0]) for row in rows)
         value_width = max(len(row[1]) for row in rows)
         lines += [f"{name:<{name_width}}  {value:<{value_width}}  {run}" for name, value, run in rows] + [""]
-    lines += model_check_rows(checks)
-    lines += ["", "Runs, from the repository root:"] + [f"  {run.text()}" for run in runs]
+    lines += ["Runs, from the repository root:"] + [f"  {run.text()}" for run in runs]
     if seconds is not None:
         lines += ["", f"Simulation took {seconds / 60:.1f} min of wall time and {cpu_seconds / 60:.1f} min of CPU, "
                       f"at most {LANES} runs at once."]
@@ -430,10 +382,8 @@ def write_summary(rows, checks, runs, seconds, cpu_seconds):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the datasheet sweeps and draw the datasheet plots.")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/datasheet")
-    parser.add_argument("--model-check", action="store_true",
-                        help="only the runs that compare the model's NF, P1dB and IIP3 with the transistors")
     args = parser.parse_args(argv)
-    runs = MODEL_CHECK_RUNS if args.model_check else ALL_RUNS
+    runs = ALL_RUNS
     seconds = cpu_seconds = None
     paths = []
     SUMMARY.unlink(missing_ok=True)
@@ -444,13 +394,10 @@ def main(argv=None):
             seconds = time.monotonic() - start
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             cpu_seconds = usage.ru_utime + usage.ru_stime
-        checks = read_model_check()
-        rows = []
-        if not args.model_check:
-            sweeps = read_all()
-            paths = [plot(sweeps) for plot in PLOTS]
-            rows = summary_rows(sweeps)
-        lines = write_summary(rows, checks, runs, seconds, cpu_seconds)
+        sweeps = read_all()
+        paths = [plot(sweeps) for plot in PLOTS]
+        rows = summary_rows(sweeps)
+        lines = write_summary(rows, runs, seconds, cpu_seconds)
     except DatasheetError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
