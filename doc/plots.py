@@ -32,14 +32,8 @@ CORNERS = ("typical", "slow_hot", "fast_cold", "slow_cold")
 BAND_GHZ = (5.725, 5.85)
 
 # sweep levels, available power in dBm
-COMPRESSION_DBM = (-40, -30, -20, -14, -10, -7, -4, -2, 0)
 DETECTOR_DBM = (-40, -32, -25, -18, -10)
 TESTER_DBM = {"high": -25, "low": -12}
-
-# At -25 and -30 dBm the third-order products sink into the transient's
-# numerical floor (IIP3 read 3.0 and 1.4 to 6.6 dBm in runs of the same
-# deck), so the two tones are taken at -20 dBm.
-TWO_TONE_DBM = -20
 
 # Coil sweeps of the ds_coils bench at typical, each with its design value.
 # The return inductance is swept in both taps of a side together.
@@ -150,8 +144,6 @@ DETECTOR = {level: TESTER["high", "typical"] if level == TESTER_DBM["high"]
             else Run("detector", at=[("pin_dbm", level)]) for level in DETECTOR_DBM}
 COILS = coil_runs()
 MODEL = Run("model")
-TWO_TONE = Run("two_tone", level=TWO_TONE_DBM)
-COMPRESSION = {level: Run("compression", level=level) for level in COMPRESSION_DBM}
 
 # Longest first, so that the lanes end close together. Strong tones cut the
 # time step, so the detector sweep starts from its top level.
@@ -163,11 +155,6 @@ ALL_RUNS = (
     + list(SPARAMS.values()) + list(NOISES.values()) + list(APPLICATION.values())
     + list({id(run): run for sweep in COILS.values() for run in sweep.values()}.values())
 )
-
-# the runs that the model check compares
-MODEL_CHECK_RUNS = [TWO_TONE] + [COMPRESSION[level] for level in sorted(COMPRESSION_DBM, reverse=True)] \
-    + [NOISE, MODEL]
-
 
 def simulate(runs):
     """Every run, LANES at a time. After a failure no further run starts."""
@@ -280,25 +267,6 @@ def limit(rows, name, side):
     return value
 
 
-def crossing(x, y, level):
-    """First x where y falls through level, by linear interpolation."""
-    for index in range(1, len(x)):
-        if y[index - 1] > level >= y[index]:
-            share = (y[index - 1] - level) / (y[index - 1] - y[index])
-            return x[index - 1] + share * (x[index] - x[index - 1])
-    raise DatasheetError(f"the compression sweep never falls through {level:g} dB")
-
-
-def read_compression():
-    names = ("gain_db", "idd_ma", "drain_peak_p_v", "drain_peak_n_v", "vds_peak_p_v", "vds_peak_n_v")
-    table = [figures(COMPRESSION[level], names) for level in COMPRESSION_DBM]
-    sweep = {name: np.array([row[name] for row in table]) for name in names}
-    sweep["pin_dbm"] = np.array(COMPRESSION_DBM, dtype=float)
-    sweep["compression_db"] = sweep["gain_db"] - sweep["gain_db"][0]
-    sweep["p1db_dbm"] = crossing(sweep["pin_dbm"], sweep["compression_db"], -1.0)
-    return sweep
-
-
 TESTER_NAMES = ("s21_db", "pin_avail_dbm", "rf_out_amplitude_mv", "det_v", "rep_v", "det_minus_rep_mv",
                 "inferred_s21_db", "gain_error_db", "tester_pin_dbm")
 
@@ -319,13 +287,6 @@ def read_detector():
     sweep = {name: np.array([row[name] for row in rows]) for name in TESTER_NAMES}
     sweep["pin_dbm"] = np.array(DETECTOR_DBM, dtype=float)
     return sweep
-
-
-def read_model_check():
-    return {"noise": figures(NOISE, ("nf_db",)),
-            "two_tone": figures(TWO_TONE, ("iip3_dbm",)),
-            "compression": read_compression(),
-            "model": figures(MODEL, ("nf_db", "p1db_dbm", "iip3_dbm"), logs=("command.log",))}
 
 
 SPARAMS_NAMES = ("s21_db", "s11_db", "s12_db", "s22_db", "k_min", "delta_max", "power_mw",
@@ -455,29 +416,6 @@ def plot_detector(sweeps):
     return save(figure, "datasheet_detector.png")
 
 
-def plot_compression(sweeps):
-    sweep = sweeps["compression"]
-    pin = sweep["pin_dbm"]
-    p1db = sweep["p1db_dbm"]
-    figure, panels = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
-    panels[0].plot(pin, sweep["gain_db"], "o-", color="C0")
-    panels[0].axvline(p1db, color="C3", linewidth=0.8, linestyle="--")
-    panels[0].annotate(f"input P1dB {p1db:.1f} dBm", (p1db, sweep["gain_db"][0] - 1), xytext=(-120, -20),
-                       textcoords="offset points", fontsize=8, arrowprops={"arrowstyle": "-", "color": "0.4"})
-    style(panels[0], "gain (dB)")
-    panels[1].plot(pin, sweep["idd_ma"], "o-", color="C2")
-    style(panels[1], "supply current (mA)")
-    panels[2].plot(pin, sweep["drain_peak_p_v"], "o-", color="C0", label="drain, p")
-    panels[2].plot(pin, sweep["drain_peak_n_v"], "x--", color="C1", label="drain, n")
-    panels[2].plot(pin, np.maximum(sweep["vds_peak_p_v"], sweep["vds_peak_n_v"]), "s-", color="C4",
-                   markersize=4, label="drain to source")
-    panels[2].legend(fontsize=8)
-    style(panels[2], "peak voltage (V)")
-    panels[-1].set_xlabel("available input power (dBm)")
-    figure.suptitle("Single tone at 5.8 GHz, typical, 50 ohm and 150 fF per side", fontsize=10)
-    return save(figure, "datasheet_compression.png")
-
-
 def coil_margins(sweep, rows):
     """Each figure's distance from its row's limit, positive where the row holds."""
     return {"S21": sweep["s21_db"] - limit(rows, "s21", "min"),
@@ -565,19 +503,6 @@ def plot_matching(sweeps):
 PLOTS = (plot_sparams, plot_nf, plot_detector, plot_coils, plot_neutralization, plot_matching)
 
 
-def model_check_rows(checks):
-    compression = checks["compression"]
-    whole_sweep = relative(RUNS / "compression_*dbm")
-    rows = [("NF at 5.8 GHz (dB)", checks["model"]["nf_db"], checks["noise"]["nf_db"], relative(NOISE.folder)),
-            ("input P1dB (dBm)", checks["model"]["p1db_dbm"], compression["p1db_dbm"], whole_sweep),
-            (f"IIP3 (dBm), tones of {TWO_TONE_DBM:g} dBm", checks["model"]["iip3_dbm"], checks["two_tone"]["iip3_dbm"],
-             relative(TWO_TONE.folder))]
-    lines = ["Model against transistors at typical (model run: " + relative(MODEL.folder) + ")", ""]
-    lines += [f"{name:<34}  model {value:7.2f}  transistors {reference:7.2f}  difference {value - reference:+6.2f}  {run}"
-              for name, value, reference, run in rows]
-    return lines
-
-
 # summary
 
 def figure_block(title, runs, values, names):
@@ -646,10 +571,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the datasheet sweeps and draw the datasheet plots.")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/datasheet")
     parser.add_argument("--missing", action="store_true", help="run only what build/datasheet lacks, then read all")
-    parser.add_argument("--model-check", action="store_true",
-                        help="only the runs that compare the model's NF, P1dB and IIP3 with the transistors")
     args = parser.parse_args(argv)
-    runs = MODEL_CHECK_RUNS if args.model_check else ALL_RUNS
+    runs = ALL_RUNS
     seconds = cpu_seconds = None
     SUMMARY.unlink(missing_ok=True)
     try:
@@ -659,11 +582,6 @@ def main(argv=None):
             seconds = time.monotonic() - start
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             cpu_seconds = usage.ru_utime + usage.ru_stime
-        if args.model_check:
-            lines = model_check_rows(read_model_check())
-            write_summary(lines, runs, [], seconds, cpu_seconds)
-            print("\n".join(lines))
-            return 0
         sweeps = read_all()
     except DatasheetError as error:
         print(f"plots: error: {error}", file=sys.stderr)
