@@ -251,7 +251,8 @@ def record_runs():
 
 def model_check_runs(reuse_transistors):
     if reuse_transistors:
-        return [MODEL]
+        # The record of make datasheet holds no noise run, so it is made here.
+        return [NOISE, MODEL]
     compression = [run for (corner, _, _), run in COMPRESSION.items() if corner == "typical"]
     two_tone = [TWO_TONE[gain_low, levels[0]] for gain_low, levels in TWO_TONE_DBM.items()]
     return ordered(two_tone + compression + [NOISE, MODEL])
@@ -526,7 +527,7 @@ def main(argv=None):
     parser.add_argument("--model-check", action="store_true",
                         help="only the runs that compare the model with the transistors at typical")
     parser.add_argument("--reuse-transistors", action="store_true",
-                        help="with --model-check, run the model bench alone and read the transistor runs")
+                        help="with --model-check, run the model and noise benches alone and read the transistor runs")
     parser.add_argument("--lanes", type=int, default=LANES, help="simulations at once, one thread each")
     args = parser.parse_args(argv)
     if args.lanes < 1:

@@ -16,6 +16,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.image  # noqa: E402
+import PIL.Image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -348,6 +349,10 @@ def save(figure, name):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
+    # a palette of 64 colours keeps the committed pictures small
+    with PIL.Image.open(path) as image:
+        small = image.convert("RGB").quantize(colors=64)
+    small.save(path, optimize=True)
     return path
 
 
