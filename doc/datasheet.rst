@@ -1,30 +1,49 @@
 fustic-lane LNA datasheet
 =========================
 
-.. note::
-
-   The figures and plots of this datasheet were made on commits e874488
-   and 45828b4, before the core was redrawn and the gain step was added.
-   The redrawn design reads about 0.8 dB less S21 and 0.3 dB more NF in
-   high gain (the README's results, ``signoff run signoff/lna.toml`` on
-   4090ff7), and its low-gain mode is not covered here yet. The datasheet
-   for both gains, at the application load, is the next piece of work.
-
 fustic-lane is a 5.8 GHz differential low-noise amplifier for the receiver
-of a Wi-Fi radio on IHP SG13G2. It gives about 12.7 dB of gain with a noise
-figure of 2.1 dB from one 1.2 V supply at 17 mW. Each half is one
-common-source sg13_lv_nmos with no cascode. Its drain winding, which is
-also the output tank, is coupled to its source winding, so the source
-swings against the drain and cancels the Miller current of Cgd. A series
-gate coil matches the input to 100 ohm differential, and the output drives
-a mixer of 150 fF per side directly. A peak detector and a matched replica
-on the output let a production tester screen the gain with a CW tone and a
-DC voltmeter.
+of a Wi-Fi radio on IHP SG13G2. In high gain it gives 11.9 dB of S21 with a
+noise figure of 2.4 dB from one 1.2 V supply at 18 mW. A switched, matched
+pad ahead of the gate coils gives a low-gain mode 13.1 dB down for strong
+signals. Each half is one common-source sg13_lv_nmos with no cascode. Its
+drain winding, which is also the output tank, is coupled to its source
+winding, so the source swings against the drain and cancels the Miller
+current of Cgd. A series gate coil matches the input to 100 ohm
+differential, and the output drives a mixer of 150 fF per side directly. A
+peak detector and a matched replica on the output let a production tester
+screen the gain in either mode with a CW tone and a DC voltmeter.
 
-The block is delivered as the drawn core lna_core (pair, bias mirror and
-detector), the lumped coil models lna_coils, the test mux lna_mux and the
-select decoder lna_decoder, joined in lna_top. The coils are placed
-outside the core by the integrator.
+The block is delivered as the drawn core lna_core (gain step, pair, bias
+mirror and detector), the lumped coil models lna_coils, the test mux
+lna_mux and the select decoder lna_decoder, joined in lna_top. The coils are
+placed outside the core by the integrator, to the specification below.
+
+How the figures were made
+-------------------------
+
+Every figure names its run and its kind:
+
+* **extracted C**: lna_top with lna_core extracted from its layout with
+  wiring capacitance only (the sign-off extraction), the coils as their
+  lumped models and the mux and decoder as schematics;
+* **extracted RC**: the same with the wiring's resistance, from ``make
+  rc-check``;
+* **schematic**: a block's own schematic;
+* **model**: the Python model of python/fustic_lane/model.py on block runs
+  of the extracted core (doc/model.rst).
+
+Unless a section says otherwise, the runs are those of ``make datasheet``
+on commit 2df9b74: doc/plots.py for the S-parameters, noise, application
+load, power, test mode and coil sweeps (33.3 min on 3 lanes), and
+doc/linearity.py for compression, two tones and strong signals. Each run
+is one ``signoff sim`` of a bench of doc/datasheet.toml or
+signoff/lna.toml at one corner, listed with its folder in the summaries
+that the two scripts write (build/datasheet/summary.txt and
+build/linearity/summary.txt). The four sign-off corners are typical (tt,
+1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), fast_cold (ff,
+1.32 V, -40 C, bcs passives) and slow_cold (ss, 1.08 V, -40 C, wcs
+passives). The ten crossings of corners/crossings.toml add the corners of
+the supply, temperature and process ranges that none of the four holds.
 
 Pins
 ----
@@ -32,20 +51,19 @@ Pins
 ============================  =========  ===================================================
 Pin                           Direction  Function
 ============================  =========  ===================================================
-rf_inp, rf_inn                input      RF input, 100 ohm differential, DC-blocked inside
-rf_outp, rf_outn              output     RF output to the mixer, DC about 40 mV below vdd
+rf_inp, rf_inn                input      RF input, 100 ohm differential, held at 0 V DC by
+                                         the pad and DC-blocked ahead of the gates
+rf_outp, rf_outn              output     RF output to the mixer, DC a few tens of mV below vdd
 iref                          input      bias reference, 100 uA into the pin, 0 powers down
 test_sel1, test_sel0          input      test select: 00 off, 01 detector, 10 replica, 11 bias
+gain_low                      input      0 high gain, vdd low gain (about 13 dB less)
 test_out                      output     analog test pin, read at DC
 vdd, vss                      supply     1.2 V
 ============================  =========  ===================================================
 
-The SPICE port order of lna_top is the order of this table. The inputs
-need a DC path to ground outside the block (a balun's centre tap, for
-example), because the gate coil and the DC-block capacitor leave the input
-node with no DC reference of its own. The outputs carry vdd less the drop
-across the drain windings, so the mixer must be AC-coupled or accept a DC
-level near vdd.
+The SPICE port order of lna_top is the order of this table. The outputs
+carry vdd less the drop across the drain windings, so the mixer must be
+AC-coupled or accept a DC level near vdd.
 
 Operating conditions
 --------------------
@@ -58,64 +76,201 @@ Junction temperature            -40 to 85 C
 Bias reference iref             100 uA              every current is a copy of it
 Source impedance                100 ohm diff.       50 ohm per side
 Load                            150 fF per side     the mixer, kept at rf_outp, rf_outn
-Coils                           Q of 8 at 5.8 GHz   see Coil Q below
+Coils                           see Coils           Q of 8 at 5.8 GHz in the models
 Tester load on test_out         2 pF, 10 MOhm
-Select inputs                   0 or vdd            static while test_out is read
+Select and gain inputs          0 or vdd            static while test_out is read
 ==============================  ==================  ==================================
 
-Performance
------------
+Performance in both gains
+-------------------------
 
-The table gives each row at the typical corner (tt, 1.2 V, 27 C) and its
-least and greatest value over the four sign-off corners (typical, slow_hot:
-ss, 1.08 V, 85 C, wcs passives; fast_cold: ff, 1.32 V, -40 C, bcs passives;
-slow_cold: ss, 1.08 V, -40 C, wcs passives). All transistor figures come
-from lna_top with lna_core extracted from its layout (its wiring
-capacitance included), the coils as their lumped models and the mux and
-decoder as schematics, at 5.8 GHz with 50 ohm ports per side and 150 fF
-per side at the output. "Extracted" marks such a figure, "schematic" a
-figure of a block's own schematic and "model" a figure of the Python model.
-The run of each figure is ``signoff run signoff/lna.toml`` in ``bash
-.ci/run`` on a fresh clone of commit e874488 (a fresh clone of 45828b4
-printed the same figures), except the detector sweep,
-the strong-signal figures and the coil Q sweep, whose runs are named where
-they appear.
+Each row at 5.8 GHz with 50 ohm ports per side and the mixer's 150 fF per
+side at the output, at typical, with its least and greatest value over the
+four corners. Kind: extracted C, runs sparams, noise and detector of
+``make datasheet`` (doc/plots.py) on commit 2df9b74, except the model rows.
 
-===========================================  ============  ========  ========  ========  ==========
-Row                                          Limit         Least     Typical   Greatest  Source
-===========================================  ============  ========  ========  ========  ==========
-S21 (dB)                                     >= 10         12.01     12.68     13.12     extracted
-NF (dB)                                      <= 4.5        1.70      2.11      2.49      extracted
-S11, worst in 5.725 to 5.85 GHz (dB)         <= -8         -15.0     -14.6     -14.0     extracted
-S12 (dB)                                     <= -25        -41.1     -38.9     -38.1     extracted
-Rollett K, least over 1 to 20 GHz            > 1           3.49      3.68      3.92      extracted
-abs(Delta), greatest over 1 to 20 GHz        < 1           0.769     0.773     0.779     extracted
-Detector gain error at -25 dBm (dB)          within 2      -0.37     -0.04     0.55      extracted
-Detector gain error, 10 mismatch samples     within 2      -0.16               0.11      extracted
-Supply power, idle (mW)                      <= 20 (typ.)  13.8      17.16     20.15     extracted
-Whole-circuit gain at -25 dBm (dB)           >= 10         11.99     12.65     13.09     extracted
-Model S21 less transistor S21 (dB)           within 1      0.00      0.00      0.00      model
-IIP3 (dBm), stretch                          >= -10        3.75      5.65      6.76      model
-NF at typical (dB), stretch                  <= 3                    2.11                extracted
-Decoder bench failures                       0                       0                   RTL, gates
-Decoder outputs unknown after reset          0                       0                   RTL, gates
-Decoder slack, slow and fast corners (ns)    >= 0          4.19                          routed
-Decoder routing, DRC and antenna violations  0                       0                   routed
-===========================================  ============  ========  ========  ========  ==========
+=============================================  ============  ========  ========  ========
+Row                                            Limit         Typical   Least     Greatest
+=============================================  ============  ========  ========  ========
+S21, high gain (dB)                            >= 10         11.87     11.10     12.36
+S21, low gain (dB)                                           -1.27     -1.39     -1.11
+Gain step, high less low (dB)                  10 to 14      13.14     12.48     13.48
+NF, high gain (dB)                             <= 4.5        2.44      1.93      2.95
+NF, low gain (dB)                                            15.65     14.28     15.71
+S11, worst in 5.725 to 5.85 GHz, high (dB)     <= -8         -15.3     -16.2     -15.3
+S11, worst in band, low gain (dB)              <= -8         -18.4     -18.4     -17.3
+S12, high gain (dB)                            <= -25        -34.0     -35.0     -33.9
+S12, low gain (dB)                             <= -25        -47.1     -47.7     -47.1
+S22 at the 50 ohm port, high gain (dB)                       -21.1     -31.0     -17.9
+Rollett K, least over 1 to 20 GHz, high        > 1           5.88      5.38      6.41
+Rollett K, least over 1 to 20 GHz, low         > 1           128       128       136
+abs(Delta), greatest over 1 to 20 GHz, high    < 1           0.760     0.755     0.764
+abs(Delta), greatest over 1 to 20 GHz, low     < 1           0.266     0.235     0.314
+Supply power, idle (mW)                        <= 20 (typ.)  17.90     14.37     21.19
+Detector gain error, high, -25 dBm (dB)        within 2      -0.22     -0.58     0.39
+Detector gain error, low, -12 dBm (dB)         within 2      -0.25     -0.62     0.37
+Model S21 less transistor S21, high (dB)       within 1      0.13      0.12      0.14
+Model S21 less transistor S21, low (dB)        within 1      0.14      0.14      0.15
+IIP3, stretch, model's worse product (dBm)     >= -10        9.08      8.35      10.01
+=============================================  ============  ========  ========  ========
 
-The power limit holds at the typical corner. At fast_cold and 1.32 V the
-block takes 20.15 mW. The mismatch row is ten fixed-seed samples at
-typical. The model agrees with the transistors to within 0.001 dB because
-it solves the coils and the ports around the core's own admittance matrix,
-taken from a block run of the extracted core at the same corner
-(doc/model.rst). The decoder figures come from its own testbench in Icarus
-and from the kit's OpenROAD flow, whose DRC count leaves out the density
-rules (Block sizing, Test mux and decoder).
+The low-gain limits are the project's own rows (signoff/lna.toml): the
+step's window, S11, S12 and stability, and NF low no worse than NF high
+plus the step plus 1 dB (0.72 to 1.71 dB of margin). The model rows are
+model figures: typical from the model run of ``make model-check`` on
+commit 2df9b74, the corners from ``signoff sim signoff/lna.toml model
+--corner X`` on commit facb202 (doc/model.rst, Results at the corners),
+whose model code and block runs are unchanged since but for the two-tone
+products. The power limit holds at typical. At fast_cold the block takes
+21.2 mW. The detector rows with ten fixed-seed mismatch samples and the
+decoder's rows are in the README's results.
 
-The project also holds rows of its own. S12 stays at -32.8 dB or better
-with the windings' coupling 0.1 under its design value. The tester law
-reads a known detector swing back within 0.21 dB, and the worst test-mux
-gate shows 3.0 kOhm (slow_cold at 0.55 V).
+Sign-off extracts capacitance only. ``make rc-check`` on commit 4090ff7
+puts S21 0.47 dB lower and NF 0.11 dB higher with the wiring's resistance
+(extracted RC, 11.40 dB and 2.55 dB at typical, doc/sizing.rst).
+
+Application load
+----------------
+
+On the chip the output sees the mixer's 150 fF per side alone. The ds_app
+bench (extracted C) drives the input from 50 ohm a side and leaves the
+output ports open, so only the mixer loads the tank. "Voltage gain" is the
+differential output voltage over the voltage that the source's EMF puts
+across a matched 100 ohm input. The swing is the peak per side with the
+stated available power. S22 and the output impedance are read with the
+output ports in place and the mixer's capacitance then taken off, so Zout
+is the block's own, differential.
+
+=============================================  ========  ========  ========
+Figure, mixer load alone                       Typical   Least     Greatest
+=============================================  ========  ========  ========
+Voltage gain, high gain (dB)                   17.17     16.90     17.35
+Voltage gain, low gain (dB)                    4.01      3.86      4.39
+Swing per side, high gain, -25 dBm (mV)        90.8      88.0      92.6
+Swing per side, low gain, -25 dBm (mV)         20.0      19.6      20.8
+Swing per side, low gain, -12 dBm (mV)         89.1      87.6      93.1
+S22, high gain (dB)                            -21.1     -31.0     -17.9
+S22, low gain (dB)                             -20.8     -30.2     -17.7
+Zout, high gain, real (ohm)                    79.2      73.4      87.5
+Zout, high gain, imaginary (ohm)               20.1      17.6      25.7
+Zout as parallel R, high gain (ohm)            84.3      77.6      95.1
+Zout as parallel C, high gain (fF)             -82.7     -84.8     -82.7
+=============================================  ========  ========  ========
+
+The output is inductive across the band (a parallel "C" of -83 fF
+differential, about 9 nH): the tank is tuned with the mixer's 75 fF
+differential in place, so a mixer of other input capacitance detunes it.
+Low gain leaves the output side as it is (Zout within 1.5 ohm of high gain
+at every corner).
+
+Linearity
+---------
+
+A single tone at 5.8 GHz with the rows' 50 ohm ports (after 20 pF) and
+150 fF per side, stepped in level, gives the input 1 dB compression point
+at each corner (compression bench, extracted C, doc/linearity.py on
+commit 2df9b74; the typical sweeps step by 0.5 dB across the point, the
+other corners by 1 dB, and the point is interpolated between the two
+levels that bracket it):
+
+=========  ====================  ====================
+Corner     P1dB, high gain       P1dB, low gain
+=========  ====================  ====================
+typical    -2.06 dBm             12.09 dBm
+slow_hot   -2.56 dBm             11.25 dBm
+fast_cold  -1.67 dBm             12.83 dBm
+slow_cold  -2.69 dBm             11.26 dBm
+=========  ====================  ====================
+
+Two tones at 5.75 and 5.85 GHz (two_tone bench at typical, extracted C,
+1 ps step) give both third-order products. The lower product is the worse
+in both gains, and IIP3 is that product's intercept:
+
+=========  ===========  ==============  ==============
+Gain       Tone level   Lower product   Upper product
+=========  ===========  ==============  ==============
+high       -35 dBm      5.20 dBm        9.99 dBm
+high       -28 dBm      5.88 dBm        11.30 dBm
+low        -22 dBm      19.29 dBm       21.33 dBm
+low        -15 dBm      20.11 dBm       22.76 dBm
+=========  ===========  ==============  ==============
+
+The intercepts move by 0.7 to 1.4 dB over the 7 dB between the levels, so
+the products are not yet purely third order at the upper level, and the
+lower level's figure is the one to quote: IIP3 is 5.2 dBm in high gain and
+19.3 dBm in low gain. Low gain lifts P1dB and IIP3 by 14.1 to 14.2 dB, a
+little more than the step. The model gives P1dB within 0.4 dB in high gain
+and 0.7 dB in low gain, but puts both products at the same level, 3.9 dB
+above the transistors' lower product in high gain (doc/model.rst, Model
+check against transistor runs). The stretch row iip3 (at least -10 dBm)
+takes the model's worse product, 9.08 dBm at typical, and the transistors'
+5.2 dBm meets it as well.
+
+Strong signals
+--------------
+
+On the chip the output sees the mixer alone, so the tank swings more than
+with the rows' 50 ohm ports, and the drain of each lv device swings above
+the supply while its source winding swings below vss. The kit documents on
+this machine give no voltage rating for the lv device, so the project
+holds the drain-source peak to 1.45 V, 1.1 times the top of the supply
+range. A level sweep with the mixer's 150 fF alone (strong_signal bench,
+the stress deck, extracted C, doc/linearity.py on commit 2df9b74) at
+fast_cold, which has the highest supply (1.32 V) and read the highest peak
+of the four corners in the stress row, and at typical gives the largest
+continuous input in each gain:
+
+=========  ==========  ======================  ===========================
+Corner     Gain        Largest input           Gate-drain, gate-source
+                       (Vds peak 1.45 V)       peaks there
+=========  ==========  ======================  ===========================
+fast_cold  high        -21.9 dBm               0.74 V, 0.75 V
+fast_cold  low         -8.4 dBm                0.74 V, 0.75 V
+typical    high        -17.4 dBm               0.73 V, 0.79 V
+typical    low         -4.2 dBm                0.73 V, 0.79 V
+=========  ==========  ======================  ===========================
+
+So the largest continuous input is -22 dBm in high gain and -8.4 dBm in
+low gain, at the worst corner. The receiver should switch to low gain
+before its input reaches -22 dBm. The project's row stress_low holds the
+drain-source peak at -10 dBm in low gain under 1.45 V at every corner
+(1.42 V at fast_cold, signoff/lna.toml).
+
+The gain step has a limit of its own: with hard drive the off bypass
+switches start to conduct. The low-gain compression sweep at typical,
+which runs to +15 dBm, above the low-gain P1dB of 12.1 dBm, reads their DC
+current: 0.37 uA at 0 dBm, 4.7 uA at +7 dBm, 29 uA at +9 dBm and 181 uA at
++11 dBm. At 5 uA, taken as the onset, the step's input limit is +7.1 dBm
+(between the runs at +7 and +9 dBm). The low-gain P1dB is therefore
+reached with the bypass conducting, and the step's limit lies 15 dB above
+the drain-stress limit of low gain, which is the one that binds. The
+earlier figure of +7 dBm as the low-gain input limit is withdrawn.
+
+Power, power-down and bias
+--------------------------
+
+The ds_power bench (extracted C) starts from a dead supply with iref at 0,
+raises vdd in 10 ns, steps iref to 100 uA at 300 ns with a 1 ns edge, and
+then walks the select through its four states, with the tester's 2 pF and
+10 MOhm on test_out, no tone and high gain. It ran at the four corners and
+the ten crossings.
+
+===========================================  ========  ========  ========  ==================
+Figure                                       Typical   Least     Greatest  Greatest at
+===========================================  ========  ========  ========  ==================
+Supply power, idle (mW)                      17.96     14.43     21.52     ff_wcs_hot_high
+Supply current powered down, iref 0 (uA)     0.60      0.32      4.23      ff_wcs_hot_high
+vbias within 1% after iref steps (ns)        117       95        139       ff_wcs_cold_high
+Supply current within 1% (ns)                373       300       454       slow_cold
+iref pin voltage at 100 uA (V)               0.586     0.518     0.658     slow_hot
+iref pin voltage powered down (V)            0.039     0.007     0.051     ss_bcs_cold_high
+===========================================  ========  ========  ========  ==================
+
+The greatest power over the specification's ranges is 21.5 mW, at ff with
+wcs passives, 85 C and 1.32 V. No row limits power away from typical. The
+block is on within 0.5 us of iref reaching 100 uA. The iref source must
+hold 100 uA with its pin at up to 0.66 V, that is with 0.42 V of headroom
+below the lowest vdd of 1.08 V.
 
 Test mode
 ---------
@@ -128,17 +283,47 @@ common mode and gives the same DC level with no signal (rep). The
 difference det - rep depends only on the swing, the temperature and the
 followers' slope factor.
 
-The tester applies a CW tone of -25 dBm available power at 5.8 GHz
-(50.3 mV peak differential EMF from 100 ohm) with the output loaded by the
-mixer alone, as on the chip. It then reads test_out with select 01 (det)
-and 10 (rep), each 30 ns after the select edge, averaged over 8 ns. The
-bias sense (11) connects vbias through 20 kOhm, which keeps the tester's
-2 pF from knocking the gate bias (at most 1.9 mV at the edge, fast_cold,
-top bench). The read therefore settles with about 50 ns (20 kOhm and the
-gate's 2 kOhm into 2 pF, an estimate from these values), so the tester
-should read the bias 300 ns after the edge, within 1 mV of a 0.2 V step.
+test_out's DC level in each select state, with no tone (ds_power, the
+four corners and the ten crossings, extracted C):
 
-The procedure, in python/fustic_lane/tester.py, inverts the follower law
+======  ================  ==========  ==========  ==========
+Select  test_out          Typical     Least       Greatest
+======  ================  ==========  ==========  ==========
+00      off               35 mV       31 mV       61 mV
+01      det               0.854 V     0.642 V     1.056 V
+10      rep               0.854 V     0.643 V     1.056 V
+11      vbias             0.762 V     0.686 V     0.838 V
+======  ================  ==========  ==========  ==========
+
+With the test tone (detector bench, four corners, extracted C), det sits
+33.9 to 45.4 mV above rep in high gain at -25 dBm and 37.1 to 45.5 mV above
+it in low gain at -12 dBm. In state 00 the mux's gates are off and the
+tester's 10 MOhm holds test_out near ground.
+
+The tester's read sequence, as the detector, mode and ds_power benches run
+it (nothing else was simulated):
+
+1. Power up with iref at 100 uA and wait 0.5 us (Power above).
+2. Set gain_low: 0 for high gain, vdd for low gain. After a change of mode
+   wait 200 ns (the mode bench holds the gain within 0.5 dB of its final
+   value 200 ns after each change, typical).
+3. Apply the CW tone at 5.8 GHz: -25 dBm available in high gain, -12 dBm
+   in low gain (the nominal step of 13 dB higher, so the detector sees the
+   same swing).
+4. Select 10 (rep) and read test_out 30 ns after the edge, averaged over
+   8 ns.
+5. Pass through 00 for at least 2 ns, select 01 (det), and read 30 ns after
+   the edge, averaged over 8 ns. The tone has then been on for 72 ns, which
+   is the time the detector bench allows the hold node. Going from 10 to 01
+   through 11 knocks vbias, so the step passes through 00.
+6. Optionally select 11 and read vbias 300 ns after the edge. It passes
+   20 kOhm before the mux, which keeps the tester's 2 pF from knocking the
+   gate bias; at 300 ns it reads within 0.7 mV of its value 90 ns later at
+   every corner and crossing.
+7. Return the select to 00.
+
+The procedure, in python/fustic_lane/tester.py (``python -m
+fustic_lane.tester --gain high|low``), inverts the follower law
 
     det - rep = V_T ln I0(A / (n V_T))
 
@@ -147,125 +332,141 @@ and n = 1.21, fitted once at typical and held at every corner. It then maps
 the swing to gain through the fixed ratio of the terminated to the
 unterminated output swing (0.532):
 
-    S21 = 20 log10(4 A x 0.532 / 50.3 mV)
+    S21 = 20 log10(4 A x 0.532 / EMF)
 
-Worked example (detector bench at typical, 27 C): det - rep = 46.0 mV.
-V_T is 25.86 mV, so A = 101.3 mV, and the inferred S21 is 12.64 dB against
-12.68 dB from the S-parameters, an error of -0.04 dB. The same reading
-taken at 85 C would be read as a larger swing, because V_T is larger
-there, so the test temperature must be the one the law is given. The
-procedure holds no process information, so the error budget of 2 dB
-covers the process spread of the load ratio and the slope factor.
+with the EMF of the tone's level (50.3 mV peak differential at -25 dBm,
+225 mV at -12 dBm). In low gain the tester subtracts nothing more: the
+inferred S21 is the low-gain S21. Worked example (detector bench at
+typical, 27 C, high gain): det - rep = 38.6 mV, so A = 90.3 mV and the
+inferred S21 is 11.65 dB against 11.87 dB from the S-parameters, an error
+of -0.22 dB. The test temperature must be the one the law is given.
 
-Strong signals
---------------
+The detector sweep at typical in high gain (extracted C) holds the
+tester's error within -0.33 to -0.13 dB from -40 to -18 dBm, and -0.93 dB
+at -10 dBm, so the test level has room on both sides.
 
-The block has no gain step, so a strong signal drives the pair far into
-its nonlinear range. A single-tone sweep on transistors at typical, with
-the rows' 50 ohm terminations and 150 fF loads, gives (the compression
-bench of doc/datasheet.toml, run by ``make datasheet``):
+Coils
+-----
 
-==============  ===========  =========  ===========  ===============
-Input (dBm)     Gain (dB)    vdd (mA)   Drain peak   Drain-source
-                                        (V)          peak (V)
-==============  ===========  =========  ===========  ===============
--40             12.66        14.26      1.17         1.17
--20             12.64        14.35      1.26         1.29
--14             12.61        14.63      1.35         1.42
--10             12.52        15.21      1.46         1.56
--7              12.37        16.19      1.57         1.71
--4              12.00        18.05      1.71         1.90
--2              11.44        19.94      1.80         2.00
-0               10.52        21.99      1.88         2.12
-==============  ===========  =========  ===========  ===============
+The coils are outside the core. lna_coils models each as an ideal L with
+the series R for its Q at 5.8 GHz. The integrator's coils must meet the
+values below. The last column is the edge that the rows reach at typical
+in the sweeps, where a row's limit is met with no margin left or the sweep
+ends first; the required value keeps margin for the other corners.
 
-The input 1 dB compression point lies at -2.8 dBm (interpolated between
-the -4 and -2 dBm points), where the supply current is 19.2 mA. Two tones
-of -20 dBm at 5.79 and 5.81 GHz give an input IIP3 of 5.4 dBm (two_tone
-bench). Well before that, the drain of each lv device swings far
-above the supply, because the tank rings about vdd, and the source winding
-swings below vss at the same time, so the drain-source peak exceeds the
-drain peak. We therefore give the largest continuous input as -14 dBm
-available, where the drain-source peak is 1.42 V, within 1.1 times the
-top of the supply range (1.45 V). That limit is the project's own margin,
-because the kit documents on this machine give no voltage rating for the
-lv device. Above it the device is stressed, and at 0 dBm the supply current
-is 22 mA, half as much again as idle.
+=====================================  ===========================  ===========================
+Quantity                               Required                     Edge of the rows at typical
+=====================================  ===========================  ===========================
+Gate coil Lg, each input               4.5 nH within 5%             S11 -9.5 dB at 0.9 of design
+Gate coil Q at 5.8 GHz                 8 or better (R 20.5 ohm)     NF 3.22 dB at Q 5, met
+Drain winding Ld (tank)                1.15 nH within 5%            met from 0.9 to 1.1
+Source winding Ls                      0.25 nH within 5%            met from 0.9 to 1.1
+Transformer Q at 5.8 GHz               8 or better (R 5.24 ohm in   S21 11.25 dB at Q 5, met
+                                       Ld, 1.14 ohm in Ls)
+Coupling k, Ld to Ls                   0.7 within 0.05              S12 -26.9 dB at k = 0.5
+Turns ratio n = sqrt(Ld/Ls)            2.14
+Winding sense                          dots at vdd and at the
+                                       source, so the source
+                                       swings against the drain
+Series R at DC                         no more than the 5.8 GHz R   not swept
+Terminal capacitance, off-supply end   20 fF at most                S11 -9.0 dB, S21 10.25 dB
+                                                                    at 40 fF
+Inter-winding capacitance, Ld to Ls    160 fF at most               met to 160 fF
+Return inductance, each vdd/vss tap    100 pH at most               S12 -25.4 dB at 200 pH
+Self-resonance, lowest                 16 GHz for Lg, 30 GHz for
+                                       the windings
+=====================================  ===========================  ===========================
 
-The detector is biased in mission mode and follows the signal. Its
-followers add 41% of the tank's capacitance at typical (39 to 43% over the
-corners) and 1.1% of its conductance (the model bench's
-detector_c_share_pct and detector_g_share_pct). At strong input the
-hold node climbs from 0.86 V to 1.19 V at -4 dBm and then stays there, so
-the detector's loading changes with level. The tester's reading, told the
-applied level, stays within 0.16 dB of S21 from -40 to -18 dBm and reads
-1.56 dB low at -10 dBm (detector bench at each level, ``make datasheet``),
-so the test level of -25 dBm has ample room on both sides.
+The values come from the coil sweeps of ds_coils at typical in high gain
+(extracted C, ``make datasheet`` on commit 2df9b74, one coil quantity
+moved at a time, NF in every sweep, datasheet_coils.png):
 
-Coil Q
-------
+* Lg within 5% keeps S11 at -12.1 dB or better (-9.5 dB at 0.9) and S21
+  within 0.12 dB; NF moves from 2.38 to 2.51 dB.
+* Ld and Ls within 5% move S21 by 0.08 dB at most and S12 by 0.8 dB; at
+  10% S12 stays under -32.6 dB.
+* The gate coil's Q sets NF: 3.22 dB at Q 5, 2.44 dB at 8, 1.95 dB at 12,
+  with S11 rising to -11.3 dB at Q 12 (Lg would then be retuned). The
+  transformer's Q moves S21 from 11.25 dB (Q 5) to 12.23 dB (Q 12) and NF
+  by 0.08 dB.
+* k sets the neutralization: S12 is -29.8 dB at k = 0.6 and -26.9 dB at
+  0.5, against the limit of -25 dB; S21 moves by 0.09 dB and NF by
+  0.01 dB.
+* Terminal capacitance on the gate and drain nets detunes both tanks:
+  20 fF costs 0.7 dB of S21 (11.15 dB) and leaves S11 at -12.7 dB; 40 fF
+  takes S11 to -9.0 dB and S21 to 10.25 dB, close to both limits, and
+  slow_hot reads 0.8 dB less S21 than typical.
+* Inter-winding capacitance up to 160 fF moves S21 by 0.03 dB.
+* Return inductance in series with each tap spoils the neutralization:
+  S12 is -32.4 dB at 25 pH, -28.6 dB at 100 pH and -25.4 dB at 200 pH; NF
+  does not move.
 
-The coils are lumped models with the series resistance for a Q of 8 at
-5.8 GHz. The gate coil's 21.4 ohm is about a third of the input's real
-part, so its Q sets both the match and the gain. A better coil raises the
-gain and lowers the input's real part below 50 ohm, so the match worsens.
-A sweep of the coils' Q with every coil changed together gives
-(``signoff sim signoff/lna.toml sparams --corner typical --at
-coil_q=6,8,10,12``, extracted):
-
-======  ========  ========  ========  =========
-Q       S21 (dB)  S11 (dB)  S12 (dB)  K (least)
-======  ========  ========  ========  =========
-6       11.61     -21.3     -40.6     4.03
-8       12.68     -14.6     -38.9     3.68
-10      13.37     -11.7     -37.3     3.11
-12      13.86     -10.1     -36.1     2.74
-======  ========  ========  ========  =========
-
-With coils of Q 12 the match still holds -8 dB at typical, but the margin
-is small, and Lg should then be retuned. Between Q 6 and 8 the gain moves
-by about 0.5 dB for each step of 1 in Q.
+The series R at DC carries the bias: each drain winding passes about
+7 mA, so its DC drop is under 40 mV for the modelled R. The self-resonance
+was not swept: it follows from the terminal capacitance allowed, since
+4.5 nH with 20 fF resonates at 16.8 GHz and 1.15 nH with 20 fF at 33 GHz.
+The stability rows reach 20 GHz with the coils as ideal L and R, so a coil
+resonance below 20 GHz is outside what they checked.
 
 Area
 ----
 
-The drawn core (lna_core) is 232 um by 135 um (31,300 um2). The coils,
-the test mux and the decoder are placed outside it. The decoder alone,
+The drawn core (lna_core) is 235 um by 174 um, 40,944 um2 (``signoff run
+signoff/core.toml``, figure lna_core.area_um2). The coils are outside it.
+As an estimate, not a drawing: two gate coils of 4.5 nH on TopMetal2
+about 200 um across and two transformers about 150 um across, each with
+50 um of clearance, take about 0.21 mm2, so the whole block with its coils
+takes about 0.25 mm2 before the mux and the decoder. The decoder alone,
 routed by the kit's flow, takes a 140 um die, which the platform's power
 ring sets.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet`` on commit e874488,
-redrawn with ``--reuse`` after a fix to the script's reading of the model
-bench's log) from the runs listed in its summary, all on the extracted core at typical except where a
-legend names the corners.
+The plots are drawn by ``make datasheet`` on commit 2df9b74 (doc/plots.py
+and doc/linearity.py), from the runs listed in their summaries. Every plot
+carries its limit lines, dashed red.
 
 .. image:: datasheet_sparams.png
 
-S21, S11 and S12 from 1 to 20 GHz at the four corners. The grey band is
-5.725 to 5.85 GHz.
+S21, S11 and S12 from 1 to 20 GHz at the four corners in both gains
+(extracted C). The grey band is 5.725 to 5.85 GHz. The S12 axis reaches
+its limit of -25 dB.
 
 .. image:: datasheet_nf.png
 
-Noise figure from 4 to 8 GHz at typical, referred to a 290 K source.
+Noise figure from 4 to 8 GHz at the four corners in high gain
+(extracted C), referred to a 290 K source, with the limit and the stretch
+row at typical. The low gain's NF is in the table above.
+
+.. image:: datasheet_compression.png
+
+Gain against available input power in both gains at typical (extracted
+C, 50 ohm ports), with the 1 dB compression points marked (P1dB at the
+other corners is in the Linearity table), and the drain-source peak
+against input power with the mixer load alone at typical and fast_cold
+(strong_signal bench), with the project's 1.45 V line.
 
 .. image:: datasheet_detector.png
 
 det - rep and the tester's gain error against the available input power,
-with the output loaded by the mixer alone.
+with the output loaded by the mixer alone (extracted C).
 
-.. image:: datasheet_compression.png
+.. image:: datasheet_coils.png
 
-Gain, supply current and the drain and drain-source peaks of the pair
-against the available input power, with the rows' terminations.
+S21, S11, S12 and NF margins against their limits with each coil quantity
+moved off its design value (ds_coils, extracted C, typical).
 
 .. image:: datasheet_neutralization.png
 
 S12 and the design coupling against the S12 null, from the model at
 typical, with both transformers' k swept together. The dotted line is the
 design value, k = 0.7.
+
+.. image:: datasheet_matching.png
+
+The pair's and the detector's rows of the drawn core, zoomed, with their
+common-centroid orders (layout/lna_core.py).
 
 .. image:: lna_core.png
 

@@ -283,27 +283,44 @@ fix is not built says "Open" and what is planned.
        matrices around the coil file, so model_agreement read 2.8e-6 dB and
        stayed there with a slip planted in the core or the coils.
      - voids model_agreement
-     - Open. A compact model of the half circuit with the pad as a two-port
-       is the next piece of work. Until then the model leaves the gain
-       step's pad out, so its S21 error now carries the pad's loss, and the
-       compact model stands in signoff/pending.
-     - model at every corner (row model_agreement); signoff/pending
-       (compact_model).
+     - A compact model of the half circuit (python/fustic_lane/model.py):
+       the input loop with the pad as a two-port, the coupled windings as
+       series feedback, the tank, S21, S11, S12 and NF from named
+       parameters, which block runs of the extracted core give at each
+       corner (pair, detector, pad, noise and DC decks). It holds S21 to
+       0.12 to 0.15 dB in both gains, and the low gain has its own row.
+     - model at every corner (rows model_agreement and
+       model_agreement_low, 0.12 to 0.15 dB, doc/model.rst); pytest
+       plants a wrong coupling sign in a copy of the model and sees S21
+       move past 1 dB (tests/test_model.py).
    * - R29
      - gm3 came from a degree-5 fit over +-80 mV, which refits moved by a
        factor of four, and P1dB was IIP3 less 9.63 dB by construction.
      - voids the IIP3 stretch row's basis
-     - Open, with the compact model.
-     - None yet.
+     - gm, gm2 and gm3 with the vds, vbs and cross terms by centred
+       differences on a 1 mV DC sweep; the model bench prints how far gm3
+       moves with a 2 mV step and a three times wider span (under 0.01% at
+       every corner). Compression is a describing function over the whole
+       swing through the same feedback, and the two-tone products come
+       from nonlinear currents, both products.
+     - model at every corner (gm3_step_shift_pct, gm3_span_shift_pct,
+       p1db_dbm, iip3_lower_dbm, iip3_upper_dbm); ``make model-check``
+       against transistors in both gains (doc/model.rst): P1dB within
+       0.4 dB in high gain and 0.7 dB in low gain, the upper product
+       within 0.9 dB, and the lower product a listed miss, 3.9 dB high in
+       high gain and 2.9 dB in low gain, its cause not traced.
    * - R30
      - The two-tone bench averaged its two products and stepped at 5 ps,
        which did not resolve them below -20 dBm a tone.
      - misstates IIP3
      - The bench steps at 1 ps with tones 100 MHz apart on a 50 MHz grid,
-       prints both products' intercepts and quotes the worse. The model's
-       products and the datasheet's table are open, with the compact model.
-     - ``make step-linearity`` (both products at two levels in each gain,
-       doc/sizing.rst).
+       prints both products' intercepts and quotes the worse. It runs at
+       two levels 7 dB apart in each gain. The model gives both products
+       as well, and the stretch row iip3 takes the model's worse product.
+     - ``make datasheet`` (doc/linearity.py: two_tone at -35 and -28 dBm
+       in high gain, -22 and -15 dBm in low gain, doc/datasheet.rst,
+       Linearity); ``make model-check`` product by product
+       (doc/model.rst).
    * - R31
      - The failure note on an NF below the gate coil's loss blamed
        ngspice, where the bench's generator nets src_p and src_n had met the
@@ -381,16 +398,28 @@ fix is not built says "Open" and what is planned.
        at 1.32 V, and the datasheet gave its input limit with the rows'
        ports.
      - datasheet, reliability
-     - The gain step lifts the input limit. The strong-signal sweeps at the
-       application load are open for the datasheet.
-     - stress at every corner in low gain (row stress_low); the datasheet
-       part is open.
+     - The gain step lifts the input limit. The datasheet gives the
+       largest continuous input in each gain from level sweeps with the
+       mixer load alone at fast_cold (1.32 V) and typical, and the step's
+       own input limit from the off bypass's DC current in a compression
+       sweep that passes the low-gain P1dB.
+     - stress at every corner in low gain (row stress_low); ``make
+       datasheet`` (doc/linearity.py, strong_signal and compression
+       sweeps; doc/datasheet.rst, Strong signals).
    * - R40
      - The datasheet lacked S22, the coils' specification, test_out's
        windows and more, and its plots had no limit lines.
      - datasheet
-     - Open for the datasheet.
-     - None yet.
+     - doc/datasheet.rst covers both gains: the application load (gain,
+       swing, S22, Zout), P1dB at each corner, power over the ranges with
+       the crossings, strong signals, power-down, turn-on and iref's
+       compliance, test_out's window in each select state, the tester's
+       read sequence, the coils' specification from sweeps with NF, the
+       area, and plots with limit lines, both gains, NF at the corners and
+       a zoomed picture of the matched rows.
+     - ``make datasheet`` (doc/plots.py and doc/linearity.py, with tests
+       of their reading code in tests/test_plots.py and
+       tests/test_linearity.py); each figure names its run and kind.
    * - R41
      - Two tests of the tester's level compared a formula or a call with
        itself.
@@ -457,10 +486,13 @@ fix is not built says "Open" and what is planned.
      - a row met by a leak
      - The gate resistors of G6. They are not enough at the top of the
        low-gain sweep: the off bypass carries 4.7 uA at +7 dBm and 181 uA
-       at +11 dBm, so the low-gain P1dB of 11.95 dBm is met with it
-       conducting, and the low-gain input limit is about +7 dBm. Open.
-     - ``make step-linearity`` prints the off switches' currents at each
-       level (doc/sizing.rst, Gain step linearity).
+       at +11 dBm, so the low-gain P1dB of 12.09 dBm is met with it
+       conducting, and the step's own input limit is +7.1 dBm. The input
+       limit that binds in low gain is the drain stress, -8.4 dBm at
+       fast_cold (R47), so the leak lies 15 dB above it. Open until the
+       limit rows of R47 stand (R49).
+     - ``make datasheet`` (doc/linearity.py) prints the off switches'
+       currents at each level (doc/datasheet.rst, Strong signals).
    * - G9
      - With no DC reference the pad floats up on gate leakage and the
        bypass loses drive.

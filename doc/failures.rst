@@ -478,3 +478,47 @@ two-tone deck after ``linearize``, which makes a new plot that holds only
 the load voltage, so every switch measure failed and signoff voided the
 four two-tone runs, though they had printed both products. Fix: the deck
 takes the switch currents right after the transient.
+
+A model row that could not fail
+-------------------------------
+
+The first model re-solved the extracted core's own six-port admittance and
+noise matrices around the coil file, so its S21 matched the transistor run
+of the same circuit to 2.8e-6 dB and stayed there with a slip planted in
+the core or the coils (design review finding R28). Fix: a compact model of
+the half circuit from named parameters that block runs of the core give,
+with the pad as a two-port. It now reads 0.12 to 0.15 dB above the
+transistors in both gains, and a wrong coupling sign planted in a copy of
+its equations moves S21 past 1 dB (tests/test_model.py).
+
+A gm3 that moved with its fit
+-----------------------------
+
+The first model took gm3 from a degree-5 fit over +-80 mV at 10 mV steps,
+and refits of the same sweep moved IIP3 from 4.0 to 9.7 dBm; its P1dB was
+IIP3 less 9.63 dB by construction (finding R29). Fix: centred differences
+on a 1 mV DC sweep with the vds, vbs and cross terms, a describing
+function for compression, and both two-tone products by nonlinear
+currents. gm3 moves by under 0.01% with a 2 mV step or a three times wider
+span at every corner (model bench, doc/model.rst).
+
+The model's lower two-tone product
+----------------------------------
+
+``make model-check`` on 2df9b74 found the model's two products within
+0.02 dB of each other, where the transistors read the lower product
+4.8 dB worse than the upper one in high gain: the model's worse product is
+3.9 dB too high (2.9 dB in low gain), while P1dB agrees within 0.4 dB in
+high gain and NF within 0.02 dB. The cause is not traced; the model leaves
+out the charge nonlinearity and the detector's own nonlinearity, and the
+detector's hold node, which follows the 100 MHz beat, is the first
+candidate. Not fixed: the miss stands in doc/model.rst, and the stretch
+row iip3, which takes the model's worse product, reads high by as much.
+
+A model check that needed a run it did not make
+-----------------------------------------------
+
+``doc/linearity.py --model-check --reuse-transistors`` ran the model bench
+alone and then failed on the missing noise run, because the record of
+``make datasheet`` holds no noise run. Fix: that option runs the noise
+bench beside the model bench.

@@ -228,8 +228,8 @@ What is left out
   junctions, and the detector's own nonlinearity on the drains, are not
   in the distortion.
 * The pad and the detector are linear in both gains, so the off bypass
-  switches that start to conduct above about +7 dBm in low gain do not
-  compress the model.
+  switches that start to conduct above +7.1 dBm in low gain (doc/datasheet.rst,
+  Strong signals) do not compress the model.
 * Element values are taken at 5.8 GHz. The products at the difference and
   sum frequencies use the same lumped values, and the pad's two-port is
   held at its 5.8 GHz value there.
@@ -288,4 +288,49 @@ project's results table.
 Model check against transistor runs
 -----------------------------------
 
-To be filled from the model check.
+``make model-check`` compares the model with transistor runs of lna_top at
+typical, product by product. The table below was printed by
+``doc/linearity.py --model-check --reuse`` on commit 2df9b74, reading the
+model run and the noise run that the script's own run list makes
+(build/linearity/model_typical and noise_typical) and the compression and
+two-tone runs of ``make datasheet`` on the same commit (extracted C). The
+script also writes it to build/linearity/model_check.txt with every run
+folder.
+
+=====================================================  =======  ===========  ==========
+Figure                                                 Model    Transistors  Difference
+=====================================================  =======  ===========  ==========
+input P1dB, high gain (dBm)                            -1.69    -2.06        +0.38
+IIP3, lower product, high gain, -35 dBm tones (dBm)    9.08     5.20         +3.88
+IIP3, upper product, high gain, -35 dBm tones (dBm)    9.08     9.99         -0.91
+IIP3, worse product, high gain (dBm)                   9.08     5.20         +3.88
+NF, high gain (dB)                                     2.43     2.44         -0.01
+input P1dB, low gain (dBm)                             11.43    12.09        -0.66
+IIP3, lower product, low gain, -22 dBm tones (dBm)     22.19    19.29        +2.90
+IIP3, upper product, low gain, -22 dBm tones (dBm)     22.18    21.33        +0.85
+IIP3, worse product, low gain (dBm)                    22.18    19.29        +2.89
+NF, low gain (dB)                                      15.63    15.65        -0.02
+=====================================================  =======  ===========  ==========
+
+Misses, plainly:
+
+* **The lower product.** The model puts the two products within 0.02 dB
+  of each other, where the transistors read the lower one 4.8 dB (high
+  gain) and 2.0 dB (low gain) worse than the upper one. The model's
+  worse product is therefore 3.9 dB too high in high gain and 2.9 dB in
+  low gain, on the optimistic side. The upper product agrees within
+  0.9 dB. The cause is not traced. The model leaves out the charge
+  nonlinearity of Cgs, Cgd and the junctions and the detector's own
+  nonlinearity on the drains (What is left out), and both can make the
+  two products differ; the detector's hold node, which follows the
+  100 MHz beat, is the first candidate. Until it is traced, the stretch
+  row iip3, which takes the model's worse product, reads 3.9 dB high; the
+  transistors' 5.2 dBm still meets its -10 dBm.
+* **P1dB in low gain** reads 0.66 dB below the transistors. The likely
+  cause, not traced by a run of its own: above +7.1 dBm the transistors'
+  off bypass conducts (29 uA at +9 dBm, 181 uA at +11 dBm) and passes part
+  of the tone around the pad, which holds their gain up (design review
+  finding G8), while the model's pad stays linear and keeps its loss.
+
+P1dB in high gain agrees within 0.4 dB and NF within 0.02 dB in both
+gains.

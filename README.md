@@ -60,18 +60,20 @@ because the coils and the mux stay schematic.
 | detector gain error (detector) | extracted | within 2 dB | -0.22 | 0.39 | -0.58 | 0.12 |
 | supply power, idle (top) | extracted | at most 20 mW at typical | 17.95 | | | |
 | whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 11.85 | 11.08 | 12.34 | 11.71 |
-| model S21 less transistor S21 (model) | model | within 1 dB | 0.10 | 0.18 | 0.06 | 0.09 |
-| IIP3, stretch (model) | model | at least -10 dBm | 6.61 | 4.70 | 7.36 | 7.58 |
+| model S21 less transistor S21 (model) | model | within 1 dB | 0.13 | 0.14 | 0.12 | 0.14 |
+| model S21 less transistor S21, low gain (model, own row) | model | within 1 dB | 0.14 | 0.15 | 0.14 | 0.15 |
+| IIP3, stretch, model's worse product (model) | model | at least -10 dBm | 9.08 | 8.35 | 10.01 | 8.54 |
 | decoder bench failures (logic) | RTL and gates | 0 | 0 | | | |
 | decoder outputs unknown after reset (logic) | RTL and gates | 0 | 0 | | | |
 | decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.20 | | | |
 | decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.11 | | | |
 | decoder routing, DRC, antenna and density violations (flow) | routed | 0 | **7, unmet** | | | |
 | S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -29.8 | -30.3 | -29.9 | -30.3 |
-| model's design k against its S12 null (model, own row) | model | within 30% | -19.7 | -17.4 | -20.2 | -17.9 |
+| model's design k against its S12 null (model, own row) | model | within 30% | -19.3 | -17.2 | -19.0 | -16.9 |
 | detector read-back error (detector_law, own row) | schematic | within 1 dB | -0.02 | 0.07 | -0.04 | 0.20 |
 | worst mux gate on-resistance (mux_ron, own row) | schematic | at most 5 kOhm | 0.19 | 0.55 | 0.09 | 3.01 |
 | noise bench's 3 dB pad error (noise_pad, own row) | ideal pad | within 0.02 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| S21 in low gain (sparams) | extracted | | -1.27 | -1.39 | -1.11 | -1.23 |
 | gain step, S21 high less low (sparams, own row) | extracted | 10 to 14 dB | 13.14 | 12.48 | 13.48 | 12.96 |
 | S11 in low gain (sparams, own row) | extracted | at most -8 dB | -18.4 | -17.3 | -18.2 | -17.8 |
 | S12 in low gain (sparams, own row) | extracted | at most -25 dB | -47.1 | -47.5 | -47.4 | -47.7 |
@@ -93,11 +95,12 @@ samples at typical reads -0.32 to -0.12 dB, and the noise figure meets the
 3 dB stretch row at typical. Power at fast_cold is 21.2 mW, which no row
 limits.
 
-The model row does not yet show what the specification asks of it: the
-model solves the coils and ports around the extracted core's own admittance
-matrix, so its S21 error holds by construction except for the gain step's
-pad, which it leaves out (doc/model.rst, design review finding R28).
-signoff/pending lists the compact model as a part not built.
+The model is a compact model of the half circuit (doc/model.rst): the input
+loop with the gain step's pad as a two-port, the coupled windings as series
+feedback and the tank, with every parameter from block runs of the
+extracted core at the same corner. It holds S21 to 0.12 to 0.15 dB in both
+gains, and a slip planted in a copy of its equations (the coupling's sign)
+moves S21 past 1 dB (tests/test_model.py).
 
 Sign-off extracts capacitance only. `make rc-check` on the same design
 puts S21 0.47 dB and NF 0.11 dB worse with the wiring's resistance
@@ -106,12 +109,30 @@ of 0.1 dB and 0.05 dB after three recorded attempts at the pair's wiring
 (doc/sizing.rst, RC record). No high-current segment is over the kit's DC
 current density at fast_cold (doc/sizing.rst, Current density).
 
-In low gain the input P1dB is 11.95 dBm against -2.08 dBm in high gain,
-and the worse two-tone product's IIP3 19.29 against 5.20 dBm (`make
-step-linearity` at typical, extracted). The off bypass starts to conduct
-above about +7 dBm (4.7 uA there, 181 uA at +11 dBm), so the low-gain
-P1dB is reached with it conducting, and +7 dBm is the low-gain input limit
-(doc/sizing.rst, Gain step linearity).
+Both gains, at typical unless a corner is named (`make datasheet` on
+commit 2df9b74, extracted, doc/datasheet.rst):
+
+| Figure | high gain | low gain |
+|---|---|---|
+| input P1dB, 50 ohm ports (dBm), typical | -2.06 | 12.09 |
+| input P1dB, least over the four corners (dBm) | -2.69 (slow_cold) | 11.25 (slow_hot) |
+| IIP3, worse (lower) product, two tones at -35 / -22 dBm (dBm) | 5.20 | 19.29 |
+| the same from the model (dBm) | 9.08 | 22.18 |
+| largest continuous input, mixer's 150 fF alone, drain-source peak 1.45 V, fast_cold (dBm) | -21.9 | -8.4 |
+| voltage gain into the mixer's 150 fF alone (dB) | 17.17 | 4.01 |
+| swing per side into the mixer alone, tester's tone (mV) | 90.8 at -25 dBm | 89.1 at -12 dBm |
+| S22 (dB) | -21.1 | -20.8 |
+| NF (dB) | 2.44 | 15.65 |
+
+The model's worse two-tone product is 3.9 dB above the transistors' in
+high gain, a listed miss whose cause is not traced (doc/model.rst, Model
+check against transistor runs). The gain step's off bypass starts to
+conduct at +7.1 dBm (5 uA of DC), 15 dB above the drain-stress limit of
+low gain, so the input limit in low gain is -8.4 dBm at the worst corner;
+the earlier figure of +7 dBm as the low-gain input limit is withdrawn.
+Power over the specification's ranges, crossings included, reaches
+21.5 mW (ff, wcs passives, 85 C, 1.32 V), and powered down the block takes
+at most 4.2 uA.
 
 All five planted faults are caught: a source winding entered backwards
 (fails s12 and the model's null row), replica gates tied to vdd (fails
@@ -175,11 +196,15 @@ the S-parameter and noise benches at typical beside the signed-off C-only
 extraction, and `make step-linearity` records the input P1dB, the two-tone
 IIP3 and the off switches' DC currents in both gains at typical; both are
 recorded in doc/sizing.rst.
-`make datasheet`, also outside CI, runs the strong-signal, two-tone and
-detector sweeps of doc/datasheet.toml with the S-parameter, noise and model
-benches and redraws the plots of doc/datasheet.rst. `make model-check` runs
-only the part that compares the model's NF, P1dB and IIP3 with transistor
-runs, recorded in doc/model.rst.
+`make datasheet`, also outside CI, runs the sweeps of doc/datasheet.toml
+and signoff/lna.toml that doc/datasheet.rst quotes in both gains (S-parameters,
+noise, the application load, power and turn-on over the corners and
+crossings, the detector, the coil sweeps, compression at every corner, two
+tones and the strong-signal sweeps) and redraws its plots; it took about
+33 minutes for doc/plots.py on 3 lanes and about 75 minutes of runs for
+doc/linearity.py on 4 to 7 lanes. `make model-check` runs only the part
+that compares the model's NF, P1dB and both two-tone products with
+transistor runs in both gains, recorded in doc/model.rst.
 
 ## Sign-off
 
@@ -216,4 +241,4 @@ layout fault.
 | python/fustic_lane/ | the tester procedure, the detector read-back, the noise shares and the network model with its bench |
 | tests/ | the Python tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table, the design failures and the step's linearity script |
+| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table, the design failures and the linearity record's script |
