@@ -445,7 +445,7 @@ Gain against available input power in both gains at typical (extracted
 C, 50 ohm ports), with the 1 dB compression points marked (P1dB at the
 other corners is in the Linearity table), and the drain-source peak
 against input power with the mixer load alone at typical and fast_cold
-(strong_signal bench), with the project's 1.45 V line.
+(strong_signal bench), with the project's 1.45 V line and the high-gain S21 limit.
 
 .. image:: datasheet_detector.png
 

@@ -441,6 +441,7 @@ def plot(record):
         upper.plot([point], [gain], "v", color="C3", markersize=7)
         upper.annotate(f"P1dB {point:.1f} dBm", (point, gain), xytext=(-30, -18), textcoords="offset points",
                        fontsize=8)
+    upper.axhline(10, color="C3", linewidth=0.9, linestyle="--", label="S21 limit, high gain")
     upper.set_xlabel("available input power (dBm)")
     upper.set_ylabel("gain (dB)")
     upper.set_title("Single tone at 5.8 GHz, typical, 50 ohm and 150 fF per side", fontsize=9)
@@ -452,7 +453,7 @@ def plot(record):
         for mode, color in (("high", "C0"), ("low", "C1")):
             lower.plot(sweep["pin_dbm"], sweep[f"vds_peak_{mode}_v"], line, color=color, marker="o", markersize=3,
                        label=f"{mode} gain, {corner}")
-    lower.axhline(STRESS_LIMIT_V, color="C3", linewidth=0.8, linestyle=":", label=f"{STRESS_LIMIT_V:g} V")
+    lower.axhline(STRESS_LIMIT_V, color="C3", linewidth=0.9, linestyle="--", label=f"{STRESS_LIMIT_V:g} V, own limit")
     lower.set_xlabel("available input power (dBm)")
     lower.set_ylabel("drain-source peak (V)")
     lower.set_title("Mixer's 150 fF alone, no 50 ohm ports", fontsize=9)
