@@ -43,10 +43,10 @@ The detector_law and mux_ron rows simulate their own blocks' schematics,
 the model rows come from the Python model on block runs of the extracted
 core, and the decoder rows from its RTL and gates in Icarus and its layout
 routed by the kit's OpenROAD flow. Each figure was printed by
-`signoff run signoff/lna.toml` on commit 4090ff7 in the work tree
-(13.4 minutes on 8 cores, 83 CPU-minutes), which ended SIGNOFF OPEN with
-flow_violations alone open, and `signoff run signoff/core.toml` ended
-SIGNOFF PASS. signoff reports the transistor rows as met on the schematic
+`signoff run signoff/lna.toml` in `bash .ci/run` on a fresh clone of
+commit 376866c (its rows took 14.0 minutes on 8 cores), which ended
+SIGNOFF OPEN with flow_violations alone open, and `signoff run
+signoff/core.toml` ended SIGNOFF PASS. signoff reports the transistor rows as met on the schematic
 because the coils and the mux stay schematic.
 
 | Row | Kind | Limit | typical | slow_hot | fast_cold | slow_cold |
@@ -141,12 +141,13 @@ s21, 6.1 to 7.8 dB over the corners), the pair's guard ring and tie strip remove
 (fails the core's DRC and the own LU.b count) and swapped select bits
 (fails logic_bench).
 
-On a fresh clone of commit 8a1e442, `make typical` with an empty HOME took
-12.0 minutes (every bench met its rows but the flow's violation count,
-which it reports and goes on), and `bash .ci/run` then took 20.6 minutes
-on 8 cores, with 195 pytest tests passed, SIGNOFF PASS for
-signoff/core.toml and SIGNOFF OPEN for signoff/lna.toml with
-flow_violations alone open, and every figure equal to the table above.
+On a fresh clone of commit 376866c, `make typical` with an empty HOME took
+9.5 minutes (every bench met its rows but the flow's violation count,
+which it reports and goes on), and `bash .ci/run` then took 17.6 minutes
+on 8 cores with another empty HOME, with 210 pytest tests passed, SIGNOFF
+PASS for signoff/core.toml and SIGNOFF OPEN for signoff/lna.toml with
+flow_violations alone open, all five planted faults caught, and every
+figure equal to the table above.
 
 ## Pins
 
