@@ -7,7 +7,7 @@ from math import factorial
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from fustic_lane.model import DRAIN, GINT, OUT, RF, SRC, Z0, ModelError, injection, solve
+from fustic_lane.model import DRAIN, FREQUENCY, GINT, OUT, RF, SRC, Z0, ModelError, injection, solve
 
 TONES = (5.75e9, 5.85e9)
 C_BLOCK_LARGE = 20e-12
@@ -174,7 +174,7 @@ def large_signal_gain(half, surface, point, emf, frequency, iterations=200):
     return abs((drive + extra * unit)[OUT]) / emf
 
 
-def p1db(halves, surface, point, frequency=5.8e9, start_dbm=-30.0, stop_dbm=25.0, step_db=0.25):
+def p1db(halves, surface, point, frequency=FREQUENCY, start_dbm=-30.0, stop_dbm=25.0, step_db=0.25):
     """Input power at which the gain of both sides falls 1 dB under its small-signal value."""
     halves = [replace(half, c_block=C_BLOCK_LARGE) for half in halves]
     powers = np.arange(start_dbm, stop_dbm + step_db / 2, step_db)

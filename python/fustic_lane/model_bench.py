@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from fustic_lane import distortion
-from fustic_lane.model import (C_MIXER, FREQUENCY, Device, Half, ModelError, Pad, Windings, complex_fields, db,
-                               k_null, mixed_mode, neutralization_error_pct, noise_figure_db, s12_against_k,
-                               small_signal)
+from fustic_lane.model import (BOLTZMANN, C_MIXER, FREQUENCY, Device, Half, ModelError, Pad, Windings,
+                               complex_fields, db, k_null, mixed_mode, neutralization_error_pct, noise_figure_db,
+                               s12_against_k, small_signal)
 
 TIMEOUT_S = 300
-BOLTZMANN = 1.380649e-23
 
 # grids of the derivatives, their wider span and the wide grid of the swing, in V
 FINE_SPAN, WIDE_SPAN, STEP = 0.006, 0.020, 0.001
@@ -317,14 +316,14 @@ def toml_value(value):
     return repr(float(value))
 
 
-def figures(folder, temperature_k, point):
-    coils = windings(folder)
+def figures(folder, temperature_k, coils, point):
     devices = pair_devices(folder)
     gamma = gammas(folder, devices, temperature_k)
     detectors = detector(folder)
     circuits = halves(devices, coils, detectors, gamma, pads(folder), temperature_k)
     coefficients, surface, shifts = derivatives(folder, point["p"])
     omega = 2 * np.pi * FREQUENCY
+    center = (point["p"]["vg"] - point["p"]["vs"], point["p"]["vd"] - point["p"]["vs"])
     out = {}
 
     for gain, suffix in (("high", ""), ("low", "_low")):
@@ -338,7 +337,6 @@ def figures(folder, temperature_k, point):
         out[f"iip3{suffix}_dbm"] = min(products.values())
         out[f"iip3_lower{suffix}_dbm"] = products["lower"]
         out[f"iip3_upper{suffix}_dbm"] = products["upper"]
-        center = (point["p"]["vg"] - point["p"]["vs"], point["p"]["vd"] - point["p"]["vs"])
         out[f"p1db{suffix}_dbm"] = distortion.p1db(sides, surface, center)
 
     write_parameters(folder / "model_parameters.toml", circuits)
@@ -387,8 +385,8 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     try:
         temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        _, point = block_runs(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        out = figures(folder, temperature_k, point)
+        coils, point = block_runs(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        out = figures(folder, temperature_k, coils, point)
         reference = transistor(folder)
         unfinished = [name for name, value in out.items() if not np.isfinite(value)]
         if unfinished:
