@@ -1,6 +1,6 @@
 * lna_coils, lumped coil models outside the drawn core
 
-.subckt lna_coils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd vss k=0.7 q=8
+.subckt lna_coils rf_inp rf_inn gin_p gin_n src_p src_n rf_outp rf_outn vdd_p vdd_n vss_p vss_n k=0.7 q=8
 
 * Every coil is an ideal L with the series R for Q = q (8) at 5.8 GHz,
 * R = 2 pi 5.8e9 L / q, because the PDK has no inductor model.
@@ -16,16 +16,18 @@ Lg_n rf_inn lg_n {lg}
 Rlg_n lg_n gin_n {rq*lg}
 
 * drain windings, also the tank inductors
-Ld_p vdd ld_p {ld}
+* Each winding's supply end is a port of its own, so that lna_top can give
+* each side's return its lead.
+Ld_p vdd_p ld_p {ld}
 Rld_p ld_p rf_outp {rq*ld}
-Ld_n vdd ld_n {ld}
+Ld_n vdd_n ld_n {ld}
 Rld_n ld_n rf_outn {rq*ld}
 
 * source windings
 Ls_p src_p ls_p {ls}
-Rls_p ls_p vss {rq*ls}
+Rls_p ls_p vss_p {rq*ls}
 Ls_n src_n ls_n {ls}
-Rls_n ls_n vss {rq*ls}
+Rls_n ls_n vss_n {rq*ls}
 
 * coupling, n = sqrt(Ld/Ls) = 2.14, k/n = 0.33 at k = 0.7
 * The dots are the first nodes (vdd and src), so a positive k makes the
