@@ -83,9 +83,9 @@ mismatch: all
 
 # Outside CI: the core's wiring resistance. The sparams and noise benches run
 # at typical on the C-only sign-off netlist and on an RC extraction of the
-# same layout, and the figures are printed side by side.
+# same layout, and the figures of both gains are printed side by side.
 RC_CONFIG := build/rc/lna_rc.toml
-RC_FIGURES := s21_db s11_db s12_db nf_db
+RC_FIGURES := s21_db s11_db s12_db nf_db s21_low_db s11_low_db s12_low_db nf_low_db step_db
 
 .PHONY: rc-check
 rc-check: all

@@ -51,6 +51,7 @@ let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
 let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
 let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4)/2
 let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
+let scc21 = (s_3_1 + s_3_2 + s_4_1 + s_4_2)/2
 let delta = sdd11*sdd22 - sdd12*sdd21
 let rollett = (1 - mag(sdd11)^2 - mag(sdd22)^2 + mag(delta)^2)/(2*mag(sdd12*sdd21))
 
@@ -59,6 +60,7 @@ let center = 960
 let s21_db = db(sdd21[center])
 let s12_db = db(sdd12[center])
 let s22_db = db(sdd22[center])
+let s21_cm_db = db(scc21[center])
 let outside = (f lt 5.7249e9) + (f gt 5.8501e9)
 let s11_db = vecmax(db(sdd11) - 1000*outside)
 let k_min = vecmin(rollett)
@@ -93,11 +95,13 @@ if abs(f[center] - 5.8e9) < 1e3
   echo "delta_max = $&delta_max"
   echo "s21_peak_db = $&s21_peak_db"
   echo "f_peak_ghz = $&f_peak_ghz"
+  echo "s21_cm_db = $&s21_cm_db"
   if (f_tank > 3.1e9) & (f_tank < 9.9e9)
     echo "f_tank_ghz = $&f_tank_ghz"
   end
 end
 set s21_high = "$&s21_db"
+set s21_cm_high = "$&s21_cm_db"
 
 * low gain, gain_low at vdd, same instance
 alterparam gain_low=1
@@ -110,6 +114,7 @@ let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
 let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
 let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4)/2
 let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
+let scc21 = (s_3_1 + s_3_2 + s_4_1 + s_4_2)/2
 let delta = sdd11*sdd22 - sdd12*sdd21
 let rollett = (1 - mag(sdd11)^2 - mag(sdd22)^2 + mag(delta)^2)/(2*mag(sdd12*sdd21))
 let f = real(frequency)
@@ -117,6 +122,8 @@ let center = 960
 let outside = (f lt 5.7249e9) + (f gt 5.8501e9)
 let s21_low_db = db(sdd21[center])
 let step_db = $s21_high - s21_low_db
+let s21_cm_low_db = db(scc21[center])
+let step_cm_db = $s21_cm_high - s21_cm_low_db
 let s12_low_db = db(sdd12[center])
 let s11_low_db = vecmax(db(sdd11) - 1000*outside)
 let k_min_low = vecmin(rollett)
@@ -127,6 +134,8 @@ wrdata sparams_low_curve.txt s21_low_all s11_low_all
 if abs(f[center] - 5.8e9) < 1e3
   echo "s21_low_db = $&s21_low_db"
   echo "step_db = $&step_db"
+  echo "s21_cm_low_db = $&s21_cm_low_db"
+  echo "step_cm_db = $&step_cm_db"
   echo "s11_low_db = $&s11_low_db"
   echo "s12_low_db = $&s12_low_db"
   echo "k_min_low = $&k_min_low"

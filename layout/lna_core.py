@@ -94,7 +94,7 @@ VBIAS_Y = (1.0, 2.2)
 VDD_RAIL = 2.0
 BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
-STEP_SIZE = (66.0, 22.5)
+STEP_SIZE = (66.0, 25.5)
 STEP_GAP = 4.0
 GDS = "build/gds/lna_core.gds"
 
@@ -907,11 +907,12 @@ def print_currents(pair_ma, ref_ma, supply_ma):
 
 
 def draw_step(top, x0, y0):
-    # p half on the left, n half its mirror image about the shunt switch
+    # p half on the left, n half its mirror image about the centre line
     WIDTH, HEIGHT = STEP_SIZE
     CENTRE = WIDTH / 2
 
-    # bypass with the two series arms over it, and the shunt leg over those
+    # bypass with the two series arms over it, the shunt switch over those
+    # and its leg at the top
     ARM_X = 4.0
     BYPASS_Y = 4.0
     BYPASS_W = 20.7
@@ -920,16 +921,21 @@ def draw_step(top, x0, y0):
     ARM_Y = 12.75
     ARM_W = 10.0
     ARM_GAP = 0.9
-    ARM_L = 1.01
+    ARM_L = 0.8
+    MID_TOP = 14.73
     LEG_X = 4.35
-    LEG_Y = 14.86
     LEG_L = 0.555
     INPUT_METAL3 = (4.0, 13.8)
     PAD_METAL3 = (14.9, 24.9)
 
-    # shunt switch turned on its side at the centre, legs in from both sides
-    SHUNT_Y = 17.0
-    LEG_BAND = (17.0, 20.36)
+    # shunt switch, drain plate down to the midpoint, source strips up to the leg
+    SHUNT_X = 11.0
+    SHUNT_Y = 15.95
+    SHUNT_H = 5.0
+    SHUNT_FINGERS = 12
+    DRAIN_PLATE_TOP = 18.4
+    LANDING = 0.65
+    LEG_GAP = 0.6
 
     # gate feeds and DC ties
     GATE_X, GATE_Y = 25.9, 4.5
@@ -939,7 +945,8 @@ def draw_step(top, x0, y0):
 
     layout = top.layout()
     bypass = pcell(layout, "nmos", model="sg13_lv_nmos", w="250u", l="0.13u", ng="40")
-    shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w="30u", l="0.13u", ng="6")
+    shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{SHUNT_H * SHUNT_FINGERS:g}u", l="0.13u",
+                  ng=str(SHUNT_FINGERS))
     arm = pcell(layout, "rppd", model="res_rppd", w=f"{ARM_W}u", l=f"{ARM_L}u", b="0")
     leg = pcell(layout, "rppd", model="res_rppd", w="20u", l=f"{LEG_L}u", b="0")
     gate_feed = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.08u", b="3")
@@ -1005,29 +1012,40 @@ def draw_step(top, x0, y0):
         x = PAD_METAL3[0] + 0.9 + 1.3 * k
         both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 3)
 
-    # midpoint of each side: the arms' upper pads and the leg's lower pad
-    both_place(leg, LEG_X, LEG_Y)
-    both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, LEG_Y - 0.13)
+    # midpoint of each side: the arms' upper pads
+    both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, MID_TOP)
 
     # DC tie from the midpoint to the ring
     both_place(tie, TIE_X, TIE_Y, turned=True)
     both("Metal1", 1.0, TIE_Y + 0.13, TIE_X - 0.7, TIE_Y + 0.43)
 
-    # legs over to the shunt switch
-    leg_top = LEG_Y + LEG_L + 0.13
-    both("Metal1", LEG_X + 0.02, leg_top, LEG_X + 19.98, LEG_BAND[0] + 0.8)
-    for k in range(10):
-        both_via("Metal1", "Metal2", LEG_X + 1.0 + 2.0 * k, LEG_BAND[0] + 0.4, 2, 1)
-    both("Metal2", LEG_X, LEG_BAND[0], CENTRE - 0.2, LEG_BAND[1])
+    # shunt switch, odd strips on the midpoint through a Metal2 plate, even
+    # strips up on Metal1 to the leg's lower pad
+    both_place(shunt, SHUNT_X, SHUNT_Y)
+    shunt_w = shunt.dbbox().width()
+    active_top = SHUNT_Y + SHUNT_H
+    leg_y = active_top + 0.18 + LEG_GAP + 0.61
+    landing = leg_y - 0.43 - LANDING
+    for k in range(SHUNT_FINGERS + 1):
+        x = SHUNT_X + 0.15 + 0.51 * k
+        if k % 2:
+            both_via("Metal1", "Metal2", x, SHUNT_Y + (DRAIN_PLATE_TOP - SHUNT_Y) / 2, 1, 4)
+        else:
+            both("Metal1", x - 0.08, active_top - 0.1, x + 0.08, landing + 0.1)
+    both("Metal2", SHUNT_X, ARM_Y + ARM_L + 0.13, SHUNT_X + shunt_w, DRAIN_PLATE_TOP)
+    for k in range(4):
+        both_via("Metal1", "Metal2", SHUNT_X + 0.9 + 1.5 * k, (ARM_Y + ARM_L + 0.13 + MID_TOP) / 2, 2, 1)
+    both("Metal1", SHUNT_X, landing, SHUNT_X + shunt_w, leg_y - 0.13)
 
-    # shunt switch, strips across: odd ones to the p leg, even ones to the n leg
-    put(shunt, CENTRE + 2.5, SHUNT_Y, 1)
-    for k in range(7):
-        y = SHUNT_Y + 0.15 + 0.51 * k
-        x = CENTRE - 1.3 if k % 2 else CENTRE + 1.3
-        via("Metal1", "Metal2", x, y, 3, 1)
-    rect("GatPoly", CENTRE + 2.68, SHUNT_Y + 0.34, CENTRE + 3.6, SHUNT_Y + 3.02)
-    via("GatPoly", "Metal1", CENTRE + 3.15, SHUNT_Y + 1.68)
+    # legs, upper pad into the top ring
+    both_place(leg, LEG_X, leg_y)
+    both("Metal1", LEG_X + 0.02, leg_y + LEG_L + 0.13, LEG_X + 19.98, HEIGHT - 0.5)
+
+    # shunt gate bar and its rail across to the gate feed
+    both("GatPoly", SHUNT_X + 0.34, SHUNT_Y - 0.7, SHUNT_X + shunt_w - 0.34, SHUNT_Y - 0.18)
+    for k in range(0, SHUNT_FINGERS, 2):
+        both_via("GatPoly", "Metal1", SHUNT_X + 0.66 + 0.51 * k, SHUNT_Y - 0.44)
+    rect("Metal1", SHUNT_X + 0.3, SHUNT_Y - 0.6, WIDTH - SHUNT_X - 0.3, SHUNT_Y - 0.28)
 
     # bypass gate feeds from the en_high bus
     both_place(gate_feed, GATE_X, GATE_Y)
@@ -1041,7 +1059,7 @@ def draw_step(top, x0, y0):
     # shunt gate feed, pads up, from en_low on Metal3
     gate_low_x = CENTRE + 3.4
     put(gate_feed, gate_low_x, GATE_LOW_Y, 2)
-    rect("Metal1", gate_low_x - 0.48, GATE_LOW_Y + 0.13, gate_low_x - 0.02, SHUNT_Y + 1.88)
+    rect("Metal1", gate_low_x - 0.48, SHUNT_Y - 0.6, gate_low_x - 0.02, GATE_LOW_Y + 0.45)
     en_low_x = gate_low_x - 2.29
     via("Metal1", "Metal3", en_low_x, GATE_LOW_Y + 0.3)
     rect("Metal2", en_low_x - 0.3, GATE_LOW_Y, en_low_x + 0.3, GATE_LOW_Y + 0.6)

@@ -2,26 +2,29 @@
 
 .subckt lna_step rf_inp rf_inn pad_p pad_n en_high en_low vss
 
-* series arms, 33.2 ohm each
-* A matched T pad of K = 10^(13.9/20) needs 50 (K - 1)/(K + 1) per arm. The off
-* bypass bridges the arms with its own capacitance, which takes about 0.7 dB
-* off the step, so the pad is drawn for 13.9 dB to give about 13.1 dB. The
-* stress at fast_cold (1.45 V) needs about 13.3 dB there.
-XRa_p rf_inp mid_p vss rppd w=10u l=1.01u b=0
-XRb_p mid_p pad_p vss rppd w=10u l=1.01u b=0
-XRa_n rf_inn mid_n vss rppd w=10u l=1.01u b=0
-XRb_n mid_n pad_n vss rppd w=10u l=1.01u b=0
+* series arms, 27.8 ohm each
+* The shunt is about 21 ohm a side, so a matched T pad would step 13.9 dB; the
+* arms are drawn short of the match for 12.4 dB at typical. The shunt's Ron
+* rises at slow corners while the arms fall at bcs, so the step spreads from
+* 11.1 dB (ss_bcs_hot_low) to 13.0 dB (ff_wcs_cold_high), centred in the
+* 10 to 14 dB window. The stress at fast_cold still holds with 12.7 dB.
+XRa_p rf_inp mid_p vss rppd w=10u l=0.8u b=0
+XRb_p mid_p pad_p vss rppd w=10u l=0.8u b=0
+XRa_n rf_inn mid_n vss rppd w=10u l=0.8u b=0
+XRb_n mid_n pad_n vss rppd w=10u l=0.8u b=0
 
-* shunt legs, 10.7 ohm each, plus half the shunt switch (about 10 ohm)
-* The shunt needs 100 K/(K^2 - 1) = 21.0 ohm a side to the midpoint.
-XRleg_p mid_p leg_p vss rppd w=20u l=0.555u b=0
-XRleg_n mid_n leg_n vss rppd w=20u l=0.555u b=0
+* shunt switches from each midpoint to vss, 60 um, about 10 ohm each
+* One switch a side steps common mode with the differential signal. The
+* switch's drain sits on the midpoint and its leg behind its source, so in
+* high gain the off channel hides the leg's capacitance from the input.
+XMshunt_p mid_p gate_low foot_p vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMshunt_n mid_n gate_low foot_n vss sg13_lv_nmos w=60u l=0.13u ng=12
 
-* shunt switch at the midpoint, 30 um
-* Kept small on purpose: off in high gain, its junction and channel
-* capacitance hangs the legs on the input, and at 130 um that cost 0.16 dB
-* of NF. Its Ron is part of the leg.
-XMshunt leg_p gate_low leg_n vss sg13_lv_nmos w=30u l=0.13u ng=6
+* legs, 10.7 ohm each, half the shunt
+* Poly in the leg tracks the poly arms over the res corners. A shunt of the
+* switch alone spread the step 3.6 dB over the crossings.
+XRleg_p foot_p vss vss rppd w=20u l=0.555u b=0
+XRleg_n foot_n vss vss rppd w=20u l=0.555u b=0
 
 * bypass switches, 250 um each, 2.5 ohm at typical
 * Sized for the least high-gain cost, 0.39 dB of S21 and 0.39 dB of NF at
