@@ -202,6 +202,7 @@ ROW_Y = (6.9, 18.8)
 OUTER_GATE = (1.3, 4.58)
 INNER_SOURCE = (1.6, 3.2)
 SOURCE_W = 1.2
+FIELD_GAP, FIELD_CUTS = 0.5, (4, 6)
 DRAIN_RAILS = ((-0.2, 1.05), (1.3, 2.55))
 CONTACT_D = 0.5
 RING_D = 5.6
@@ -360,8 +361,15 @@ def draw_pair(top, x0, y0):
             # under it the source runs on Metal2 and Metal3 over the whole zone.
             for layer in ("Metal2", "Metal3"):
                 rect(layer, x1, zone[0], x2, zone[1])
-            junction = GATE_BAR_X[0] + 1.0
-            via("Metal2", "Metal5", junction if side == "p" else WIDTH - junction, y, 2, 2)
+            # A via field over the zone's whole height between the drain
+            # strap and the gate bar joins the rails to Metal2 and Metal3.
+            field = (OUT_X[1] + FIELD_GAP, GATE_BAR_X[1])
+            f1, f2 = span(side, *field)
+            for layer in ("Metal4", "Metal5"):
+                rect(layer, f1, zone[0], f2, zone[1])
+            junction = sum(field) / 2
+            via("Metal2", "Metal5", junction if side == "p" else WIDTH - junction, sum(zone) / 2,
+                *FIELD_CUTS)
             strap = (SOURCE_X[0] + SOURCE_X[1]) / 2
             via("Metal2", "Metal5", strap if side == "p" else WIDTH - strap, (zone[0] + zone[1]) / 2, 8, 6)
 
@@ -519,7 +527,8 @@ def draw_detector(top, x0, y0):
     # The P and N buses each have the CM bus on one side and a vss shield on
     # the other, and every gate stub, riser and jog spans the whole band, so
     # rf_outp and rf_outn see mirror images of each other about CM_Y.
-    BUS_W = 0.4
+    BUS_W = 0.6
+    SHIELD_W = 0.4
     CM_Y = 6.6
     RF_OUTN_Y = 5.6
     RF_OUTP_Y = 7.6
@@ -528,7 +537,10 @@ def draw_detector(top, x0, y0):
     VDD_BUS = (0.6, 2.6)
     DET_BUS = (3.8, 5.3)
     REP_BUS = (6.5, 8.0)
-    PORT_OFFSET = 12.0
+    # rf_outp and rf_outn rise into their buses at the row's centre
+    FEED_OFFSET = 2.5
+    FEED_W = 1.8
+    FEED_CUTS = 4
 
     # tails
     TAIL_W = "6u"
@@ -620,15 +632,15 @@ def draw_detector(top, x0, y0):
 
     # shields on vss, out to the side straps
     for y in SHIELD_Y:
-        rect("Metal2", 0.2, y - BUS_W / 2, WIDTH - 0.2, y + BUS_W / 2)
+        rect("Metal2", 0.2, y - SHIELD_W / 2, WIDTH - 0.2, y + SHIELD_W / 2)
         via("Metal1", "Metal2", 0.5, y)
         via("Metal1", "Metal2", WIDTH - 0.5, y)
 
-    # rf_outp and rf_outn down to the bottom edge
+    # rf_outp and rf_outn down to the bottom edge from the buses' centres
     for side, y in ((-1, RF_OUTP_Y), (1, RF_OUTN_Y)):
-        x = centre + side * PORT_OFFSET
-        rect("Metal3", x - 0.3, 0, x + 0.3, SHIELD_Y[1] + BUS_W / 2)
-        via("Metal2", "Metal3", x, y)
+        x = centre + side * FEED_OFFSET
+        rect("Metal3", x - FEED_W / 2, 0, x + FEED_W / 2, SHIELD_Y[1] + SHIELD_W / 2)
+        via("Metal2", "Metal3", x, y, FEED_CUTS, 1)
 
     # tails, sources on the outer strips
     tail = pcell(layout, "nmos", model="sg13_lv_nmos", w=TAIL_W, l=TAIL_L, ng="2")
@@ -666,8 +678,8 @@ def draw_detector(top, x0, y0):
                      (4.0, 10.0, CAP_SIZE - 10.0, CAP_SIZE - 4.0))
 
     return {
-        "rf_outp": port("Metal3", centre - PORT_OFFSET - 0.3, 0, centre - PORT_OFFSET + 0.3, 1.0),
-        "rf_outn": port("Metal3", centre + PORT_OFFSET - 0.3, 0, centre + PORT_OFFSET + 0.3, 1.0),
+        "rf_outp": port("Metal3", centre - FEED_OFFSET - FEED_W / 2, 0, centre - FEED_OFFSET + FEED_W / 2, 1.0),
+        "rf_outn": port("Metal3", centre + FEED_OFFSET - FEED_W / 2, 0, centre + FEED_OFFSET + FEED_W / 2, 1.0),
         "det": port("Metal3", centre - RISER_OFFSET - RISER_W / 2, HEIGHT - 1.0,
                     centre - RISER_OFFSET + RISER_W / 2, HEIGHT),
         "rep": port("Metal3", centre + RISER_OFFSET - RISER_W / 2, HEIGHT - 1.0,
@@ -861,24 +873,44 @@ def current_table(pair_ma, ref_ma, supply_ma):
     strap_w = OUT_X[1] - OUT_X[0]
     source_strap_w = SOURCE_X[1] - SOURCE_X[0]
     metals = ("Metal3", "Metal4", "Metal5")
+    source_ma = row_ma + ref_ma / 2
+    field_cuts = FIELD_CUTS[0] * FIELD_CUTS[1]
+
+    # drain, from a unit's strip to the rf_out pin at the top of the strap
     rows = [
         ("unit drain strip between Via1 cuts", "Metal1", STRIP_W, unit_ma * VIA_PITCH / ACTIVE_H),
         ("unit drain strip", "Metal2", STRIP_W, unit_ma),
         ("unit drain Via1 column", "Via", DRAIN_VIAS, unit_ma),
-        ("unit drain Via2 to its rail", "Via", 2, unit_ma),
+        ("unit drain Via2 to Via4 to its rail, each", "Via", 2, unit_ma),
     ]
     rows += [(f"drain rail of one row ({layer}, a third)", layer, drain_w, row_ma / 3) for layer in metals]
     rows += [
+        ("drain rail into the strap, Via3 and Via4 each", "Via", 16, row_ma),
+        ("drain strap Via4 array between its layers", "Via", 16, row_ma),
         ("drain strap at the pin (Metal5 alone)", "Metal5", strap_w, pair_ma),
+    ]
+
+    # source, from a finger to the src pin at the bottom of the strap
+    rows += [
         ("finger source strip into the band", "Metal1", STRIP_W, finger_ma),
-        ("finger source Via1", "Via", SOURCE_VIAS, finger_ma),
+        ("finger source Via1 to Via4, each", "Via", SOURCE_VIAS, finger_ma),
     ]
     rows += [(f"source rail of one row with a reference unit ({layer}, a third)", layer, SOURCE_W,
-              (row_ma + ref_ma / 2) / 3) for layer in metals]
-    rows += [(f"source under the drain strap ({layer}, a half)", layer, source_zone,
-              (row_ma + ref_ma / 2) / 2) for layer in ("Metal2", "Metal3")]
+              source_ma / 3) for layer in metals]
     rows += [
+        ("source via field at the rail's end, Via2 to Via4 each", "Via", field_cuts, source_ma),
+        ("source field on Metal4 and Metal5 (each, whole current)", "Metal4", source_zone, source_ma),
+    ]
+    rows += [(f"source under the drain strap ({layer}, a half)", layer, source_zone,
+              source_ma / 2) for layer in ("Metal2", "Metal3")]
+    rows += [
+        ("source junction into the strap, Via2 to Via4 each", "Via", 48, source_ma),
+        ("source strap Via2 to Via4 arrays, each", "Via", 48, pair_ma + ref_ma / 2),
         ("source strap at the pin (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
+    ]
+
+    # reference and supplies
+    rows += [
         ("reference unit drain strip", "Metal2", STRIP_W, ref_ma / 2),
         ("reference link and riser", "Metal2", LINK_W, ref_ma / 2),
         ("vbias across the channel", "Metal2", VBIAS_Y[1] - VBIAS_Y[0], ref_ma),
@@ -924,6 +956,7 @@ def draw_step(top, x0, y0):
     ARM_L = 0.8
     MID_TOP = 14.73
     LEG_X = 4.35
+    LEG_W = 24.0
     LEG_L = 0.555
     INPUT_METAL3 = (4.0, 13.8)
     PAD_METAL3 = (14.9, 24.9)
@@ -932,7 +965,7 @@ def draw_step(top, x0, y0):
     SHUNT_X = 11.0
     SHUNT_Y = 15.95
     SHUNT_H = 5.0
-    SHUNT_FINGERS = 12
+    SHUNT_FINGERS = 10
     DRAIN_PLATE_TOP = 18.4
     LANDING = 0.65
     LEG_GAP = 0.6
@@ -948,7 +981,7 @@ def draw_step(top, x0, y0):
     shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{SHUNT_H * SHUNT_FINGERS:g}u", l="0.13u",
                   ng=str(SHUNT_FINGERS))
     arm = pcell(layout, "rppd", model="res_rppd", w=f"{ARM_W}u", l=f"{ARM_L}u", b="0")
-    leg = pcell(layout, "rppd", model="res_rppd", w="20u", l=f"{LEG_L}u", b="0")
+    leg = pcell(layout, "rppd", model="res_rppd", w=f"{LEG_W}u", l=f"{LEG_L}u", b="0")
     gate_feed = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.08u", b="3")
     tie = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.24u", b="1")
     rect, via, put, port = frame(top, x0, y0)
@@ -982,7 +1015,7 @@ def draw_step(top, x0, y0):
     for k in range(41):
         x = ARM_X + 0.15 + 0.51 * k
         plate = DRAIN_PLATE if k % 2 else SOURCE_PLATE
-        both_via("Metal1", "Metal2", x, sum(plate) / 2, 1, 4)
+        both_via("Metal1", "Metal2", x, sum(plate) / 2, 1, 5)
     both("Metal2", ARM_X, SOURCE_PLATE[0], ARM_X + BYPASS_W, SOURCE_PLATE[1])
     both("Metal2", ARM_X, DRAIN_PLATE[0], ARM_X + BYPASS_W, DRAIN_PLATE[1])
 
@@ -1006,11 +1039,11 @@ def draw_step(top, x0, y0):
     # rf_in and pad down to the bottom edge on Metal3
     both("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], foot[1])
     both("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], foot[1])
-    for k in range(7):
-        x = INPUT_METAL3[0] + 0.9 + 1.3 * k
-        both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 4)
-        x = PAD_METAL3[0] + 0.9 + 1.3 * k
-        both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 3)
+    for k in range(9):
+        x = INPUT_METAL3[0] + 0.9 + 1.0 * k
+        both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 5)
+        x = PAD_METAL3[0] + 0.9 + 1.0 * k
+        both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 5)
 
     # midpoint of each side: the arms' upper pads
     both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, MID_TOP)
@@ -1019,8 +1052,10 @@ def draw_step(top, x0, y0):
     both_place(tie, TIE_X, TIE_Y, turned=True)
     both("Metal1", 1.0, TIE_Y + 0.13, TIE_X - 0.7, TIE_Y + 0.43)
 
-    # shunt switch, odd strips on the midpoint through a Metal2 plate, even
+    # shunt switch, odd strips on the midpoint through a Metal2 comb, even
     # strips up on Metal1 to the leg's lower pad
+    # The comb covers only the odd strips: a whole plate over the switch
+    # put 7 fF between the midpoint and the source, which cost 0.01 dB of NF.
     both_place(shunt, SHUNT_X, SHUNT_Y)
     shunt_w = shunt.dbbox().width()
     active_top = SHUNT_Y + SHUNT_H
@@ -1030,16 +1065,17 @@ def draw_step(top, x0, y0):
         x = SHUNT_X + 0.15 + 0.51 * k
         if k % 2:
             both_via("Metal1", "Metal2", x, SHUNT_Y + (DRAIN_PLATE_TOP - SHUNT_Y) / 2, 1, 4)
+            both("Metal2", x - 0.15, ARM_Y + ARM_L + 0.13, x + 0.15, DRAIN_PLATE_TOP)
         else:
             both("Metal1", x - 0.08, active_top - 0.1, x + 0.08, landing + 0.1)
-    both("Metal2", SHUNT_X, ARM_Y + ARM_L + 0.13, SHUNT_X + shunt_w, DRAIN_PLATE_TOP)
+    both("Metal2", SHUNT_X, ARM_Y + ARM_L + 0.13, SHUNT_X + shunt_w, MID_TOP)
     for k in range(4):
         both_via("Metal1", "Metal2", SHUNT_X + 0.9 + 1.5 * k, (ARM_Y + ARM_L + 0.13 + MID_TOP) / 2, 2, 1)
     both("Metal1", SHUNT_X, landing, SHUNT_X + shunt_w, leg_y - 0.13)
 
     # legs, upper pad into the top ring
     both_place(leg, LEG_X, leg_y)
-    both("Metal1", LEG_X + 0.02, leg_y + LEG_L + 0.13, LEG_X + 19.98, HEIGHT - 0.5)
+    both("Metal1", LEG_X + 0.02, leg_y + LEG_L + 0.13, LEG_X + LEG_W - 0.02, HEIGHT - 0.5)
 
     # shunt gate bar and its rail across to the gate feed
     both("GatPoly", SHUNT_X + 0.34, SHUNT_Y - 0.7, SHUNT_X + shunt_w - 0.34, SHUNT_Y - 0.18)

@@ -13,18 +13,18 @@ XRb_p mid_p pad_p vss rppd w=10u l=0.8u b=0
 XRa_n rf_inn mid_n vss rppd w=10u l=0.8u b=0
 XRb_n mid_n pad_n vss rppd w=10u l=0.8u b=0
 
-* shunt switches from each midpoint to vss, 60 um, about 10 ohm each
+* shunt switches from each midpoint to vss, 50 um, about 12 ohm each
 * One switch a side steps common mode with the differential signal. The
 * switch's drain sits on the midpoint and its leg behind its source, so in
 * high gain the off channel hides the leg's capacitance from the input.
-XMshunt_p mid_p gate_low foot_p vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMshunt_n mid_n gate_low foot_n vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMshunt_p mid_p gate_low foot_p vss sg13_lv_nmos w=50u l=0.13u ng=10
+XMshunt_n mid_n gate_low foot_n vss sg13_lv_nmos w=50u l=0.13u ng=10
 
-* legs, 10.7 ohm each, half the shunt
+* legs, 8.9 ohm each, close to half the shunt
 * Poly in the leg tracks the poly arms over the res corners. A shunt of the
 * switch alone spread the step 3.6 dB over the crossings.
-XRleg_p foot_p vss vss rppd w=20u l=0.555u b=0
-XRleg_n foot_n vss vss rppd w=20u l=0.555u b=0
+XRleg_p foot_p vss vss rppd w=24u l=0.555u b=0
+XRleg_n foot_n vss vss rppd w=24u l=0.555u b=0
 
 * bypass switches, 250 um each, 2.5 ohm at typical
 * Sized for the least high-gain cost, 0.39 dB of S21 and 0.39 dB of NF at
