@@ -91,24 +91,63 @@ CHANNEL = 8.0
 DETECTOR_WIDTH = 81.4
 JOG_Y = (3.0, 6.0)
 VBIAS_Y = (1.0, 2.2)
-VDD_RAIL = 2.0
 BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
 STEP_SIZE = (66.0, 25.5)
-STEP_GAP = 4.0
+STEP_GAP = 7.5
 GDS = "build/gds/lna_core.gds"
+
+# tracks between the detector and the bias, from the detector's top edge
+TRACKS = {"vdd": (1.0, 3.0), "det": (4.0, 5.0), "rep": (6.0, 7.0), "vbias": (8.0, 9.0)}
+TOP_CHANNEL = 10.5
+
+# risers between the bias and the mux slot, nearest the bias first
+LANE = ("iref", "vbias", "det", "rep")
+LANE_GAP = 1.5
+LANE_PITCH = 1.6
+LANE_W = 0.8
+MUX_SLOT = (50.0, 30.0)
+
+# leads to the side edges, on each side its mirror image
+VBIAS_SIDE = 5.0
+LEAD_W = 4.0
+LEAD_GAP = 1.0
+CB_GAP = 2.0
+STRAP_W = 3.0
+VSS_STRAP_W = 2.5
 
 
 def draw_core():
     layout, top = new_layout("lna_core")
 
-    # floorplan: pair at the bottom, detector centred over it, bias beside
-    pair = draw_pair(top, 0.0, 0.0)
-    centre = (pair["bbox"][0] + pair["bbox"][2]) / 2
+    # outline: pair at the bottom, detector centred over it, bias and the
+    # mux slot above, the step below; every port on the edge
+    pair_width = 2 * (ARRAY_X + (len(ROWS[0]) - 1) * PITCH / 2 + UNIT_W / 2)
+    bias_width, bias_height = draw_bias(None, 0.0, 0.0)
+    lane_width = LANE_GAP + len(LANE) * LANE_PITCH
+    width = max(pair_width, bias_width + lane_width + MUX_SLOT[0])
+    pair_x = (width - pair_width) / 2
+    pair = draw_pair(top, pair_x, 0.0)
+    centre = width / 2
     row_y = pair["bbox"][3] + CHANNEL
     detector = draw_detector(top, centre - DETECTOR_WIDTH / 2, row_y)
-    bias = draw_bias(top, detector["bbox"][2], row_y)
-    step = draw_step(top, centre - STEP_SIZE[0] / 2, -STEP_SIZE[1] - STEP_GAP)
+    track_base = detector["bbox"][3]
+    bias_y = track_base + TOP_CHANNEL
+    bias = draw_bias(top, 0.0, bias_y)
+    top_y = bias["bbox"][3]
+    step_y = -STEP_SIZE[1] - STEP_GAP
+    step = draw_step(top, centre - STEP_SIZE[0] / 2, step_y)
+
+    def both(layer, x1, y1, x2, y2):
+        box(top, layer, x1, y1, x2, y2)
+        box(top, layer, width - x2, y1, width - x1, y2)
+
+    def track(name):
+        low, high = TRACKS[name]
+        return track_base + low, track_base + high
+
+    def lane(name):
+        return bias["bbox"][2] + LANE_GAP + LANE.index(name) * LANE_PITCH + LANE_PITCH / 2
 
     # drains up to the detector inputs, jogged alike on both sides
     for side in ("rf_outp", "rf_outn"):
@@ -120,37 +159,110 @@ def draw_core():
         via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
         box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
 
-    # vbias along the channel from the bias block to the gate feeds
-    _, b1, _, b2, _ = bias["vbias"]
-    _, p1, _, p2, p_top = pair["vbias"]
-    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
-    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
-    box(top, "Metal2", p1, rail[0], b2, rail[1])
-    box(top, "Metal3", b1, rail[0], b2, row_y + 1.0)
-    via_stack(top, "Metal2", "Metal3", (b1 + b2) / 2, (rail[0] + rail[1]) / 2, 2, 2)
+    # rf_out leads over Cb to the side edges, vdd straps above them
+    # The leads are Metal5 alone, which carries the drain current within the
+    # kit's limit, because Metal4 under it added 3 fF to each drain.
+    _, out_x1, _, out_x2, _ = pair["rf_outp"]
+    out_lead = (pair["gin_top"] + 2 * CB_GAP, pair["gin_top"] + 2 * CB_GAP + LEAD_W)
+    both("Metal5", 0.0, out_lead[0], out_x2, out_lead[1])
+    vdd_strap = (out_lead[1] + LEAD_GAP, track("vdd")[1])
+    for layer in ("Metal4", "Metal5"):
+        both(layer, 0.0, vdd_strap[0], STRAP_W, vdd_strap[1])
+    for x in (STRAP_W / 2, width - STRAP_W / 2):
+        via_stack(top, "Metal4", "Metal5", x, vdd_strap[0] + 1.5, 4, 4)
 
-    # vss straps of the pair up to the detector's bottom strap
+    # src leads under Cb to the side edges, vss straps from the step's ring below them
+    _, src_x1, _, src_x2, _ = pair["src_p"]
+    src_lead = (-STEP_GAP + LEAD_GAP, -CB_GAP)
+    both("Metal5", 0.0, src_lead[0], src_x2, src_lead[1])
+    for layer in ("Metal4", "Metal5"):
+        both(layer, src_x1, src_lead[1], src_x2, 0.0)
+    vss_strap = (-STEP_GAP - 1.0 - VSS_STRAP_W, -STEP_GAP - 1.0)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        both(layer, 0.0, vss_strap[0], step["bbox"][0] + 1.0, vss_strap[1])
+    x = 1.0
+    while x + 1.0 < step["bbox"][0]:
+        for column in (x, width - x):
+            via_stack(top, "Metal1", "Metal3", column, sum(vss_strap) / 2, 2, 4)
+        x += 4.0
+
+    # gin leads from Cb's bottom plate to the side edges
+    _, gin_x1, gin_y1, gin_x2, gin_y2 = pair["gin_p"]
+    both("Metal5", 0.0, gin_y1, gin_x2, gin_y2)
+
+    # vss straps of the pair up to the detector's bottom strap, the step's
+    # ring up to them, and the detector's top strap up to the bias
     for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
         box(top, "Metal1", x, pair["bbox"][3] - 2.4, x + 1.0, row_y + 1.0)
-
-    # the step's ring up to the pair's vss straps
-    for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
         box(top, "Metal1", x, -STEP_GAP - 1.0, x + 1.0, 1.0)
+    for x in (detector["bbox"][0] + 1.5, min(detector["bbox"][2], bias["bbox"][2]) - 2.5):
+        box(top, "Metal1", x, track_base - 1.0, x + 1.0, bias_y + 1.0)
 
-    # vdd rail over the detector and the bias
-    rail_y = max(detector["bbox"][3], bias["bbox"][3]) + 1.0
+    # vdd track from the detector and the bias out to both straps
+    vdd_track = track("vdd")
+    box(top, "Metal4", 0.0, vdd_track[0], width, vdd_track[1])
     for block in (detector, bias):
-        _, x1, y1, x2, y2 = block["vdd"]
-        box(top, "Metal3", x1, y1, x2, rail_y + VDD_RAIL)
-        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, rail_y + VDD_RAIL / 2, 2, 2)
-    vdd = ("Metal4", detector["vdd"][1] - 1.0, rail_y, bias["vdd"][3] + 1.0, rail_y + VDD_RAIL)
+        _, x1, y1, x2, y2 = block["vdd_riser"]
+        box(top, "Metal3", x1, min(y1, vdd_track[0]), x2, max(y2, vdd_track[1]))
+        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, sum(vdd_track) / 2, 2, 2)
+
+    # vbias from the bias block down the detector's left side to the gate feeds
+    _, b1, b_low, b2, _ = bias["vbias"]
+    _, p1, _, p2, p_top = pair["vbias"]
+    vbias_track = track("vbias")
+    side_x = detector["bbox"][0] - VBIAS_SIDE
+    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
+    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
+    box(top, "Metal2", side_x - 0.6, rail[0], p2, rail[1])
+    box(top, "Metal3", side_x - BIAS_VBIAS_W / 2, rail[0], side_x + BIAS_VBIAS_W / 2, vbias_track[1])
+    via_stack(top, "Metal2", "Metal3", side_x, sum(rail) / 2, 2, 2)
+    box(top, "Metal3", b1, vbias_track[0], b2, b_low + 1.0)
+    box(top, "Metal4", side_x - 0.6, vbias_track[0], lane("vbias") + 0.6, vbias_track[1])
+    for x in (side_x, (b1 + b2) / 2, lane("vbias")):
+        via_stack(top, "Metal3", "Metal4", x, sum(vbias_track) / 2, 2, 2)
+
+    # vbdet from the detector's left edge up to the bias block's bottom
+    _, v1, v_low, v2, v_high = detector["vbdet"]
+    _, c1, c_low, c2, _ = bias["vbdet"]
+    box(top, "Metal2", c1, v_low, v2, v_high)
+    box(top, "Metal3", c1, v_low - 0.2, c2, c_low + 1.0)
+    via_stack(top, "Metal2", "Metal3", (c1 + c2) / 2, (v_low + v_high) / 2, 2, 1)
+
+    # det and rep along their tracks into the lane
+    for name in ("det", "rep"):
+        _, x1, _, x2, y_top = detector[name]
+        low, high = track(name)
+        box(top, "Metal3", x1, y_top - 1.0, x2, high)
+        box(top, "Metal4", x1, low, lane(name) + 0.6, high)
+        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, (low + high) / 2, 2, 2)
+        via_stack(top, "Metal3", "Metal4", lane(name), (low + high) / 2, 2, 2)
+
+    # iref out of the bias block's side into the lane
+    _, i1, i_low, i2, i_high = bias["iref"]
+    box(top, "Metal2", i1, i_low, lane("iref") + 0.4, i_high)
+    via_stack(top, "Metal2", "Metal3", lane("iref"), (i_low + i_high) / 2, 1, 1)
+
+    # lane risers up to the top edge
+    starts = {"iref": bias["iref"][2] - 0.2, "vbias": vbias_track[0], "det": track("det")[0],
+              "rep": track("rep")[0]}
+    for name in LANE:
+        box(top, "Metal3", lane(name) - LANE_W / 2, starts[name], lane(name) + LANE_W / 2, top_y)
 
     # ports
-    ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
-    ports.update({name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")})
-    ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
-                 vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
-    for name, (layer, *area) in ports.items():
+    ports = {name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")}
+    ports.update({name: ("Metal3", lane(name) - LANE_W / 2, top_y - 1.0, lane(name) + LANE_W / 2, top_y)
+                  for name in LANE})
+    for side, x1, x2 in (("p", 0.0, 1.0), ("n", width - 1.0, width)):
+        ports[f"gin_{side}"] = ("Metal5", x1, gin_y1, x2, gin_y2)
+        ports[f"src_{side}"] = ("Metal5", x1, src_lead[0], x2, src_lead[1])
+        ports[f"rf_out{side}"] = ("Metal5", x1, out_lead[0], x2, out_lead[1])
+    pins = list(ports.items())
+    for x1, x2 in ((0.0, 1.0), (width - 1.0, width)):
+        pins.append(("vdd", ("Metal5", x1, vdd_strap[0], x2, vdd_strap[0] + LEAD_W)))
+        pins.append(("vss", ("Metal3", x1, vss_strap[0], x2, vss_strap[1])))
+    _, x1, _, x2, _ = bias["vdd"]
+    pins.append(("vdd", ("Metal3", x1, top_y - 1.0, x2, top_y)))
+    for name, (layer, *area) in pins:
         pin(top, layer, name, *area)
     return layout
 
@@ -224,7 +336,7 @@ GATE_BAR_X = (60.0, 61.64)
 VSS_X = (62.2, 63.2)
 RISER_X = (63.35, 63.95)
 TAP_X = 63.7
-CT_SIZE, CT_X, CT_Y = 5.5, 65.0, 35.4
+CT_SIZE, CT_X, CT_Y = 4.8, 65.0, 35.4
 HEIGHT = 58.9
 TM1_W = 1.64
 TOP_VIA = 0.42
@@ -480,7 +592,7 @@ def draw_pair(top, x0, y0):
 
     # tank caps, top plate to the drain strap, bottom plate to the vss strap
     both_place(ct, CT_X, CT_Y, CT_SIZE)
-    link = CT_Y + 1.0
+    link = CT_Y + ct.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"])).bottom + TM1_W / 2
     out_middle = (OUT_X[0] + OUT_X[1]) / 2
     both_via("Metal5", "TopMetal1", out_middle, link)
     both("TopMetal1", out_middle - TM1_W / 2, link - TM1_W / 2, CT_X + 1.0, link + TM1_W / 2)
@@ -501,6 +613,7 @@ def draw_pair(top, x0, y0):
         ports[n] = (ports[p][0],) + mirrored(*ports[p][1:])
     ports = {name: (layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
              for name, (layer, x1, y1, x2, y2) in ports.items()}
+    ports["gin_top"] = y0 + cb.dbbox().top + 0.6
     ports["bbox"] = (x0, y0, x0 + WIDTH, y0 + HEIGHT)
     return ports
 
@@ -659,8 +772,7 @@ def draw_detector(top, x0, y0):
         riser = centre + side * RISER_OFFSET
         via("Metal1", "Metal2", drain, TAIL_Y + tail_h / 2, 1, 3)
         rect("Metal2", min(drain, riser), TAIL_Y + 1.3, max(drain, riser), TAIL_Y + 1.7)
-    vbdet_x = centre - TAIL_GAP / 2 - tail_w + 3.04
-    rect("Metal2", vbdet_x, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6)
+    rect("Metal2", 0, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6)
 
     # det, rep and vdd risers to the top edge
     for side, (low, high) in ((-1, DET_BUS), (1, REP_BUS)):
@@ -684,8 +796,8 @@ def draw_detector(top, x0, y0):
                     centre - RISER_OFFSET + RISER_W / 2, HEIGHT),
         "rep": port("Metal3", centre + RISER_OFFSET - RISER_W / 2, HEIGHT - 1.0,
                     centre + RISER_OFFSET + RISER_W / 2, HEIGHT),
-        "vbdet": port("Metal2", WIDTH - 1.0, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6),
-        "vdd": port("Metal3", centre - VDD_RISER_W / 2, HEIGHT - 1.0, centre + VDD_RISER_W / 2, HEIGHT),
+        "vbdet": port("Metal2", 0, TAIL_Y + tail_h + 0.2, 1.0, TAIL_Y + tail_h + 0.6),
+        "vdd_riser": port("Metal3", centre - VDD_RISER_W / 2, HEIGHT - 1.0, centre + VDD_RISER_W / 2, HEIGHT),
         "vss": port("Metal1", 0, 0, STRAP_W, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
@@ -717,15 +829,16 @@ def draw_bias(top, x0, y0):
     CBDET_X = 2.6
     CAP_GAP = 3.2
     VDD_X = 30.2
-    VBDET_PORT_Y = 24.5
     STRAP_W = 1.0
 
-    layout = top.layout()
     units = OUTPUT_UNITS + 1
     row_end = OUTPUT_X + units * OUTPUT_PITCH + 0.3
     width = row_end + 1.85
     cbias_x = CBDET_X + CBDET_SIZE + CAP_GAP
     height = CAP_Y + CBIAS_SIZE + 2.6
+    if top is None:
+        return width, height
+    layout = top.layout()
     rect, via, put, port = frame(top, x0, y0)
 
     def gate_contact(x, y):
@@ -828,20 +941,18 @@ def draw_bias(top, x0, y0):
     rect("NWell", LEG_X - 0.31, PROW_Y - 0.31, row_end + 0.31, NTAP_Y + 1.24)
     rect("Metal1", LEG_X, NTAP_Y + 0.08, row_end, NTAP_Y + 0.92)
     via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
-    rect("Metal3", VDD_X - BIAS_VDD_W / 2, NTAP_Y + 0.1, VDD_X + BIAS_VDD_W / 2, height)
+    rect("Metal3", VDD_X - BIAS_VDD_W / 2, 0, VDD_X + BIAS_VDD_W / 2, height)
 
     # vbias from the bottom edge through the output row to its cap
     vbias_x = VBIAS_X
     rect("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, CAP_Y - 1.0)
     via("Metal2", "Metal3", vbias_x, PROW_Y + sum(VBIAS_BUS) / 2, 2, 3)
 
-    # vbdet from the tail diode to the pMOS leg, its cap and the side edge
+    # vbdet from the tail diode to the pMOS leg, its cap and the bottom edge
     via("Metal1", "Metal3", vbdet_x, NROW_Y + 3.44, 2, 1)
     rect("Metal2", vbdet_x - 0.5, NROW_Y + 3.29, vbdet_x + 0.5, NROW_Y + 3.59)
-    rect("Metal3", vbdet_x - 0.4, NROW_Y + 3.1, vbdet_x + 0.4, VBDET_PORT_Y + 0.4)
+    rect("Metal3", vbdet_x - 0.4, 0, vbdet_x + 0.4, CAP_Y - 1.0)
     via("Metal2", "Metal3", vbdet_x, PROW_Y + 1.0, 2, 2)
-    via("Metal2", "Metal3", vbdet_x, VBDET_PORT_Y + 0.2, 2, 1)
-    rect("Metal2", 0, VBDET_PORT_Y, vbdet_x + 0.4, VBDET_PORT_Y + 0.4)
 
     # caps, top plate from the riser, bottom plate to the top strap
     for size, cap_x, riser in ((CBDET_SIZE, CBDET_X, vbdet_x), (CBIAS_SIZE, cbias_x, vbias_x)):
@@ -851,7 +962,8 @@ def draw_bias(top, x0, y0):
     return {
         "iref": port("Metal2", width - 1.0, NROW_Y + 4.24, width, NROW_Y + 4.64),
         "vbias": port("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, 1.0),
-        "vbdet": port("Metal2", 0, VBDET_PORT_Y, 1.0, VBDET_PORT_Y + 0.4),
+        "vbdet": port("Metal3", vbdet_x - 0.4, 0, vbdet_x + 0.4, 1.0),
+        "vdd_riser": port("Metal3", VDD_X - BIAS_VDD_W / 2, 0, VDD_X + BIAS_VDD_W / 2, 1.0),
         "vdd": port("Metal3", VDD_X - BIAS_VDD_W / 2, height - 1.0, VDD_X + BIAS_VDD_W / 2, height),
         "vss": port("Metal1", width - STRAP_W, 0, width, height),
         "bbox": (x0, y0, x0 + width, y0 + height),
@@ -916,7 +1028,7 @@ def current_table(pair_ma, ref_ma, supply_ma):
         ("vbias across the channel", "Metal2", VBIAS_Y[1] - VBIAS_Y[0], ref_ma),
         ("vbias riser in the bias block", "Metal3", BIAS_VBIAS_W, ref_ma),
         ("vdd riser into the bias block", "Metal3", BIAS_VDD_W, supply_ma),
-        ("vdd rail over detector and bias", "Metal4", VDD_RAIL, supply_ma),
+        ("vdd track between detector and bias", "Metal4", TRACKS["vdd"][1] - TRACKS["vdd"][0], supply_ma),
     ]
     table = []
     for name, layer, size, current in rows:

@@ -54,12 +54,12 @@ XRb_n vbias gate_n vss rppd w=0.5u l=35.2u b=0
 XCex_p gate_p src_p cap_cmim w=2.55u l=2.55u
 XCex_n gate_n src_n cap_cmim w=2.55u l=2.55u
 
-* tank caps, about 46 fF
+* tank caps, about 35 fF
 * Small, because the detector followers put 240 fF on each drain and the
 * drawn drain rails and via columns add more. Sized with the drawn core to
 * put the tank back near 5.8 GHz.
-XCt_p rf_outp vss cap_cmim w=5.5u l=5.5u
-XCt_n rf_outn vss cap_cmim w=5.5u l=5.5u
+XCt_p rf_outp vss cap_cmim w=4.8u l=4.8u
+XCt_n rf_outn vss cap_cmim w=4.8u l=4.8u
 
 .ends lna_pair
 """
