@@ -94,7 +94,7 @@ VBIAS_Y = (1.0, 2.2)
 BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
 STEP_SIZE = (66.0, 25.5)
-STEP_GAP = 7.5
+STEP_GAP = 8.0
 GDS = "build/gds/lna_core.gds"
 
 # tracks between the detector and the bias, from the detector's top edge
@@ -107,12 +107,14 @@ LANE_GAP = 1.5
 LANE_PITCH = 1.6
 LANE_W = 0.8
 MUX_SLOT = (50.0, 30.0)
+EN_W = 2.0
 
 # leads to the side edges, on each side its mirror image
 VBIAS_SIDE = 5.0
-LEAD_W = 4.0
+LEAD_W = 5.0
 LEAD_GAP = 1.0
 CB_GAP = 2.0
+LEAD_CUTS = {"vt1_columns": 8, "vt1_rows": 5, "vt2_columns": 3, "vt2_rows": 2}
 STRAP_W = 3.0
 VSS_STRAP_W = 2.5
 
@@ -159,12 +161,24 @@ def draw_core():
         via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
         box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
 
-    # rf_out leads over Cb to the side edges, vdd straps above them
-    # The leads are Metal5 alone, which carries the drain current within the
-    # kit's limit, because Metal4 under it added 3 fF to each drain.
+    # rf_out and src leads to the side edges on TopMetal2
+    # On Metal5 the two leads had 1.3 to 1.5 ohm each and the RC extraction
+    # lost 0.2 dB more of S21. The TopVia1 arrays are sized for the drain and
+    # source current at the kit's limit.
+    stack = pcell(layout, "via_stack", b_layer="Metal5", t_layer="TopMetal2", **LEAD_CUTS)
+    stack_w = stack.dbbox().width()
+
+    def lead(x_end, y):
+        x = x_end - stack_w / 2 - 0.5
+        both("Metal5", x_end - stack_w - 1.0, y[0], x_end, y[1])
+        both("TopMetal2", 0.0, y[0], x_end, y[1])
+        for column in (x, width - x):
+            centre = stack.dbbox().center()
+            place(top, stack, column - centre.x, sum(y) / 2 - centre.y)
+
     _, out_x1, _, out_x2, _ = pair["rf_outp"]
     out_lead = (pair["gin_top"] + 2 * CB_GAP, pair["gin_top"] + 2 * CB_GAP + LEAD_W)
-    both("Metal5", 0.0, out_lead[0], out_x2, out_lead[1])
+    lead(out_x2, out_lead)
     vdd_strap = (out_lead[1] + LEAD_GAP, track("vdd")[1])
     for layer in ("Metal4", "Metal5"):
         both(layer, 0.0, vdd_strap[0], STRAP_W, vdd_strap[1])
@@ -174,7 +188,7 @@ def draw_core():
     # src leads under Cb to the side edges, vss straps from the step's ring below them
     _, src_x1, _, src_x2, _ = pair["src_p"]
     src_lead = (-STEP_GAP + LEAD_GAP, -CB_GAP)
-    both("Metal5", 0.0, src_lead[0], src_x2, src_lead[1])
+    lead(src_x2, src_lead)
     for layer in ("Metal4", "Metal5"):
         both(layer, src_x1, src_lead[1], src_x2, 0.0)
     vss_strap = (-STEP_GAP - 1.0 - VSS_STRAP_W, -STEP_GAP - 1.0)
@@ -249,13 +263,23 @@ def draw_core():
         box(top, "Metal3", lane(name) - LANE_W / 2, starts[name], lane(name) + LANE_W / 2, top_y)
 
     # ports
-    ports = {name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")}
+    # en_high and en_low from the step up the centre line to the top edge
+    # TopMetal2 is free over the whole core, and on the centre line each lead
+    # crosses the p and n gate rails alike.
+    for name in ("en_high", "en_low"):
+        x, y = step[name]
+        box(top, "TopMetal2", x - EN_W / 2, y - EN_W / 2, x + EN_W / 2, top_y)
+
+    ports = {name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n")}
+    for name in ("en_high", "en_low"):
+        x, _ = step[name]
+        ports[name] = ("TopMetal2", x - EN_W / 2, top_y - 2.0, x + EN_W / 2, top_y)
     ports.update({name: ("Metal3", lane(name) - LANE_W / 2, top_y - 1.0, lane(name) + LANE_W / 2, top_y)
                   for name in LANE})
     for side, x1, x2 in (("p", 0.0, 1.0), ("n", width - 1.0, width)):
         ports[f"gin_{side}"] = ("Metal5", x1, gin_y1, x2, gin_y2)
-        ports[f"src_{side}"] = ("Metal5", x1, src_lead[0], x2, src_lead[1])
-        ports[f"rf_out{side}"] = ("Metal5", x1, out_lead[0], x2, out_lead[1])
+        ports[f"src_{side}"] = ("TopMetal2", x1, src_lead[0], x2, src_lead[1])
+        ports[f"rf_out{side}"] = ("TopMetal2", x1, out_lead[0], x2, out_lead[1])
     pins = list(ports.items())
     for x1, x2 in ((0.0, 1.0), (width - 1.0, width)):
         pins.append(("vdd", ("Metal5", x1, vdd_strap[0], x2, vdd_strap[0] + LEAD_W)))
@@ -1087,6 +1111,7 @@ def draw_step(top, x0, y0):
     TIE_X, TIE_Y = 2.9, 14.0
     GATE_LOW_Y = 16.0
     EN_HIGH_BUS = (1.6, 2.2)
+    EN_OFFSET = 2.5
 
     layout = top.layout()
     bypass = pcell(layout, "nmos", model="sg13_lv_nmos", w="250u", l="0.13u", ng="40")
@@ -1201,8 +1226,6 @@ def draw_step(top, x0, y0):
     both("Metal1", GATE_X + 2.06, EN_HIGH_BUS[0], GATE_X + 2.52, GATE_Y - 0.15)
     both_via("Metal1", "Metal2", GATE_X + 2.29, sum(EN_HIGH_BUS) / 2)
     rect("Metal2", GATE_X + 2.0, EN_HIGH_BUS[0], WIDTH - GATE_X - 2.0, EN_HIGH_BUS[1])
-    en_high_x = CENTRE + 4.0
-    rect("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, EN_HIGH_BUS[1])
 
     # shunt gate feed, pads up, from en_low on Metal3
     gate_low_x = CENTRE + 3.4
@@ -1211,15 +1234,23 @@ def draw_step(top, x0, y0):
     en_low_x = gate_low_x - 2.29
     via("Metal1", "Metal3", en_low_x, GATE_LOW_Y + 0.3)
     rect("Metal2", en_low_x - 0.3, GATE_LOW_Y, en_low_x + 0.3, GATE_LOW_Y + 0.6)
-    rect("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, GATE_LOW_Y + 0.6)
+    rect("Metal3", en_low_x - 0.3, EN_HIGH_BUS[0], en_low_x + 0.3, GATE_LOW_Y + 0.6)
+
+    # en_low and en_high up to TopMetal2 either side of the centre line, for
+    # their leads to the core's top edge
+    en_x = {"en_low": CENTRE - EN_OFFSET, "en_high": CENTRE + EN_OFFSET}
+    en_y = sum(EN_HIGH_BUS) / 2
+    rect("Metal3", en_x["en_low"] - 0.3, EN_HIGH_BUS[0], en_low_x + 0.3, EN_HIGH_BUS[1])
+    via("Metal3", "TopMetal2", en_x["en_low"], en_y, 2, 2)
+    via("Metal2", "TopMetal2", en_x["en_high"], en_y, 2, 2)
 
     return {
         "rf_inp": port("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], 1.0),
         "pad_p": port("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], 1.0),
         "rf_inn": port("Metal3", WIDTH - INPUT_METAL3[1], 0, WIDTH - INPUT_METAL3[0], 1.0),
         "pad_n": port("Metal3", WIDTH - PAD_METAL3[1], 0, WIDTH - PAD_METAL3[0], 1.0),
-        "en_high": port("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, 1.0),
-        "en_low": port("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, 1.0),
+        "en_high": (x0 + en_x["en_high"], y0 + en_y),
+        "en_low": (x0 + en_x["en_low"], y0 + en_y),
         "vss": port("Metal1", 0, 0, 1.0, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
