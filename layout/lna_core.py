@@ -112,6 +112,7 @@ EN_W = 2.0
 # leads to the side edges, on each side its mirror image
 VBIAS_SIDE = 5.0
 LEAD_W = 5.0
+TM2_LEAD_W = 2.5
 LEAD_GAP = 1.0
 CB_GAP = 2.0
 LEAD_CUTS = {"vt1_columns": 8, "vt1_rows": 5, "vt2_columns": 3, "vt2_rows": 2}
@@ -171,7 +172,7 @@ def draw_core():
     def lead(x_end, y):
         x = x_end - stack_w / 2 - 0.5
         both("Metal5", x_end - stack_w - 1.0, y[0], x_end, y[1])
-        both("TopMetal2", 0.0, y[0], x_end, y[1])
+        both("TopMetal2", 0.0, sum(y) / 2 - TM2_LEAD_W / 2, x, sum(y) / 2 + TM2_LEAD_W / 2)
         for column in (x, width - x):
             centre = stack.dbbox().center()
             place(top, stack, column - centre.x, sum(y) / 2 - centre.y)
@@ -278,8 +279,8 @@ def draw_core():
                   for name in LANE})
     for side, x1, x2 in (("p", 0.0, 1.0), ("n", width - 1.0, width)):
         ports[f"gin_{side}"] = ("Metal5", x1, gin_y1, x2, gin_y2)
-        ports[f"src_{side}"] = ("TopMetal2", x1, src_lead[0], x2, src_lead[1])
-        ports[f"rf_out{side}"] = ("TopMetal2", x1, out_lead[0], x2, out_lead[1])
+        for name, y in ((f"src_{side}", src_lead), (f"rf_out{side}", out_lead)):
+            ports[name] = ("TopMetal2", x1, sum(y) / 2 - TM2_LEAD_W / 2, x2, sum(y) / 2 + TM2_LEAD_W / 2)
     pins = list(ports.items())
     for x1, x2 in ((0.0, 1.0), (width - 1.0, width)):
         pins.append(("vdd", ("Metal5", x1, vdd_strap[0], x2, vdd_strap[0] + LEAD_W)))
