@@ -995,8 +995,22 @@ def draw_bias(top, x0, y0):
     }
 
 
-# DC current density at the kit's limits (technology LEF, DCCURRENTDENSITY)
-LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "Via": 0.4}
+# DC current density at the kit's limits (technology LEF, DCCURRENTDENSITY),
+# per um of width for metal and per cut for vias: TopVia1 is 1.4 mA/um2 on a
+# 0.42 um cut and TopVia2 10 mA/um2 on a 0.9 um cut
+LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal2": 16.0,
+          "Via": 0.4, "TopVia1": 1.4 * 0.42 ** 2, "TopVia2": 10.0 * 0.9 ** 2}
+CUTS = ("Via", "TopVia1", "TopVia2")
+
+
+def lead_rows(name, current):
+    """A side's lead from its strap to the edge: Metal5, the via arrays, TopMetal2."""
+    return [
+        (f"{name} lead, Metal5 under the via arrays", "Metal5", LEAD_W, current),
+        (f"{name} lead, TopVia1 array", "TopVia1", LEAD_CUTS["vt1_columns"] * LEAD_CUTS["vt1_rows"], current),
+        (f"{name} lead, TopVia2 array", "TopVia2", LEAD_CUTS["vt2_columns"] * LEAD_CUTS["vt2_rows"], current),
+        (f"{name} lead to the edge", "TopMetal2", TM2_LEAD_W, current),
+    ]
 
 
 def current_table(pair_ma, ref_ma, supply_ma):
@@ -1024,8 +1038,9 @@ def current_table(pair_ma, ref_ma, supply_ma):
     rows += [
         ("drain rail into the strap, Via3 and Via4 each", "Via", 16, row_ma),
         ("drain strap Via4 array between its layers", "Via", 16, row_ma),
-        ("drain strap at the pin (Metal5 alone)", "Metal5", strap_w, pair_ma),
+        ("drain strap up to the rf_out lead (Metal5 alone)", "Metal5", strap_w, pair_ma),
     ]
+    rows += lead_rows("rf_out", pair_ma)
 
     # source, from a finger to the src pin at the bottom of the strap
     rows += [
@@ -1043,8 +1058,9 @@ def current_table(pair_ma, ref_ma, supply_ma):
     rows += [
         ("source junction into the strap, Via2 to Via4 each", "Via", 48, source_ma),
         ("source strap Via2 to Via4 arrays, each", "Via", 48, pair_ma + ref_ma / 2),
-        ("source strap at the pin (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
+        ("source strap down to the src lead (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
     ]
+    rows += lead_rows("src", pair_ma + ref_ma / 2)
 
     # reference and supplies
     rows += [
@@ -1052,8 +1068,11 @@ def current_table(pair_ma, ref_ma, supply_ma):
         ("reference link and riser", "Metal2", LINK_W, ref_ma / 2),
         ("vbias across the channel", "Metal2", VBIAS_Y[1] - VBIAS_Y[0], ref_ma),
         ("vbias riser in the bias block", "Metal3", BIAS_VBIAS_W, ref_ma),
+        ("vbias track between detector and bias", "Metal4", TRACKS["vbias"][1] - TRACKS["vbias"][0], ref_ma),
+        ("vbias down the detector's side", "Metal3", BIAS_VBIAS_W, ref_ma),
         ("vdd riser into the bias block", "Metal3", BIAS_VDD_W, supply_ma),
         ("vdd track between detector and bias", "Metal4", TRACKS["vdd"][1] - TRACKS["vdd"][0], supply_ma),
+        ("vdd strap on a side edge (Metal5 alone)", "Metal5", STRAP_W, supply_ma),
     ]
     table = []
     for name, layer, size, current in rows:
@@ -1064,13 +1083,13 @@ def current_table(pair_ma, ref_ma, supply_ma):
 
 
 def print_currents(pair_ma, ref_ma, supply_ma):
-    print(f"{'segment':62} {'layer':7} {'width um':>9} {'mA':>7} {'mA/um':>7} {'limit':>6}")
+    print(f"{'segment':62} {'layer':9} {'width um':>9} {'mA':>7} {'mA/um':>7} {'limit':>6}")
     worst = 0.0
     for name, layer, size, current, density, limit in current_table(pair_ma, ref_ma, supply_ma):
-        if layer == "Via":
-            print(f"{name:62} {layer:7} {size:6d} cut {current:7.3f} {density:7.3f} {limit:6.1f}  per cut")
+        if layer in CUTS:
+            print(f"{name:62} {layer:9} {size:6d} cut {current:7.3f} {density:7.3f} {limit:6.2f}  per cut")
         else:
-            print(f"{name:62} {layer:7} {size:9.2f} {current:7.3f} {density:7.3f} {limit:6.1f}")
+            print(f"{name:62} {layer:9} {size:9.2f} {current:7.3f} {density:7.3f} {limit:6.2f}")
         worst = max(worst, density / limit)
     print(f"worst density against its limit: {worst:.2f}")
 

@@ -3,11 +3,10 @@
 .subckt lna_step rf_inp rf_inn pad_p pad_n en_high en_low vss
 
 * series arms, 27.8 ohm each
-* The shunt is about 21 ohm a side, so a matched T pad would step 13.9 dB; the
-* arms are drawn short of the match for 12.4 dB at typical. The shunt's Ron
-* rises at slow corners while the arms fall at bcs, so the step spreads from
-* 11.1 dB (ss_bcs_hot_low) to 13.0 dB (ff_wcs_cold_high), centred in the
-* 10 to 14 dB window. The stress at fast_cold still holds with 12.7 dB.
+* The shunt is about 21 ohm a side, so arms of 33.2 ohm would match a 13.9 dB
+* pad. Shorter arms put the step at 12.3 dB at typical, in the middle of its
+* 10 to 14 dB window, since it spreads from 10.9 dB (ss_bcs_hot_low) to
+* 13.1 dB (ff_wcs_cold_high). The stress at fast_cold holds with 12.8 dB.
 XRa_p rf_inp mid_p vss rppd w=10u l=0.8u b=0
 XRb_p mid_p pad_p vss rppd w=10u l=0.8u b=0
 XRa_n rf_inn mid_n vss rppd w=10u l=0.8u b=0
