@@ -90,6 +90,7 @@ def write(layout, path):
 CHANNEL = 8.0
 DETECTOR_WIDTH = 81.4
 JOG_Y = (3.0, 6.0)
+JOG_CUTS = (3, 5)
 VBIAS_Y = (1.0, 2.2)
 BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
@@ -159,7 +160,7 @@ def draw_core():
         jog = (pair["bbox"][3] + JOG_Y[0], pair["bbox"][3] + JOG_Y[1])
         box(top, "Metal5", x1, y_pair, x2, jog[1])
         box(top, "Metal5", min(x1, d1 - 0.6), jog[0], max(x2, d2 + 0.6), jog[1])
-        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
+        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, *JOG_CUTS)
         box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
 
     # rf_out and src leads to the side edges on TopMetal2
@@ -676,9 +677,9 @@ def draw_detector(top, x0, y0):
     DET_BUS = (3.8, 5.3)
     REP_BUS = (6.5, 8.0)
     # rf_outp and rf_outn rise into their buses at the row's centre
-    FEED_OFFSET = 2.5
-    FEED_W = 1.8
-    FEED_CUTS = 4
+    FEED_OFFSET = 3.0
+    FEED_W = 2.6
+    FEED_CUTS = (6, 2)
 
     # tails
     TAIL_W = "6u"
@@ -778,7 +779,7 @@ def draw_detector(top, x0, y0):
     for side, y in ((-1, RF_OUTP_Y), (1, RF_OUTN_Y)):
         x = centre + side * FEED_OFFSET
         rect("Metal3", x - FEED_W / 2, 0, x + FEED_W / 2, SHIELD_Y[1] + SHIELD_W / 2)
-        via("Metal2", "Metal3", x, y, FEED_CUTS, 1)
+        via("Metal2", "Metal3", x, y, *FEED_CUTS)
 
     # tails, sources on the outer strips
     tail = pcell(layout, "nmos", model="sg13_lv_nmos", w=TAIL_W, l=TAIL_L, ng="2")
