@@ -127,7 +127,7 @@ def draw_core():
     # outline: pair at the bottom, detector centred over it, bias and the
     # mux slot above, the step below; every port on the edge
     pair_width = 2 * (ARRAY_X + (len(ROWS[0]) - 1) * PITCH / 2 + UNIT_W / 2)
-    bias_width, bias_height = draw_bias(None, 0.0, 0.0)
+    bias_width, _ = draw_bias(None, 0.0, 0.0)
     lane_width = LANE_GAP + len(LANE) * LANE_PITCH
     width = max(pair_width, bias_width + lane_width + MUX_SLOT[0])
     pair_x = (width - pair_width) / 2
@@ -178,7 +178,7 @@ def draw_core():
             centre = stack.dbbox().center()
             place(top, stack, column - centre.x, sum(y) / 2 - centre.y)
 
-    _, out_x1, _, out_x2, _ = pair["rf_outp"]
+    _, _, _, out_x2, _ = pair["rf_outp"]
     out_lead = (pair["gin_top"] + 2 * CB_GAP, pair["gin_top"] + 2 * CB_GAP + LEAD_W)
     lead(out_x2, out_lead)
     vdd_strap = (out_lead[1] + LEAD_GAP, track("vdd")[1])
@@ -203,7 +203,7 @@ def draw_core():
         x += 4.0
 
     # gin leads from Cb's bottom plate to the side edges
-    _, gin_x1, gin_y1, gin_x2, gin_y2 = pair["gin_p"]
+    _, _, gin_y1, gin_x2, gin_y2 = pair["gin_p"]
     both("Metal5", 0.0, gin_y1, gin_x2, gin_y2)
 
     # vss straps of the pair up to the detector's bottom strap, the step's
@@ -238,7 +238,7 @@ def draw_core():
         via_stack(top, "Metal3", "Metal4", x, sum(vbias_track) / 2, 2, 2)
 
     # vbdet from the detector's left edge up to the bias block's bottom
-    _, v1, v_low, v2, v_high = detector["vbdet"]
+    _, _, v_low, v2, v_high = detector["vbdet"]
     _, c1, c_low, c2, _ = bias["vbdet"]
     box(top, "Metal2", c1, v_low, v2, v_high)
     box(top, "Metal3", c1, v_low - 0.2, c2, c_low + 1.0)
@@ -254,7 +254,7 @@ def draw_core():
         via_stack(top, "Metal3", "Metal4", lane(name), (low + high) / 2, 2, 2)
 
     # iref out of the bias block's side into the lane
-    _, i1, i_low, i2, i_high = bias["iref"]
+    _, i1, i_low, _, i_high = bias["iref"]
     box(top, "Metal2", i1, i_low, lane("iref") + 0.4, i_high)
     via_stack(top, "Metal2", "Metal3", lane("iref"), (i_low + i_high) / 2, 1, 1)
 
