@@ -90,25 +90,68 @@ def write(layout, path):
 CHANNEL = 8.0
 DETECTOR_WIDTH = 81.4
 JOG_Y = (3.0, 6.0)
+JOG_CUTS = (3, 5)
 VBIAS_Y = (1.0, 2.2)
-VDD_RAIL = 2.0
 BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
-STEP_SIZE = (66.0, 22.5)
-STEP_GAP = 4.0
+STEP_SIZE = (66.0, 25.5)
+STEP_GAP = 8.0
 GDS = "build/gds/lna_core.gds"
+
+# tracks between the detector and the bias, from the detector's top edge
+TRACKS = {"vdd": (1.0, 3.0), "det": (4.0, 5.0), "rep": (6.0, 7.0), "vbias": (8.0, 9.0)}
+TOP_CHANNEL = 10.5
+
+# risers between the bias and the mux slot, nearest the bias first
+LANE = ("iref", "vbias", "det", "rep")
+LANE_GAP = 1.5
+LANE_PITCH = 1.6
+LANE_W = 0.8
+MUX_SLOT = (50.0, 30.0)
+EN_W = 2.0
+
+# leads to the side edges, on each side its mirror image
+VBIAS_SIDE = 5.0
+LEAD_W = 5.0
+TM2_LEAD_W = 2.5
+LEAD_GAP = 1.0
+CB_GAP = 2.0
+LEAD_CUTS = {"vt1_columns": 8, "vt1_rows": 5, "vt2_columns": 3, "vt2_rows": 2}
+STRAP_W = 3.0
+VSS_STRAP_W = 2.5
 
 
 def draw_core():
     layout, top = new_layout("lna_core")
 
-    # floorplan: pair at the bottom, detector centred over it, bias beside
-    pair = draw_pair(top, 0.0, 0.0)
-    centre = (pair["bbox"][0] + pair["bbox"][2]) / 2
+    # outline: pair at the bottom, detector centred over it, bias and the
+    # mux slot above, the step below; every port on the edge
+    pair_width = 2 * (ARRAY_X + (len(ROWS[0]) - 1) * PITCH / 2 + UNIT_W / 2)
+    bias_width, _ = draw_bias(None, 0.0, 0.0)
+    lane_width = LANE_GAP + len(LANE) * LANE_PITCH
+    width = max(pair_width, bias_width + lane_width + MUX_SLOT[0])
+    pair_x = (width - pair_width) / 2
+    pair = draw_pair(top, pair_x, 0.0)
+    centre = width / 2
     row_y = pair["bbox"][3] + CHANNEL
     detector = draw_detector(top, centre - DETECTOR_WIDTH / 2, row_y)
-    bias = draw_bias(top, detector["bbox"][2], row_y)
-    step = draw_step(top, centre - STEP_SIZE[0] / 2, -STEP_SIZE[1] - STEP_GAP)
+    track_base = detector["bbox"][3]
+    bias_y = track_base + TOP_CHANNEL
+    bias = draw_bias(top, 0.0, bias_y)
+    top_y = bias["bbox"][3]
+    step_y = -STEP_SIZE[1] - STEP_GAP
+    step = draw_step(top, centre - STEP_SIZE[0] / 2, step_y)
+
+    def both(layer, x1, y1, x2, y2):
+        box(top, layer, x1, y1, x2, y2)
+        box(top, layer, width - x2, y1, width - x1, y2)
+
+    def track(name):
+        low, high = TRACKS[name]
+        return track_base + low, track_base + high
+
+    def lane(name):
+        return bias["bbox"][2] + LANE_GAP + LANE.index(name) * LANE_PITCH + LANE_PITCH / 2
 
     # drains up to the detector inputs, jogged alike on both sides
     for side in ("rf_outp", "rf_outn"):
@@ -117,40 +160,135 @@ def draw_core():
         jog = (pair["bbox"][3] + JOG_Y[0], pair["bbox"][3] + JOG_Y[1])
         box(top, "Metal5", x1, y_pair, x2, jog[1])
         box(top, "Metal5", min(x1, d1 - 0.6), jog[0], max(x2, d2 + 0.6), jog[1])
-        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, 2, 2)
+        via_stack(top, "Metal3", "Metal5", (d1 + d2) / 2, (jog[0] + jog[1]) / 2, *JOG_CUTS)
         box(top, "Metal3", d1, jog[0], d2, y_det + 1.0)
 
-    # vbias along the channel from the bias block to the gate feeds
-    _, b1, _, b2, _ = bias["vbias"]
-    _, p1, _, p2, p_top = pair["vbias"]
-    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
-    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
-    box(top, "Metal2", p1, rail[0], b2, rail[1])
-    box(top, "Metal3", b1, rail[0], b2, row_y + 1.0)
-    via_stack(top, "Metal2", "Metal3", (b1 + b2) / 2, (rail[0] + rail[1]) / 2, 2, 2)
+    # rf_out and src leads to the side edges on TopMetal2
+    # On Metal5 the two leads had 1.3 to 1.5 ohm each and the RC extraction
+    # lost 0.2 dB more of S21. The TopVia1 arrays are sized for the drain and
+    # source current at the kit's limit.
+    stack = pcell(layout, "via_stack", b_layer="Metal5", t_layer="TopMetal2", **LEAD_CUTS)
+    stack_w = stack.dbbox().width()
 
-    # vss straps of the pair up to the detector's bottom strap
+    def lead(x_end, y):
+        x = x_end - stack_w / 2 - 0.5
+        both("Metal5", x_end - stack_w - 1.0, y[0], x_end, y[1])
+        both("TopMetal2", 0.0, sum(y) / 2 - TM2_LEAD_W / 2, x, sum(y) / 2 + TM2_LEAD_W / 2)
+        for column in (x, width - x):
+            centre = stack.dbbox().center()
+            place(top, stack, column - centre.x, sum(y) / 2 - centre.y)
+
+    _, _, _, out_x2, _ = pair["rf_outp"]
+    out_lead = (pair["gin_top"] + 2 * CB_GAP, pair["gin_top"] + 2 * CB_GAP + LEAD_W)
+    lead(out_x2, out_lead)
+    vdd_strap = (out_lead[1] + LEAD_GAP, track("vdd")[1])
+    for layer in ("Metal4", "Metal5"):
+        both(layer, 0.0, vdd_strap[0], STRAP_W, vdd_strap[1])
+    for x in (STRAP_W / 2, width - STRAP_W / 2):
+        via_stack(top, "Metal4", "Metal5", x, vdd_strap[0] + 1.5, 4, 4)
+
+    # src leads under Cb to the side edges, vss straps from the step's ring below them
+    _, src_x1, _, src_x2, _ = pair["src_p"]
+    src_lead = (-STEP_GAP + LEAD_GAP, -CB_GAP)
+    lead(src_x2, src_lead)
+    for layer in ("Metal4", "Metal5"):
+        both(layer, src_x1, src_lead[1], src_x2, 0.0)
+    vss_strap = (-STEP_GAP - 1.0 - VSS_STRAP_W, -STEP_GAP - 1.0)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        both(layer, 0.0, vss_strap[0], step["bbox"][0] + 1.0, vss_strap[1])
+    x = 1.0
+    while x + 1.0 < step["bbox"][0]:
+        for column in (x, width - x):
+            via_stack(top, "Metal1", "Metal3", column, sum(vss_strap) / 2, 2, 4)
+        x += 4.0
+
+    # gin leads from Cb's bottom plate to the side edges
+    _, _, gin_y1, gin_x2, gin_y2 = pair["gin_p"]
+    both("Metal5", 0.0, gin_y1, gin_x2, gin_y2)
+
+    # vss straps of the pair up to the detector's bottom strap, the step's
+    # ring up to them, and the detector's top strap up to the bias
     for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
         box(top, "Metal1", x, pair["bbox"][3] - 2.4, x + 1.0, row_y + 1.0)
-
-    # the step's ring up to the pair's vss straps
-    for x in (pair["vss"][1], 2 * centre - pair["vss"][3]):
         box(top, "Metal1", x, -STEP_GAP - 1.0, x + 1.0, 1.0)
+    for x in (detector["bbox"][0] + 1.5, min(detector["bbox"][2], bias["bbox"][2]) - 2.5):
+        box(top, "Metal1", x, track_base - 1.0, x + 1.0, bias_y + 1.0)
 
-    # vdd rail over the detector and the bias
-    rail_y = max(detector["bbox"][3], bias["bbox"][3]) + 1.0
+    # vdd track from the detector and the bias out to both straps
+    vdd_track = track("vdd")
+    box(top, "Metal4", 0.0, vdd_track[0], width, vdd_track[1])
     for block in (detector, bias):
-        _, x1, y1, x2, y2 = block["vdd"]
-        box(top, "Metal3", x1, y1, x2, rail_y + VDD_RAIL)
-        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, rail_y + VDD_RAIL / 2, 2, 2)
-    vdd = ("Metal4", detector["vdd"][1] - 1.0, rail_y, bias["vdd"][3] + 1.0, rail_y + VDD_RAIL)
+        _, x1, y1, x2, y2 = block["vdd_riser"]
+        box(top, "Metal3", x1, min(y1, vdd_track[0]), x2, max(y2, vdd_track[1]))
+        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, sum(vdd_track) / 2, 2, 2)
+
+    # vbias from the bias block down the detector's left side to the gate feeds
+    _, b1, b_low, b2, _ = bias["vbias"]
+    _, p1, _, p2, p_top = pair["vbias"]
+    vbias_track = track("vbias")
+    side_x = detector["bbox"][0] - VBIAS_SIDE
+    rail = (pair["bbox"][3] + VBIAS_Y[0], pair["bbox"][3] + VBIAS_Y[1])
+    box(top, "Metal2", p1, p_top - 1.0, p2, rail[1])
+    box(top, "Metal2", side_x - 0.6, rail[0], p2, rail[1])
+    box(top, "Metal3", side_x - BIAS_VBIAS_W / 2, rail[0], side_x + BIAS_VBIAS_W / 2, vbias_track[1])
+    via_stack(top, "Metal2", "Metal3", side_x, sum(rail) / 2, 2, 2)
+    box(top, "Metal3", b1, vbias_track[0], b2, b_low + 1.0)
+    box(top, "Metal4", side_x - 0.6, vbias_track[0], lane("vbias") + 0.6, vbias_track[1])
+    for x in (side_x, (b1 + b2) / 2, lane("vbias")):
+        via_stack(top, "Metal3", "Metal4", x, sum(vbias_track) / 2, 2, 2)
+
+    # vbdet from the detector's left edge up to the bias block's bottom
+    _, _, v_low, v2, v_high = detector["vbdet"]
+    _, c1, c_low, c2, _ = bias["vbdet"]
+    box(top, "Metal2", c1, v_low, v2, v_high)
+    box(top, "Metal3", c1, v_low - 0.2, c2, c_low + 1.0)
+    via_stack(top, "Metal2", "Metal3", (c1 + c2) / 2, (v_low + v_high) / 2, 2, 1)
+
+    # det and rep along their tracks into the lane
+    for name in ("det", "rep"):
+        _, x1, _, x2, y_top = detector[name]
+        low, high = track(name)
+        box(top, "Metal3", x1, y_top - 1.0, x2, high)
+        box(top, "Metal4", x1, low, lane(name) + 0.6, high)
+        via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, (low + high) / 2, 2, 2)
+        via_stack(top, "Metal3", "Metal4", lane(name), (low + high) / 2, 2, 2)
+
+    # iref out of the bias block's side into the lane
+    _, i1, i_low, _, i_high = bias["iref"]
+    box(top, "Metal2", i1, i_low, lane("iref") + 0.4, i_high)
+    via_stack(top, "Metal2", "Metal3", lane("iref"), (i_low + i_high) / 2, 1, 1)
+
+    # lane risers up to the top edge
+    starts = {"iref": bias["iref"][2] - 0.2, "vbias": vbias_track[0], "det": track("det")[0],
+              "rep": track("rep")[0]}
+    for name in LANE:
+        box(top, "Metal3", lane(name) - LANE_W / 2, starts[name], lane(name) + LANE_W / 2, top_y)
 
     # ports
-    ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
-    ports.update({name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")})
-    ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
-                 vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
-    for name, (layer, *area) in ports.items():
+    # en_high and en_low from the step up the centre line to the top edge
+    # TopMetal2 is free over the whole core, and on the centre line each lead
+    # crosses the p and n gate rails alike.
+    for name in ("en_high", "en_low"):
+        x, y = step[name]
+        box(top, "TopMetal2", x - EN_W / 2, y - EN_W / 2, x + EN_W / 2, top_y)
+
+    ports = {name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n")}
+    for name in ("en_high", "en_low"):
+        x, _ = step[name]
+        ports[name] = ("TopMetal2", x - EN_W / 2, top_y - 2.0, x + EN_W / 2, top_y)
+    ports.update({name: ("Metal3", lane(name) - LANE_W / 2, top_y - 1.0, lane(name) + LANE_W / 2, top_y)
+                  for name in LANE})
+    for side, x1, x2 in (("p", 0.0, 1.0), ("n", width - 1.0, width)):
+        ports[f"gin_{side}"] = ("Metal5", x1, gin_y1, x2, gin_y2)
+        for name, y in ((f"src_{side}", src_lead), (f"rf_out{side}", out_lead)):
+            ports[name] = ("TopMetal2", x1, sum(y) / 2 - TM2_LEAD_W / 2, x2, sum(y) / 2 + TM2_LEAD_W / 2)
+    pins = list(ports.items())
+    for x1, x2 in ((0.0, 1.0), (width - 1.0, width)):
+        pins.append(("vdd", ("Metal5", x1, vdd_strap[0], x2, vdd_strap[0] + LEAD_W)))
+        pins.append(("vss", ("Metal3", x1, vss_strap[0], x2, vss_strap[1])))
+    _, x1, _, x2, _ = bias["vdd"]
+    pins.append(("vdd", ("Metal3", x1, top_y - 1.0, x2, top_y)))
+    for name, (layer, *area) in pins:
         pin(top, layer, name, *area)
     return layout
 
@@ -202,6 +340,7 @@ ROW_Y = (6.9, 18.8)
 OUTER_GATE = (1.3, 4.58)
 INNER_SOURCE = (1.6, 3.2)
 SOURCE_W = 1.2
+FIELD_GAP, FIELD_CUTS = 0.5, (4, 6)
 DRAIN_RAILS = ((-0.2, 1.05), (1.3, 2.55))
 CONTACT_D = 0.5
 RING_D = 5.6
@@ -223,7 +362,7 @@ GATE_BAR_X = (60.0, 61.64)
 VSS_X = (62.2, 63.2)
 RISER_X = (63.35, 63.95)
 TAP_X = 63.7
-CT_SIZE, CT_X, CT_Y = 5.5, 65.0, 35.4
+CT_SIZE, CT_X, CT_Y = 4.8, 65.0, 35.4
 HEIGHT = 58.9
 TM1_W = 1.64
 TOP_VIA = 0.42
@@ -360,8 +499,15 @@ def draw_pair(top, x0, y0):
             # under it the source runs on Metal2 and Metal3 over the whole zone.
             for layer in ("Metal2", "Metal3"):
                 rect(layer, x1, zone[0], x2, zone[1])
-            junction = GATE_BAR_X[0] + 1.0
-            via("Metal2", "Metal5", junction if side == "p" else WIDTH - junction, y, 2, 2)
+            # A via field over the zone's whole height between the drain
+            # strap and the gate bar joins the rails to Metal2 and Metal3.
+            field = (OUT_X[1] + FIELD_GAP, GATE_BAR_X[1])
+            f1, f2 = span(side, *field)
+            for layer in ("Metal4", "Metal5"):
+                rect(layer, f1, zone[0], f2, zone[1])
+            junction = sum(field) / 2
+            via("Metal2", "Metal5", junction if side == "p" else WIDTH - junction, sum(zone) / 2,
+                *FIELD_CUTS)
             strap = (SOURCE_X[0] + SOURCE_X[1]) / 2
             via("Metal2", "Metal5", strap if side == "p" else WIDTH - strap, (zone[0] + zone[1]) / 2, 8, 6)
 
@@ -472,7 +618,7 @@ def draw_pair(top, x0, y0):
 
     # tank caps, top plate to the drain strap, bottom plate to the vss strap
     both_place(ct, CT_X, CT_Y, CT_SIZE)
-    link = CT_Y + 1.0
+    link = CT_Y + ct.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"])).bottom + TM1_W / 2
     out_middle = (OUT_X[0] + OUT_X[1]) / 2
     both_via("Metal5", "TopMetal1", out_middle, link)
     both("TopMetal1", out_middle - TM1_W / 2, link - TM1_W / 2, CT_X + 1.0, link + TM1_W / 2)
@@ -493,6 +639,7 @@ def draw_pair(top, x0, y0):
         ports[n] = (ports[p][0],) + mirrored(*ports[p][1:])
     ports = {name: (layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
              for name, (layer, x1, y1, x2, y2) in ports.items()}
+    ports["gin_top"] = y0 + cb.dbbox().top + 0.6
     ports["bbox"] = (x0, y0, x0 + WIDTH, y0 + HEIGHT)
     return ports
 
@@ -519,7 +666,8 @@ def draw_detector(top, x0, y0):
     # The P and N buses each have the CM bus on one side and a vss shield on
     # the other, and every gate stub, riser and jog spans the whole band, so
     # rf_outp and rf_outn see mirror images of each other about CM_Y.
-    BUS_W = 0.4
+    BUS_W = 0.6
+    SHIELD_W = 0.4
     CM_Y = 6.6
     RF_OUTN_Y = 5.6
     RF_OUTP_Y = 7.6
@@ -528,7 +676,10 @@ def draw_detector(top, x0, y0):
     VDD_BUS = (0.6, 2.6)
     DET_BUS = (3.8, 5.3)
     REP_BUS = (6.5, 8.0)
-    PORT_OFFSET = 12.0
+    # rf_outp and rf_outn rise into their buses at the row's centre
+    FEED_OFFSET = 3.0
+    FEED_W = 2.6
+    FEED_CUTS = (6, 2)
 
     # tails
     TAIL_W = "6u"
@@ -620,15 +771,15 @@ def draw_detector(top, x0, y0):
 
     # shields on vss, out to the side straps
     for y in SHIELD_Y:
-        rect("Metal2", 0.2, y - BUS_W / 2, WIDTH - 0.2, y + BUS_W / 2)
+        rect("Metal2", 0.2, y - SHIELD_W / 2, WIDTH - 0.2, y + SHIELD_W / 2)
         via("Metal1", "Metal2", 0.5, y)
         via("Metal1", "Metal2", WIDTH - 0.5, y)
 
-    # rf_outp and rf_outn down to the bottom edge
+    # rf_outp and rf_outn down to the bottom edge from the buses' centres
     for side, y in ((-1, RF_OUTP_Y), (1, RF_OUTN_Y)):
-        x = centre + side * PORT_OFFSET
-        rect("Metal3", x - 0.3, 0, x + 0.3, SHIELD_Y[1] + BUS_W / 2)
-        via("Metal2", "Metal3", x, y)
+        x = centre + side * FEED_OFFSET
+        rect("Metal3", x - FEED_W / 2, 0, x + FEED_W / 2, SHIELD_Y[1] + SHIELD_W / 2)
+        via("Metal2", "Metal3", x, y, *FEED_CUTS)
 
     # tails, sources on the outer strips
     tail = pcell(layout, "nmos", model="sg13_lv_nmos", w=TAIL_W, l=TAIL_L, ng="2")
@@ -647,8 +798,7 @@ def draw_detector(top, x0, y0):
         riser = centre + side * RISER_OFFSET
         via("Metal1", "Metal2", drain, TAIL_Y + tail_h / 2, 1, 3)
         rect("Metal2", min(drain, riser), TAIL_Y + 1.3, max(drain, riser), TAIL_Y + 1.7)
-    vbdet_x = centre - TAIL_GAP / 2 - tail_w + 3.04
-    rect("Metal2", vbdet_x, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6)
+    rect("Metal2", 0, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6)
 
     # det, rep and vdd risers to the top edge
     for side, (low, high) in ((-1, DET_BUS), (1, REP_BUS)):
@@ -666,14 +816,14 @@ def draw_detector(top, x0, y0):
                      (4.0, 10.0, CAP_SIZE - 10.0, CAP_SIZE - 4.0))
 
     return {
-        "rf_outp": port("Metal3", centre - PORT_OFFSET - 0.3, 0, centre - PORT_OFFSET + 0.3, 1.0),
-        "rf_outn": port("Metal3", centre + PORT_OFFSET - 0.3, 0, centre + PORT_OFFSET + 0.3, 1.0),
+        "rf_outp": port("Metal3", centre - FEED_OFFSET - FEED_W / 2, 0, centre - FEED_OFFSET + FEED_W / 2, 1.0),
+        "rf_outn": port("Metal3", centre + FEED_OFFSET - FEED_W / 2, 0, centre + FEED_OFFSET + FEED_W / 2, 1.0),
         "det": port("Metal3", centre - RISER_OFFSET - RISER_W / 2, HEIGHT - 1.0,
                     centre - RISER_OFFSET + RISER_W / 2, HEIGHT),
         "rep": port("Metal3", centre + RISER_OFFSET - RISER_W / 2, HEIGHT - 1.0,
                     centre + RISER_OFFSET + RISER_W / 2, HEIGHT),
-        "vbdet": port("Metal2", WIDTH - 1.0, TAIL_Y + tail_h + 0.2, WIDTH, TAIL_Y + tail_h + 0.6),
-        "vdd": port("Metal3", centre - VDD_RISER_W / 2, HEIGHT - 1.0, centre + VDD_RISER_W / 2, HEIGHT),
+        "vbdet": port("Metal2", 0, TAIL_Y + tail_h + 0.2, 1.0, TAIL_Y + tail_h + 0.6),
+        "vdd_riser": port("Metal3", centre - VDD_RISER_W / 2, HEIGHT - 1.0, centre + VDD_RISER_W / 2, HEIGHT),
         "vss": port("Metal1", 0, 0, STRAP_W, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
@@ -705,15 +855,16 @@ def draw_bias(top, x0, y0):
     CBDET_X = 2.6
     CAP_GAP = 3.2
     VDD_X = 30.2
-    VBDET_PORT_Y = 24.5
     STRAP_W = 1.0
 
-    layout = top.layout()
     units = OUTPUT_UNITS + 1
     row_end = OUTPUT_X + units * OUTPUT_PITCH + 0.3
     width = row_end + 1.85
     cbias_x = CBDET_X + CBDET_SIZE + CAP_GAP
     height = CAP_Y + CBIAS_SIZE + 2.6
+    if top is None:
+        return width, height
+    layout = top.layout()
     rect, via, put, port = frame(top, x0, y0)
 
     def gate_contact(x, y):
@@ -816,20 +967,18 @@ def draw_bias(top, x0, y0):
     rect("NWell", LEG_X - 0.31, PROW_Y - 0.31, row_end + 0.31, NTAP_Y + 1.24)
     rect("Metal1", LEG_X, NTAP_Y + 0.08, row_end, NTAP_Y + 0.92)
     via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
-    rect("Metal3", VDD_X - BIAS_VDD_W / 2, NTAP_Y + 0.1, VDD_X + BIAS_VDD_W / 2, height)
+    rect("Metal3", VDD_X - BIAS_VDD_W / 2, 0, VDD_X + BIAS_VDD_W / 2, height)
 
     # vbias from the bottom edge through the output row to its cap
     vbias_x = VBIAS_X
     rect("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, CAP_Y - 1.0)
     via("Metal2", "Metal3", vbias_x, PROW_Y + sum(VBIAS_BUS) / 2, 2, 3)
 
-    # vbdet from the tail diode to the pMOS leg, its cap and the side edge
+    # vbdet from the tail diode to the pMOS leg, its cap and the bottom edge
     via("Metal1", "Metal3", vbdet_x, NROW_Y + 3.44, 2, 1)
     rect("Metal2", vbdet_x - 0.5, NROW_Y + 3.29, vbdet_x + 0.5, NROW_Y + 3.59)
-    rect("Metal3", vbdet_x - 0.4, NROW_Y + 3.1, vbdet_x + 0.4, VBDET_PORT_Y + 0.4)
+    rect("Metal3", vbdet_x - 0.4, 0, vbdet_x + 0.4, CAP_Y - 1.0)
     via("Metal2", "Metal3", vbdet_x, PROW_Y + 1.0, 2, 2)
-    via("Metal2", "Metal3", vbdet_x, VBDET_PORT_Y + 0.2, 2, 1)
-    rect("Metal2", 0, VBDET_PORT_Y, vbdet_x + 0.4, VBDET_PORT_Y + 0.4)
 
     # caps, top plate from the riser, bottom plate to the top strap
     for size, cap_x, riser in ((CBDET_SIZE, CBDET_X, vbdet_x), (CBIAS_SIZE, cbias_x, vbias_x)):
@@ -839,15 +988,30 @@ def draw_bias(top, x0, y0):
     return {
         "iref": port("Metal2", width - 1.0, NROW_Y + 4.24, width, NROW_Y + 4.64),
         "vbias": port("Metal3", vbias_x - BIAS_VBIAS_W / 2, 0, vbias_x + BIAS_VBIAS_W / 2, 1.0),
-        "vbdet": port("Metal2", 0, VBDET_PORT_Y, 1.0, VBDET_PORT_Y + 0.4),
+        "vbdet": port("Metal3", vbdet_x - 0.4, 0, vbdet_x + 0.4, 1.0),
+        "vdd_riser": port("Metal3", VDD_X - BIAS_VDD_W / 2, 0, VDD_X + BIAS_VDD_W / 2, 1.0),
         "vdd": port("Metal3", VDD_X - BIAS_VDD_W / 2, height - 1.0, VDD_X + BIAS_VDD_W / 2, height),
         "vss": port("Metal1", width - STRAP_W, 0, width, height),
         "bbox": (x0, y0, x0 + width, y0 + height),
     }
 
 
-# DC current density at the kit's limits (technology LEF, DCCURRENTDENSITY)
-LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "Via": 0.4}
+# DC current density at the kit's limits (technology LEF, DCCURRENTDENSITY),
+# per um of width for metal and per cut for vias: TopVia1 is 1.4 mA/um2 on a
+# 0.42 um cut and TopVia2 10 mA/um2 on a 0.9 um cut
+LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal2": 16.0,
+          "Via": 0.4, "TopVia1": 1.4 * 0.42 ** 2, "TopVia2": 10.0 * 0.9 ** 2}
+CUTS = ("Via", "TopVia1", "TopVia2")
+
+
+def lead_rows(name, current):
+    """A side's lead from its strap to the edge: Metal5, the via arrays, TopMetal2."""
+    return [
+        (f"{name} lead, Metal5 under the via arrays", "Metal5", LEAD_W, current),
+        (f"{name} lead, TopVia1 array", "TopVia1", LEAD_CUTS["vt1_columns"] * LEAD_CUTS["vt1_rows"], current),
+        (f"{name} lead, TopVia2 array", "TopVia2", LEAD_CUTS["vt2_columns"] * LEAD_CUTS["vt2_rows"], current),
+        (f"{name} lead to the edge", "TopMetal2", TM2_LEAD_W, current),
+    ]
 
 
 def current_table(pair_ma, ref_ma, supply_ma):
@@ -861,30 +1025,55 @@ def current_table(pair_ma, ref_ma, supply_ma):
     strap_w = OUT_X[1] - OUT_X[0]
     source_strap_w = SOURCE_X[1] - SOURCE_X[0]
     metals = ("Metal3", "Metal4", "Metal5")
+    source_ma = row_ma + ref_ma / 2
+    field_cuts = FIELD_CUTS[0] * FIELD_CUTS[1]
+
+    # drain, from a unit's strip to the rf_out pin at the top of the strap
     rows = [
         ("unit drain strip between Via1 cuts", "Metal1", STRIP_W, unit_ma * VIA_PITCH / ACTIVE_H),
         ("unit drain strip", "Metal2", STRIP_W, unit_ma),
         ("unit drain Via1 column", "Via", DRAIN_VIAS, unit_ma),
-        ("unit drain Via2 to its rail", "Via", 2, unit_ma),
+        ("unit drain Via2 to Via4 to its rail, each", "Via", 2, unit_ma),
     ]
     rows += [(f"drain rail of one row ({layer}, a third)", layer, drain_w, row_ma / 3) for layer in metals]
     rows += [
-        ("drain strap at the pin (Metal5 alone)", "Metal5", strap_w, pair_ma),
+        ("drain rail into the strap, Via3 and Via4 each", "Via", 16, row_ma),
+        ("drain strap Via4 array between its layers", "Via", 16, row_ma),
+        ("drain strap up to the rf_out lead (Metal5 alone)", "Metal5", strap_w, pair_ma),
+    ]
+    rows += lead_rows("rf_out", pair_ma)
+
+    # source, from a finger to the src pin at the bottom of the strap
+    rows += [
         ("finger source strip into the band", "Metal1", STRIP_W, finger_ma),
-        ("finger source Via1", "Via", SOURCE_VIAS, finger_ma),
+        ("finger source Via1 to Via4, each", "Via", SOURCE_VIAS, finger_ma),
     ]
     rows += [(f"source rail of one row with a reference unit ({layer}, a third)", layer, SOURCE_W,
-              (row_ma + ref_ma / 2) / 3) for layer in metals]
-    rows += [(f"source under the drain strap ({layer}, a half)", layer, source_zone,
-              (row_ma + ref_ma / 2) / 2) for layer in ("Metal2", "Metal3")]
+              source_ma / 3) for layer in metals]
     rows += [
-        ("source strap at the pin (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
+        ("source via field at the rail's end, Via2 to Via4 each", "Via", field_cuts, source_ma),
+        ("source field on Metal4 and Metal5 (each, whole current)", "Metal4", source_zone, source_ma),
+    ]
+    rows += [(f"source under the drain strap ({layer}, a half)", layer, source_zone,
+              source_ma / 2) for layer in ("Metal2", "Metal3")]
+    rows += [
+        ("source junction into the strap, Via2 to Via4 each", "Via", 48, source_ma),
+        ("source strap Via2 to Via4 arrays, each", "Via", 48, pair_ma + ref_ma / 2),
+        ("source strap down to the src lead (Metal5 alone)", "Metal5", source_strap_w, pair_ma + ref_ma / 2),
+    ]
+    rows += lead_rows("src", pair_ma + ref_ma / 2)
+
+    # reference and supplies
+    rows += [
         ("reference unit drain strip", "Metal2", STRIP_W, ref_ma / 2),
         ("reference link and riser", "Metal2", LINK_W, ref_ma / 2),
         ("vbias across the channel", "Metal2", VBIAS_Y[1] - VBIAS_Y[0], ref_ma),
         ("vbias riser in the bias block", "Metal3", BIAS_VBIAS_W, ref_ma),
+        ("vbias track between detector and bias", "Metal4", TRACKS["vbias"][1] - TRACKS["vbias"][0], ref_ma),
+        ("vbias down the detector's side", "Metal3", BIAS_VBIAS_W, ref_ma),
         ("vdd riser into the bias block", "Metal3", BIAS_VDD_W, supply_ma),
-        ("vdd rail over detector and bias", "Metal4", VDD_RAIL, supply_ma),
+        ("vdd track between detector and bias", "Metal4", TRACKS["vdd"][1] - TRACKS["vdd"][0], supply_ma),
+        ("vdd strap on a side edge (Metal5 alone)", "Metal5", STRAP_W, supply_ma),
     ]
     table = []
     for name, layer, size, current in rows:
@@ -895,23 +1084,24 @@ def current_table(pair_ma, ref_ma, supply_ma):
 
 
 def print_currents(pair_ma, ref_ma, supply_ma):
-    print(f"{'segment':62} {'layer':7} {'width um':>9} {'mA':>7} {'mA/um':>7} {'limit':>6}")
+    print(f"{'segment':62} {'layer':9} {'width um':>9} {'mA':>7} {'mA/um':>7} {'limit':>6}")
     worst = 0.0
     for name, layer, size, current, density, limit in current_table(pair_ma, ref_ma, supply_ma):
-        if layer == "Via":
-            print(f"{name:62} {layer:7} {size:6d} cut {current:7.3f} {density:7.3f} {limit:6.1f}  per cut")
+        if layer in CUTS:
+            print(f"{name:62} {layer:9} {size:6d} cut {current:7.3f} {density:7.3f} {limit:6.2f}  per cut")
         else:
-            print(f"{name:62} {layer:7} {size:9.2f} {current:7.3f} {density:7.3f} {limit:6.1f}")
+            print(f"{name:62} {layer:9} {size:9.2f} {current:7.3f} {density:7.3f} {limit:6.2f}")
         worst = max(worst, density / limit)
     print(f"worst density against its limit: {worst:.2f}")
 
 
 def draw_step(top, x0, y0):
-    # p half on the left, n half its mirror image about the shunt switch
+    # p half on the left, n half its mirror image about the centre line
     WIDTH, HEIGHT = STEP_SIZE
     CENTRE = WIDTH / 2
 
-    # bypass with the two series arms over it, and the shunt leg over those
+    # bypass with the two series arms over it, the shunt switch over those
+    # and its leg at the top
     ARM_X = 4.0
     BYPASS_Y = 4.0
     BYPASS_W = 20.7
@@ -920,28 +1110,36 @@ def draw_step(top, x0, y0):
     ARM_Y = 12.75
     ARM_W = 10.0
     ARM_GAP = 0.9
-    ARM_L = 1.01
+    ARM_L = 0.8
+    MID_TOP = 14.73
     LEG_X = 4.35
-    LEG_Y = 14.86
+    LEG_W = 24.0
     LEG_L = 0.555
     INPUT_METAL3 = (4.0, 13.8)
     PAD_METAL3 = (14.9, 24.9)
 
-    # shunt switch turned on its side at the centre, legs in from both sides
-    SHUNT_Y = 17.0
-    LEG_BAND = (17.0, 20.36)
+    # shunt switch, drain plate down to the midpoint, source strips up to the leg
+    SHUNT_X = 11.0
+    SHUNT_Y = 15.95
+    SHUNT_H = 5.0
+    SHUNT_FINGERS = 10
+    DRAIN_PLATE_TOP = 18.4
+    LANDING = 0.65
+    LEG_GAP = 0.6
 
     # gate feeds and DC ties
     GATE_X, GATE_Y = 25.9, 4.5
     TIE_X, TIE_Y = 2.9, 14.0
     GATE_LOW_Y = 16.0
     EN_HIGH_BUS = (1.6, 2.2)
+    EN_OFFSET = 2.5
 
     layout = top.layout()
     bypass = pcell(layout, "nmos", model="sg13_lv_nmos", w="250u", l="0.13u", ng="40")
-    shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w="30u", l="0.13u", ng="6")
+    shunt = pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{SHUNT_H * SHUNT_FINGERS:g}u", l="0.13u",
+                  ng=str(SHUNT_FINGERS))
     arm = pcell(layout, "rppd", model="res_rppd", w=f"{ARM_W}u", l=f"{ARM_L}u", b="0")
-    leg = pcell(layout, "rppd", model="res_rppd", w="20u", l=f"{LEG_L}u", b="0")
+    leg = pcell(layout, "rppd", model="res_rppd", w=f"{LEG_W}u", l=f"{LEG_L}u", b="0")
     gate_feed = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.08u", b="3")
     tie = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="9.24u", b="1")
     rect, via, put, port = frame(top, x0, y0)
@@ -975,7 +1173,7 @@ def draw_step(top, x0, y0):
     for k in range(41):
         x = ARM_X + 0.15 + 0.51 * k
         plate = DRAIN_PLATE if k % 2 else SOURCE_PLATE
-        both_via("Metal1", "Metal2", x, sum(plate) / 2, 1, 4)
+        both_via("Metal1", "Metal2", x, sum(plate) / 2, 1, 5)
     both("Metal2", ARM_X, SOURCE_PLATE[0], ARM_X + BYPASS_W, SOURCE_PLATE[1])
     both("Metal2", ARM_X, DRAIN_PLATE[0], ARM_X + BYPASS_W, DRAIN_PLATE[1])
 
@@ -999,35 +1197,49 @@ def draw_step(top, x0, y0):
     # rf_in and pad down to the bottom edge on Metal3
     both("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], foot[1])
     both("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], foot[1])
-    for k in range(7):
-        x = INPUT_METAL3[0] + 0.9 + 1.3 * k
-        both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 4)
-        x = PAD_METAL3[0] + 0.9 + 1.3 * k
-        both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 3)
+    for k in range(9):
+        x = INPUT_METAL3[0] + 0.9 + 1.0 * k
+        both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 5)
+        x = PAD_METAL3[0] + 0.9 + 1.0 * k
+        both_via("Metal2", "Metal3", x, sum(SOURCE_PLATE) / 2, 2, 5)
 
-    # midpoint of each side: the arms' upper pads and the leg's lower pad
-    both_place(leg, LEG_X, LEG_Y)
-    both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, LEG_Y - 0.13)
+    # midpoint of each side: the arms' upper pads
+    both("Metal1", TIE_X - 0.48, ARM_Y + ARM_L + 0.13, ARM_X + 2 * ARM_W + ARM_GAP, MID_TOP)
 
     # DC tie from the midpoint to the ring
     both_place(tie, TIE_X, TIE_Y, turned=True)
     both("Metal1", 1.0, TIE_Y + 0.13, TIE_X - 0.7, TIE_Y + 0.43)
 
-    # legs over to the shunt switch
-    leg_top = LEG_Y + LEG_L + 0.13
-    both("Metal1", LEG_X + 0.02, leg_top, LEG_X + 19.98, LEG_BAND[0] + 0.8)
-    for k in range(10):
-        both_via("Metal1", "Metal2", LEG_X + 1.0 + 2.0 * k, LEG_BAND[0] + 0.4, 2, 1)
-    both("Metal2", LEG_X, LEG_BAND[0], CENTRE - 0.2, LEG_BAND[1])
+    # shunt switch, odd strips on the midpoint through a Metal2 comb, even
+    # strips up on Metal1 to the leg's lower pad
+    # The comb covers only the odd strips: a whole plate over the switch
+    # put 7 fF between the midpoint and the source, which cost 0.01 dB of NF.
+    both_place(shunt, SHUNT_X, SHUNT_Y)
+    shunt_w = shunt.dbbox().width()
+    active_top = SHUNT_Y + SHUNT_H
+    leg_y = active_top + 0.18 + LEG_GAP + 0.61
+    landing = leg_y - 0.43 - LANDING
+    for k in range(SHUNT_FINGERS + 1):
+        x = SHUNT_X + 0.15 + 0.51 * k
+        if k % 2:
+            both_via("Metal1", "Metal2", x, SHUNT_Y + (DRAIN_PLATE_TOP - SHUNT_Y) / 2, 1, 4)
+            both("Metal2", x - 0.15, ARM_Y + ARM_L + 0.13, x + 0.15, DRAIN_PLATE_TOP)
+        else:
+            both("Metal1", x - 0.08, active_top - 0.1, x + 0.08, landing + 0.1)
+    both("Metal2", SHUNT_X, ARM_Y + ARM_L + 0.13, SHUNT_X + shunt_w, MID_TOP)
+    for k in range(4):
+        both_via("Metal1", "Metal2", SHUNT_X + 0.9 + 1.5 * k, (ARM_Y + ARM_L + 0.13 + MID_TOP) / 2, 2, 1)
+    both("Metal1", SHUNT_X, landing, SHUNT_X + shunt_w, leg_y - 0.13)
 
-    # shunt switch, strips across: odd ones to the p leg, even ones to the n leg
-    put(shunt, CENTRE + 2.5, SHUNT_Y, 1)
-    for k in range(7):
-        y = SHUNT_Y + 0.15 + 0.51 * k
-        x = CENTRE - 1.3 if k % 2 else CENTRE + 1.3
-        via("Metal1", "Metal2", x, y, 3, 1)
-    rect("GatPoly", CENTRE + 2.68, SHUNT_Y + 0.34, CENTRE + 3.6, SHUNT_Y + 3.02)
-    via("GatPoly", "Metal1", CENTRE + 3.15, SHUNT_Y + 1.68)
+    # legs, upper pad into the top ring
+    both_place(leg, LEG_X, leg_y)
+    both("Metal1", LEG_X + 0.02, leg_y + LEG_L + 0.13, LEG_X + LEG_W - 0.02, HEIGHT - 0.5)
+
+    # shunt gate bar and its rail across to the gate feed
+    both("GatPoly", SHUNT_X + 0.34, SHUNT_Y - 0.7, SHUNT_X + shunt_w - 0.34, SHUNT_Y - 0.18)
+    for k in range(0, SHUNT_FINGERS, 2):
+        both_via("GatPoly", "Metal1", SHUNT_X + 0.66 + 0.51 * k, SHUNT_Y - 0.44)
+    rect("Metal1", SHUNT_X + 0.3, SHUNT_Y - 0.6, WIDTH - SHUNT_X - 0.3, SHUNT_Y - 0.28)
 
     # bypass gate feeds from the en_high bus
     both_place(gate_feed, GATE_X, GATE_Y)
@@ -1035,25 +1247,31 @@ def draw_step(top, x0, y0):
     both("Metal1", GATE_X + 2.06, EN_HIGH_BUS[0], GATE_X + 2.52, GATE_Y - 0.15)
     both_via("Metal1", "Metal2", GATE_X + 2.29, sum(EN_HIGH_BUS) / 2)
     rect("Metal2", GATE_X + 2.0, EN_HIGH_BUS[0], WIDTH - GATE_X - 2.0, EN_HIGH_BUS[1])
-    en_high_x = CENTRE + 4.0
-    rect("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, EN_HIGH_BUS[1])
 
     # shunt gate feed, pads up, from en_low on Metal3
     gate_low_x = CENTRE + 3.4
     put(gate_feed, gate_low_x, GATE_LOW_Y, 2)
-    rect("Metal1", gate_low_x - 0.48, GATE_LOW_Y + 0.13, gate_low_x - 0.02, SHUNT_Y + 1.88)
+    rect("Metal1", gate_low_x - 0.48, SHUNT_Y - 0.6, gate_low_x - 0.02, GATE_LOW_Y + 0.45)
     en_low_x = gate_low_x - 2.29
     via("Metal1", "Metal3", en_low_x, GATE_LOW_Y + 0.3)
     rect("Metal2", en_low_x - 0.3, GATE_LOW_Y, en_low_x + 0.3, GATE_LOW_Y + 0.6)
-    rect("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, GATE_LOW_Y + 0.6)
+    rect("Metal3", en_low_x - 0.3, EN_HIGH_BUS[0], en_low_x + 0.3, GATE_LOW_Y + 0.6)
+
+    # en_low and en_high up to TopMetal2 either side of the centre line, for
+    # their leads to the core's top edge
+    en_x = {"en_low": CENTRE - EN_OFFSET, "en_high": CENTRE + EN_OFFSET}
+    en_y = sum(EN_HIGH_BUS) / 2
+    rect("Metal3", en_x["en_low"] - 0.3, EN_HIGH_BUS[0], en_low_x + 0.3, EN_HIGH_BUS[1])
+    via("Metal3", "TopMetal2", en_x["en_low"], en_y, 2, 2)
+    via("Metal2", "TopMetal2", en_x["en_high"], en_y, 2, 2)
 
     return {
         "rf_inp": port("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], 1.0),
         "pad_p": port("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], 1.0),
         "rf_inn": port("Metal3", WIDTH - INPUT_METAL3[1], 0, WIDTH - INPUT_METAL3[0], 1.0),
         "pad_n": port("Metal3", WIDTH - PAD_METAL3[1], 0, WIDTH - PAD_METAL3[0], 1.0),
-        "en_high": port("Metal2", en_high_x - 0.3, 0, en_high_x + 0.3, 1.0),
-        "en_low": port("Metal3", en_low_x - 0.3, 0, en_low_x + 0.3, 1.0),
+        "en_high": (x0 + en_x["en_high"], y0 + en_y),
+        "en_low": (x0 + en_x["en_low"], y0 + en_y),
         "vss": port("Metal1", 0, 0, 1.0, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
