@@ -4,11 +4,15 @@ core_noise: noise figure of lna_core with its coils alone at 5.8 GHz
 * top level, the same circuit read an NF below the gate coil's own loss.
 .subckt core_coils rf_inp rf_inn rf_outp rf_outn iref det rep vdd vss
 Xcoils pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn vdd vss lna_coils
-Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias vdd vss lna_core
+Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias mux_off mux_off mux_off test_out vdd vss lna_core
 
 * high gain, as the decoder drives it with gain_low at 0
 Ven_high en_high vss dc {vdd}
 Ven_low en_low vss dc 0
+
+* test mux open, test_out on the tester's load
+Vmux_off mux_off vss dc 0
+Rtest test_out vss 10Meg
 .ends core_coils
 
 Xdut rf_inp rf_inn rf_outp rf_outn iref det rep vdd 0 core_coils

@@ -4,9 +4,8 @@ model_noise: drain current noise of each pair side in the extracted core
 .include @HEADER@
 .include @PROBE@
 
-Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias vdd 0 gate_p gate_n lna_core_probe
+Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias en_det en_rep en_bias test_out vdd 0 gate_p gate_n lna_core_probe
 Xdecoder test_sel1 test_sel0 gain_low en_det en_rep en_bias en_high en_low vdd 0 lna_decoder
-Xmux det rep vbias en_det en_rep en_bias test_out vdd 0 lna_mux
 Rsource_p rf_inp 0 50
 Rsource_n rf_inn 0 50
 

@@ -4,9 +4,8 @@ model_step: the gain step's pad as a four-port in both gains, from the extracted
 .include @HEADER@
 .include @NETLIST@
 
-Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias vdd 0 lna_core
+Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias en_det en_rep en_bias test_out vdd 0 lna_core
 Xdecoder test_sel1 test_sel0 gain_low en_det en_rep en_bias en_high en_low vdd 0 lna_decoder
-Xmux det rep vbias en_det en_rep en_bias test_out vdd 0 lna_mux
 
 * DC feeds as in the pair deck, with the gates' side left open
 Lfeed_dp vdd dfeed_p 1

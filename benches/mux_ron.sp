@@ -1,4 +1,12 @@
-mux_ron: on-resistance and off-state leakage of the test mux
+mux_ron: on-resistance and off-state leakage of the test mux in the drawn core
+
+* The core with its RF ports held at DC, the pair's drains on vdd and the
+* bias running from iref. A source on det, rep or vbias overrides the block
+* that drives it.
+.subckt mux_core det rep vbias en_det en_rep en_bias test_out vdd vss
+Xcore vss vss vss vss vss vss vss vss vdd vdd iref vdd vss det rep vbias en_det en_rep en_bias test_out vdd vss lna_core
+Iref vss iref dc 100u
+.ends mux_core
 
 Vdd vdd 0 {vdd}
 Vhigh high 0 {vdd}
@@ -9,22 +17,21 @@ Vin in 0 0.55
 Vprobe_det in out_det 1m
 Vprobe_rep in out_rep 1m
 Vprobe_bias in out_bias 1m
-Xdet in in in high 0 0 out_det vdd 0 lna_mux
-Xrep in in in 0 high 0 out_rep vdd 0 lna_mux
-Xbias in in in 0 0 high out_bias vdd 0 lna_mux
+Xdet in in in high 0 0 out_det vdd 0 mux_core
+Xrep in in in 0 high 0 out_rep vdd 0 mux_core
+Xbias in in in 0 0 high out_bias vdd 0 mux_core
 
 * leakage of the open gates into a det reading
-* A det read of 0.80 V through 2 kOhm is compared with a twin whose open
-* inputs sit at the det level, so only the open gates' leakage differs.
-Vsource source 0 0.80
+* det comes from the detector itself, whose followers give it their own
+* output impedance. The reference copies det onto rep and vbias, so only the
+* open gates' leakage differs between it and the other two.
 Vlow low 0 0.55
 Vtop top 0 1.0
-Rsource_ref source det_ref 2k
-Rsource_a source det_a 2k
-Rsource_b source det_b 2k
-Xref det_ref det_ref det_ref high 0 0 read_ref vdd 0 lna_mux
-Xleak_a det_a top low high 0 0 read_a vdd 0 lna_mux
-Xleak_b det_b low top high 0 0 read_b vdd 0 lna_mux
+Erep_ref rep_ref 0 det_ref 0 1
+Ebias_ref bias_ref 0 det_ref 0 1
+Xref det_ref rep_ref bias_ref high 0 0 read_ref vdd 0 mux_core
+Xleak_a det_a top low high 0 0 read_a vdd 0 mux_core
+Xleak_b det_b low top high 0 0 read_b vdd 0 mux_core
 Rtester_ref read_ref 0 10meg
 Rtester_a read_a 0 10meg
 Rtester_b read_b 0 10meg
@@ -37,16 +44,18 @@ let leak_error_mv = 1000 * leak_a
 if leak_b > leak_a
   let leak_error_mv = 1000 * leak_b
 end
-let read_offset_mv = 1000 * (v(read_ref) - 0.80)
+let read_offset_mv = 1000 * (v(read_ref) - v(det_ref))
+let det_level_v = v(det_ref)
 echo "leak_error_mv = $&leak_error_mv"
 echo "read_offset_mv = $&read_offset_mv"
+echo "det_level_v = $&det_level_v"
 
 dc Vin 0.55 1.1 0.005
 let ron_det = -1m / i(Vprobe_det) / 1k
 let ron_rep = -1m / i(Vprobe_rep) / 1k
 * The bias input passes its 20 kOhm isolation before the gate, so the gate
 * is read from the node behind that resistor.
-let ron_bias = (v(xbias.sense) - v(out_bias)) / (-i(Vprobe_bias)) / 1k
+let ron_bias = (v(xbias.xcore.xmux.sense) - v(out_bias)) / (-i(Vprobe_bias)) / 1k
 let ron_bias_path = -1m / i(Vprobe_bias) / 1k
 let ron_bias_path_kohm = vecmax(ron_bias_path)
 let ron_det_max_kohm = vecmax(ron_det)

@@ -96,6 +96,9 @@ BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
 STEP_SIZE = (66.0, 22.5)
 STEP_GAP = 4.0
+MUX_GAP = 1.0
+MUX_JOG = 3.0
+MUX_VDD_X = 2.0
 GDS = "build/gds/lna_core.gds"
 
 
@@ -145,11 +148,31 @@ def draw_core():
         via_stack(top, "Metal3", "Metal4", (x1 + x2) / 2, rail_y + VDD_RAIL / 2, 2, 2)
     vdd = ("Metal4", detector["vdd"][1] - 1.0, rail_y, bias["vdd"][3] + 1.0, rail_y + VDD_RAIL)
 
+    # test mux over the vdd rail, its vdd riser on the detector's
+    mux_vdd_x = (detector["vdd"][1] + detector["vdd"][3]) / 2
+    mux = draw_mux(top, mux_vdd_x - MUX_VDD_X, rail_y + VDD_RAIL + MUX_GAP)
+    mux_y = mux["bbox"][1]
+    box(top, "Metal3", mux["vdd"][1], rail_y, mux["vdd"][3], mux_y + 1.0)
+    box(top, "Metal1", mux["vss"][1], detector["bbox"][3] - 1.0, mux["vss"][3], mux_y + 1.0)
+    _, r1, _, r2, _ = detector["rep"]
+    _, m1, _, m2, _ = mux["rep"]
+    box(top, "Metal3", min(r1, m1), detector["bbox"][3] - 1.0, max(r2, m2), mux_y + 1.0)
+    straps = (("det", detector["det"], detector["bbox"][3] + MUX_JOG),
+              ("vbias", bias["vbias"], rail_y + VDD_RAIL / 2))
+    for name, (_, s1, s_y, s2, _), jog in straps:
+        _, m1, _, m2, _ = mux[name]
+        box(top, "Metal3", s1, s_y, s2, jog + 0.3)
+        via_stack(top, "Metal2", "Metal3", (s1 + s2) / 2, jog, 2, 2)
+        box(top, "Metal2", min(s1, m1), jog - 0.3, max(s2, m2), jog + 0.3)
+        via_stack(top, "Metal2", "Metal3", (m1 + m2) / 2, jog, 2, 2)
+        box(top, "Metal3", m1, jog - 0.3, m2, mux_y + 1.0)
+
     # ports
     ports = {name: pair[name] for name in ("gin_p", "gin_n", "src_p", "src_n", "rf_outp", "rf_outn")}
     ports.update({name: step[name] for name in ("rf_inp", "rf_inn", "pad_p", "pad_n", "en_high", "en_low")})
     ports.update(iref=bias["iref"], det=detector["det"], rep=detector["rep"], vdd=vdd,
                  vbias=("Metal2", p1, rail[0], p2, rail[1]), vss=pair["vss"])
+    ports.update({name: mux[name] for name in ("en_det", "en_rep", "en_bias", "test_out")})
     for name, (layer, *area) in ports.items():
         pin(top, layer, name, *area)
     return layout
@@ -1057,6 +1080,179 @@ def draw_step(top, x0, y0):
         "vss": port("Metal1", 0, 0, 1.0, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
+
+
+def draw_mux(top, x0, y0):
+    # nMOS row over the substrate ties, pMOS row under the well ties, the
+    # enables' inverters at the left of each gate and the gate tracks between
+    # the rows, the vbias isolation resistor along the bottom
+    RES_Y = 1.5
+    TIE_Y = 2.4
+    N_TOP = 10.0
+    N_IN = (4.6, 5.6)
+    N_OUT = (7.0, 8.0)
+    GATE_N_Y = 11.3
+    STAGE_Y = 12.0
+    EN_Y = 12.7
+    GATE_P_Y = 13.4
+    TRACK_W = 0.3
+    P_BOT = 14.6
+    P_IN = (15.3, 16.3)
+    P_OUT = (17.8, 18.8)
+    NTAP_Y = 20.5
+    HEIGHT = 22.0
+
+    # columns: vbias, rep, det from the left
+    FIRST_COLUMN = 3.0
+    COLUMN_PITCH = 12.5
+    INVERTER_PITCH = 1.6
+    SWITCH_X = 5.0
+    DUMMY_GAP = 0.8
+    RISER_W = 0.8
+    EN_X = 0.8
+    OUT_X = 40.5
+    VDD_X = MUX_VDD_X
+    RES_PAD = 0.75
+    FINGER_PITCH = 0.51
+
+    layout = top.layout()
+    rect, via, put, port = frame(top, x0, y0)
+    n_switch = pcell(layout, "nmos", model="sg13_lv_nmos", w="24u", l="0.13u", ng="4")
+    p_switch = pcell(layout, "pmos", model="sg13_lv_pmos", w="40u", l="0.13u", ng="8")
+    dummy = pcell(layout, "pmos", model="sg13_lv_pmos", w="8u", l="0.13u", ng="2")
+    resistor = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="39u", b="0")
+    p_width = p_switch.dbbox().right - 0.31
+    dummy_x = SWITCH_X + p_width + DUMMY_GAP
+    res_x = FIRST_COLUMN + SWITCH_X + 1.17 + RES_PAD
+    width = res_x + 39.0 + 2.0
+
+    def strip(x, finger):
+        return x + 0.15 + finger * FINGER_PITCH
+
+    def contact(x, y):
+        via("GatPoly", "Metal1", x, y)
+        rect("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def track(y, x1, x2):
+        rect("Metal2", min(x1, x2) - 0.2, y - TRACK_W / 2, max(x1, x2) + 0.2, y + TRACK_W / 2)
+
+    # substrate ties and vss strap, well ties and vdd strap
+    put(pcell(layout, "ptap1", w=f"{width - 1.0:.2f}u", l="1u"), 0.5, TIE_Y)
+    rect("Metal1", 0, TIE_Y, width, TIE_Y + 1.0)
+    rect("Metal1", 0, 0, 1.0, TIE_Y + 1.0)
+    tie_length = width - 1.0
+    put(pcell(layout, "ntap1", w="1u", l=f"{tie_length:.2f}u"), 0.5 + tie_length, NTAP_Y, rotation=1)
+    rect("Metal1", 0, NTAP_Y, width, NTAP_Y + 1.0)
+    rect("NWell", 0.2, P_BOT - 0.31, width - 0.2, NTAP_Y + 1.24)
+    rect("Metal3", VDD_X - 0.5, 0, VDD_X + 0.5, NTAP_Y + 1.0)
+    via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
+
+    ports = {}
+    names = ("vbias", "rep", "det")
+    for column, name in enumerate(names):
+        cx = FIRST_COLUMN + column * COLUMN_PITCH
+        sx = cx + SWITCH_X
+        dx = cx + dummy_x
+
+        # inverters: stage from en, gate_p from en, gate_n from stage
+        inverters = (("1u", "2u", EN_Y, STAGE_Y), ("0.3u", "0.6u", EN_Y, GATE_P_Y), ("0.3u", "0.6u", STAGE_Y, GATE_N_Y))
+        for index, (n_w, p_w, gate_y, out_y) in enumerate(inverters):
+            x = cx + index * INVERTER_PITCH
+            n_height, p_height = float(n_w[:-1]), float(p_w[:-1])
+            put(pcell(layout, "nmos", model="sg13_lv_nmos", w=n_w, l="0.13u", ng="1"), x, N_TOP - n_height)
+            put(pcell(layout, "pmos", model="sg13_lv_pmos", w=p_w, l="0.13u", ng="1"), x, P_BOT)
+            rect("GatPoly", x + 0.34, N_TOP + 0.1, x + 0.47, P_BOT - 0.1)
+            rect("GatPoly", x - 0.18, gate_y - 0.18, x + 0.47, gate_y + 0.18)
+            contact(x, gate_y)
+            via("Metal1", "Metal2", x, gate_y)
+            rect("Metal1", x + 0.58, N_TOP - 0.2, x + 0.74, P_BOT + 0.2)
+            via("Metal1", "Metal2", x + 0.66, out_y)
+            rect("Metal1", x + 0.07, TIE_Y + 0.5, x + 0.23, N_TOP - n_height + 0.1)
+            rect("Metal1", x + 0.07, P_BOT + p_height - 0.1, x + 0.23, NTAP_Y + 0.5)
+
+        # gate tracks between the rows
+        inverter = [cx + index * INVERTER_PITCH for index in range(3)]
+        track(EN_Y, inverter[0], inverter[1])
+        track(STAGE_Y, inverter[0] + 0.66, inverter[2])
+        track(GATE_P_Y, inverter[1] + 0.66, sx + 2.0)
+        track(GATE_N_Y, inverter[2] + 0.66, dx + 0.66)
+
+        # enable up to the top edge
+        via("Metal2", "Metal3", cx + EN_X, EN_Y, 1, 1)
+        rect("Metal3", cx + EN_X - 0.3, EN_Y - 0.15, cx + EN_X + 0.3, HEIGHT)
+        ports["en_" + ("bias" if name == "vbias" else name)] = port(
+            "Metal3", cx + EN_X - 0.3, HEIGHT - 1.0, cx + EN_X + 0.3, HEIGHT)
+
+        # nMOS switch, gate bar above, even strips on the input and odd on test_out
+        put(n_switch, sx, N_TOP - 6.0)
+        rect("GatPoly", sx + 0.34, N_TOP + 0.1, sx + 2.0, N_TOP + 0.7)
+        for finger in (0, 2):
+            via("GatPoly", "Metal1", sx + 0.66 + finger * FINGER_PITCH, N_TOP + 0.44)
+        rect("Metal1", sx + 0.3, N_TOP + 0.28, sx + 2.04, N_TOP + 0.6)
+        rect("Metal1", sx + 0.25, N_TOP + 0.4, sx + 0.55, GATE_N_Y + 0.1)
+        via("Metal1", "Metal2", sx + 0.4, GATE_N_Y)
+        for finger in range(5):
+            bus = N_IN if finger % 2 == 0 else N_OUT
+            via("Metal1", "Metal2", strip(sx, finger), sum(bus) / 2, 1, 2)
+        rect("Metal2", sx, N_IN[0], sx + 2.34, N_IN[1])
+
+        # pMOS switch, gate bar below
+        put(p_switch, sx, P_BOT)
+        rect("GatPoly", sx + 0.34, P_BOT - 0.7, sx + p_width - 0.34, P_BOT - 0.1)
+        for finger in (0, 2, 4, 6):
+            via("GatPoly", "Metal1", sx + 0.66 + finger * FINGER_PITCH, P_BOT - 0.44)
+        rect("Metal1", sx + 0.3, P_BOT - 0.6, sx + p_width - 0.3, P_BOT - 0.28)
+        rect("Metal1", sx + 1.85, GATE_P_Y - 0.1, sx + 2.15, P_BOT - 0.4)
+        via("Metal1", "Metal2", sx + 2.0, GATE_P_Y)
+        for finger in range(9):
+            bus = P_IN if finger % 2 == 0 else P_OUT
+            via("Metal1", "Metal2", strip(sx, finger), sum(bus) / 2, 1, 2)
+
+        # pMOS dummy on the input, gate on gate_n
+        put(dummy, dx, P_BOT)
+        rect("GatPoly", dx + 0.34, P_BOT - 0.7, dx + 0.98, P_BOT - 0.1)
+        via("GatPoly", "Metal1", dx + 0.66, P_BOT - 0.44)
+        rect("Metal1", dx + 0.36, P_BOT - 0.6, dx + 0.96, P_BOT - 0.28)
+        rect("Metal1", dx + 0.51, GATE_N_Y - 0.1, dx + 0.81, P_BOT - 0.4)
+        via("Metal1", "Metal2", dx + 0.66, GATE_N_Y)
+        for finger in range(3):
+            via("Metal1", "Metal2", strip(dx, finger), sum(P_IN) / 2, 1, 2)
+        rect("Metal2", sx, P_IN[0], dx + 1.32, P_IN[1])
+
+        # input riser through both rows, from the bottom edge or the resistor
+        riser = sx + 1.17
+        start = RES_Y - 0.55 if name == "vbias" else 0
+        rect("Metal3", riser - RISER_W / 2, start, riser + RISER_W / 2, sum(P_IN) / 2 + 0.4)
+        for bus in (N_IN, P_IN):
+            via("Metal2", "Metal3", riser, sum(bus) / 2, 2, 2)
+        if name != "vbias":
+            ports[name] = port("Metal3", riser - RISER_W / 2, 0, riser + RISER_W / 2, 1.0)
+
+    # test_out buses across every switch, up to the top edge
+    first = FIRST_COLUMN + SWITCH_X
+    for bus in (N_OUT, P_OUT):
+        rect("Metal2", first, bus[0], OUT_X + 1.0, bus[1])
+        via("Metal2", "Metal3", OUT_X + 0.5, sum(bus) / 2, 2, 2)
+    rect("Metal3", OUT_X, N_OUT[0], OUT_X + 1.0, HEIGHT)
+
+    # isolation resistor, sense end under the vbias gate's riser
+    put(resistor, res_x, RES_Y, rotation=3)
+    sense_x = res_x - RES_PAD
+    rect("Metal1", sense_x - 0.4, RES_Y - 0.48, res_x - 0.13, RES_Y - 0.02)
+    via("Metal1", "Metal3", sense_x, RES_Y - 0.25, 2, 2)
+    vbias_x = res_x + 39.0 + RES_PAD
+    rect("Metal1", res_x + 39.13, RES_Y - 0.48, vbias_x + 0.4, RES_Y - 0.02)
+    via("Metal1", "Metal3", vbias_x, RES_Y - 0.25, 2, 2)
+    rect("Metal3", vbias_x - RISER_W / 2, 0, vbias_x + RISER_W / 2, RES_Y)
+
+    ports.update(
+        vbias=port("Metal3", vbias_x - RISER_W / 2, 0, vbias_x + RISER_W / 2, 1.0),
+        test_out=port("Metal3", OUT_X, HEIGHT - 1.0, OUT_X + 1.0, HEIGHT),
+        vdd=port("Metal3", VDD_X - 0.5, 0, VDD_X + 0.5, 1.0),
+        vss=port("Metal1", 0, 0, 1.0, 1.0),
+        bbox=(x0, y0, x0 + width, y0 + HEIGHT),
+    )
+    return ports
 
 
 def picture(gds, png, window=None, size=(1000, 620)):

@@ -46,7 +46,4 @@ XPpbias bias_gate_p en_bias vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XNnbias bias_gate_n bias_stage vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPnbias bias_gate_n bias_stage vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* estimated wire load
-XCwout test_out vss cparasitic c=20f
-
 .ends lna_mux
