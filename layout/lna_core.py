@@ -210,6 +210,13 @@ def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
         via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
 
 
+def antenna_diode(top, x, y):
+    """The kit's antenna diode centred on (x, y), in the Metal1 that its contacts need (M1.c1)."""
+    diode = pcell(top.layout(), "dantenna", model="dantenna", w="0.78u", l="0.78u")
+    place(top, diode, x - 0.39, y - 0.39)
+    box(top, "Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
 # pair array: two rows of 2-finger units (A is p, B is n, R the reference),
 # common centroid, dummies at every row end, the two reference units
 # point-symmetric about the centre
@@ -250,6 +257,7 @@ CT_SIZE, CT_X, CT_Y = 5.5, 65.0, 35.4
 HEIGHT = 58.9
 TM1_W = 1.64
 TOP_VIA = 0.42
+DIODE_DROP = 1.4
 
 
 def pair_rows():
@@ -488,6 +496,12 @@ def draw_pair(top, x0, y0):
     gate_y = RB_Y - 0.85
     both("Metal1", RB_X + 0.02, gate_y, RB_X + 0.48, RB_Y - 0.13)
     both_via("Metal1", "TopMetal1", rb_x, gate_y, 2, 2)
+
+    # antenna diodes under the gate feeds
+    for x in (rb_x, WIDTH - rb_x):
+        antenna_diode(top, x0 + x, y0 + gate_y - DIODE_DROP)
+        rect("Metal1", x - 0.3, gate_y - DIODE_DROP, x + 0.3, gate_y)
+
     both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_W / 2, rb_x + TM1_W / 2, gate_y + TM1_W / 2)
     both("Metal1", RB_X + 0.02, RB_Y + RB_L + 0.13, RB_X + 0.48, vbias_y + 0.1)
     both_via("Metal1", "Metal2", rb_x, vbias_y)
