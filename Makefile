@@ -9,7 +9,7 @@ BENCHES := pair_op bias sparams noise model detector top logic
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all check test signoff typical pending clean netlists venv layout
+.PHONY: all check test signoff typical pending clean netlists venv layout antenna
 all: venv netlists decoder layout
 
 venv: $(VENV)/installed
@@ -34,9 +34,20 @@ build/gds/lna_core.gds: layout/lna_core.py $(VENV)/installed
 doc/lna_core.png: layout/lna_core.py $(VENV)/installed
 	$(PYTHON) layout/lna_core.py --png $@
 
-# README test command: unit tests, then the whole sign-off
+# The kit's antenna deck on each drawn cell, which signoff does not run. A
+# missing GDS or an unread report fails as an error would.
+ANTENNA_CELLS := lna_core
+
+antenna: $(ANTENNA_CELLS:%=build/gds/%.gds) $(VENV)/installed
+	$(PYTHON) layout/antenna.py --run-dir build/antenna $(ANTENNA_CELLS:%=build/gds/%.gds)
+
+# README test command: unit tests, then the antenna check and the whole
+# sign-off, each run even when the other fails
 check: test
-	$(MAKE) signoff
+	status=0; \
+	$(MAKE) antenna || status=1; \
+	$(MAKE) signoff || status=1; \
+	exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q
