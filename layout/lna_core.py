@@ -1169,20 +1169,19 @@ def draw_mux(top, x0, y0):
         dx = cx + dummy_x
 
         # inverters: stage from en, gate_p from en, gate_n from stage
-        inverters = (("1u", "2u", EN_Y, STAGE_Y), ("0.3u", "0.6u", EN_Y, GATE_P_Y), ("0.3u", "0.6u", STAGE_Y, GATE_N_Y))
+        inverters = ((1.0, 2.0, EN_Y, STAGE_Y), (0.3, 0.6, EN_Y, GATE_P_Y), (0.3, 0.6, STAGE_Y, GATE_N_Y))
         for index, (n_w, p_w, gate_y, out_y) in enumerate(inverters):
             x = cx + index * INVERTER_PITCH
-            n_height, p_height = float(n_w[:-1]), float(p_w[:-1])
-            put(pcell(layout, "nmos", model="sg13_lv_nmos", w=n_w, l="0.13u", ng="1"), x, N_TOP - n_height)
-            put(pcell(layout, "pmos", model="sg13_lv_pmos", w=p_w, l="0.13u", ng="1"), x, P_BOT)
+            put(pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{n_w}u", l="0.13u", ng="1"), x, N_TOP - n_w)
+            put(pcell(layout, "pmos", model="sg13_lv_pmos", w=f"{p_w}u", l="0.13u", ng="1"), x, P_BOT)
             rect("GatPoly", x + 0.34, N_TOP + 0.1, x + 0.47, P_BOT - 0.1)
             rect("GatPoly", x - 0.18, gate_y - 0.18, x + 0.47, gate_y + 0.18)
             contact(x, gate_y)
             via("Metal1", "Metal2", x, gate_y)
             rect("Metal1", x + 0.58, N_TOP - 0.2, x + 0.74, P_BOT + 0.2)
             via("Metal1", "Metal2", x + 0.66, out_y)
-            rect("Metal1", x + 0.07, TIE_Y + 0.5, x + 0.23, N_TOP - n_height + 0.1)
-            rect("Metal1", x + 0.07, P_BOT + p_height - 0.1, x + 0.23, NTAP_Y + 0.5)
+            rect("Metal1", x + 0.07, TIE_Y + 0.5, x + 0.23, N_TOP - n_w + 0.1)
+            rect("Metal1", x + 0.07, P_BOT + p_w - 0.1, x + 0.23, NTAP_Y + 0.5)
 
         # gate tracks between the rows
         inverter = [cx + index * INVERTER_PITCH for index in range(3)]
