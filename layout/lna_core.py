@@ -1118,13 +1118,12 @@ def draw_mux(top, x0, y0):
 
     # columns: vbias, rep, det from the left
     FIRST_COLUMN = 3.0
-    COLUMN_PITCH = 12.5
+    COLUMN_GAP = 1.0
     INVERTER_PITCH = 1.6
     SWITCH_X = 5.0
     DUMMY_GAP = 0.8
     RISER_W = 0.8
     EN_X = 0.8
-    OUT_X = 40.5
     VDD_X = MUX_VDD_X
     RES_PAD = 0.75
     FINGER_PITCH = 0.51
@@ -1137,6 +1136,10 @@ def draw_mux(top, x0, y0):
     resistor = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="39u", b="0")
     p_width = p_switch.dbbox().right - 0.31
     dummy_x = SWITCH_X + p_width + DUMMY_GAP
+    dummy_width = dummy.dbbox().right - 0.31
+    names = ("vbias", "rep", "det")
+    column_pitch = dummy_x + dummy_width + COLUMN_GAP
+    out_x = FIRST_COLUMN + len(names) * column_pitch
     res_x = FIRST_COLUMN + SWITCH_X + 1.17 + RES_PAD
     width = res_x + 39.0 + 2.0
 
@@ -1162,9 +1165,8 @@ def draw_mux(top, x0, y0):
     via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
 
     ports = {}
-    names = ("vbias", "rep", "det")
     for column, name in enumerate(names):
-        cx = FIRST_COLUMN + column * COLUMN_PITCH
+        cx = FIRST_COLUMN + column * column_pitch
         sx = cx + SWITCH_X
         dx = cx + dummy_x
 
@@ -1230,7 +1232,7 @@ def draw_mux(top, x0, y0):
         via("Metal1", "Metal2", dx + 0.66, GATE_N_Y)
         for finger in range(3):
             via("Metal1", "Metal2", strip(dx, finger), sum(P_IN) / 2, 1, 2)
-        rect("Metal2", sx, P_IN[0], dx + 1.32, P_IN[1])
+        rect("Metal2", sx, P_IN[0], dx + dummy_width, P_IN[1])
 
         # input riser through both rows, from the bottom edge or the resistor
         riser = sx + 1.17
@@ -1244,9 +1246,9 @@ def draw_mux(top, x0, y0):
     # test_out buses across every switch, up to the top edge
     first = FIRST_COLUMN + SWITCH_X
     for bus in (N_OUT, P_OUT):
-        rect("Metal2", first, bus[0], OUT_X + 1.0, bus[1])
-        via("Metal2", "Metal3", OUT_X + 0.5, sum(bus) / 2, 2, 2)
-    rect("Metal3", OUT_X, N_OUT[0], OUT_X + 1.0, HEIGHT)
+        rect("Metal2", first, bus[0], out_x + 1.0, bus[1])
+        via("Metal2", "Metal3", out_x + 0.5, sum(bus) / 2, 2, 2)
+    rect("Metal3", out_x, N_OUT[0], out_x + 1.0, HEIGHT)
 
     # isolation resistor, sense end under the vbias gate's riser
     put(resistor, res_x, RES_Y, rotation=3)
@@ -1260,7 +1262,7 @@ def draw_mux(top, x0, y0):
 
     ports.update(
         vbias=port("Metal3", vbias_x - RISER_W / 2, 0, vbias_x + RISER_W / 2, 1.0),
-        test_out=port("Metal3", OUT_X, HEIGHT - 1.0, OUT_X + 1.0, HEIGHT),
+        test_out=port("Metal3", out_x, HEIGHT - 1.0, out_x + 1.0, HEIGHT),
         vdd=port("Metal3", VDD_X - 0.5, 0, VDD_X + 0.5, 1.0),
         vss=port("Metal1", 0, 0, 1.0, 1.0),
         bbox=(x0, y0, x0 + width, y0 + HEIGHT),
