@@ -21,33 +21,39 @@ Xbias 0 0 0 0 0 0 0 0 vdd vdd iref_bias vdd 0 in in in 0 0 high out_bias vdd 0 l
 Iref_bias 0 iref_bias dc 100u
 
 * leakage of the open gates into a det reading
-* det comes from the detector itself, whose followers give it their own
-* output impedance. The reference copies det onto rep and vbias, so only the
-* open gates' leakage differs between it and the other two.
-Vlow low 0 0.55
-Vtop top 0 1.0
-Erep_ref rep_ref 0 det_ref 0 1
-Ebias_ref bias_ref 0 det_ref 0 1
-Xref 0 0 0 0 0 0 0 0 vdd vdd iref_ref vdd 0 det_ref rep_ref bias_ref high 0 0 read_ref vdd 0 lna_core
-Iref_ref 0 iref_ref dc 100u
-Xleak_a 0 0 0 0 0 0 0 0 vdd vdd iref_leak_a vdd 0 det_a top low high 0 0 read_a vdd 0 lna_core
-Iref_leak_a 0 iref_leak_a dc 100u
-Xleak_b 0 0 0 0 0 0 0 0 vdd vdd iref_leak_b vdd 0 det_b low top high 0 0 read_b vdd 0 lna_core
-Iref_leak_b 0 iref_leak_b dc 100u
-Rtester_ref read_ref 0 10meg
-Rtester_a read_a 0 10meg
-Rtester_b read_b 0 10meg
+* det comes from the detector itself, through its followers' own output
+* impedance. The core is read with rep and vbias at either end of the
+* window, then with both at the det level, when the open gates carry nothing.
+Vrep_leak rep_leak 0 1.0
+Vbias_leak bias_leak 0 0.55
+Xleak 0 0 0 0 0 0 0 0 vdd vdd iref_leak vdd 0 det_leak rep_leak bias_leak high 0 0 read_leak vdd 0 lna_core
+Iref_leak 0 iref_leak dc 100u
+Rtester read_leak 0 10meg
 
 .control
+* Each op starts a new plot, so the readings are kept as variables.
 op
-let leak_a = abs(v(read_a) - v(read_ref))
-let leak_b = abs(v(read_b) - v(read_ref))
+let reading = v(read_leak)
+set read_a = $&reading
+alter Vrep_leak dc = 0.55
+alter Vbias_leak dc = 1.0
+op
+let reading = v(read_leak)
+set read_b = $&reading
+let level = v(det_leak)
+set det_level = $&level
+alter Vrep_leak dc = $det_level
+alter Vbias_leak dc = $det_level
+op
+let read_ref = v(read_leak)
+let leak_a = abs($read_a - read_ref)
+let leak_b = abs($read_b - read_ref)
 let leak_error_mv = 1000 * leak_a
 if leak_b > leak_a
   let leak_error_mv = 1000 * leak_b
 end
-let read_offset_mv = 1000 * (v(read_ref) - v(det_ref))
-let det_level_v = v(det_ref)
+let read_offset_mv = 1000 * (read_ref - v(det_leak))
+let det_level_v = v(det_leak)
 echo "leak_error_mv = $&leak_error_mv"
 echo "read_offset_mv = $&read_offset_mv"
 echo "det_level_v = $&det_level_v"
