@@ -96,6 +96,7 @@ BIAS_VDD_W = 1.2
 BIAS_VBIAS_W = 1.0
 STEP_SIZE = (66.0, 25.5)
 STEP_GAP = 8.0
+MUX_VDD_X = 2.0
 GDS = "build/gds/lna_core.gds"
 
 # tracks between the detector and the bias, from the detector's top edge
@@ -107,7 +108,7 @@ LANE = ("iref", "vbias", "det", "rep")
 LANE_GAP = 1.5
 LANE_PITCH = 1.6
 LANE_W = 0.8
-MUX_SLOT = (50.0, 30.0)
+MUX_JOG_PITCH = 1.5
 EN_W = 2.0
 
 # leads to the side edges, on each side its mirror image
@@ -129,7 +130,8 @@ def draw_core():
     pair_width = 2 * (ARRAY_X + (len(ROWS[0]) - 1) * PITCH / 2 + UNIT_W / 2)
     bias_width, _ = draw_bias(None, 0.0, 0.0)
     lane_width = LANE_GAP + len(LANE) * LANE_PITCH
-    width = max(pair_width, bias_width + lane_width + MUX_SLOT[0])
+    mux_width, mux_height = block_size(draw_mux)
+    width = max(pair_width, bias_width + lane_width + mux_width)
     pair_x = (width - pair_width) / 2
     pair = draw_pair(top, pair_x, 0.0)
     centre = width / 2
@@ -264,6 +266,25 @@ def draw_core():
     for name in LANE:
         box(top, "Metal3", lane(name) - LANE_W / 2, starts[name], lane(name) + LANE_W / 2, top_y)
 
+    # test mux in the slot at the top edge, its inputs off the lane risers
+    # Each input leaves its riser on Metal2 at a height of its own below the
+    # mux, so the jogs cross the other risers on another layer.
+    mux_x = bias["bbox"][2] + lane_width
+    mux = draw_mux(top, mux_x, top_y - mux_height)
+    mux_y = mux["bbox"][1]
+    for index, name in enumerate(("vbias", "det", "rep")):
+        _, m1, _, m2, _ = mux[name]
+        jog = mux_y - MUX_JOG_PITCH * (index + 1)
+        box(top, "Metal2", lane(name) - 0.4, jog - 0.3, m2, jog + 0.3)
+        via_stack(top, "Metal2", "Metal3", lane(name), jog, 1, 2)
+        via_stack(top, "Metal2", "Metal3", (m1 + m2) / 2, jog, 1, 2)
+        box(top, "Metal3", m1, jog - 0.3, m2, mux_y + 1.0)
+    _, v1, _, v2, _ = mux["vdd"]
+    box(top, "Metal3", v1, vdd_track[0], v2, mux_y + 1.0)
+    via_stack(top, "Metal3", "Metal4", (v1 + v2) / 2, sum(vdd_track) / 2, 2, 2)
+    _, s1, _, s2, _ = mux["vss"]
+    box(top, "Metal1", s1, track_base - 1.0, s2, mux_y + 1.0)
+
     # ports
     # en_high and en_low from the step up the centre line to the top edge
     # TopMetal2 is free over the whole core, and on the centre line each lead
@@ -282,6 +303,7 @@ def draw_core():
         ports[f"gin_{side}"] = ("Metal5", x1, gin_y1, x2, gin_y2)
         for name, y in ((f"src_{side}", src_lead), (f"rf_out{side}", out_lead)):
             ports[name] = ("TopMetal2", x1, sum(y) / 2 - TM2_LEAD_W / 2, x2, sum(y) / 2 + TM2_LEAD_W / 2)
+    ports.update({name: mux[name] for name in ("en_det", "en_rep", "en_bias", "test_out")})
     pins = list(ports.items())
     for x1, x2 in ((0.0, 1.0), (width - 1.0, width)):
         pins.append(("vdd", ("Metal5", x1, vdd_strap[0], x2, vdd_strap[0] + LEAD_W)))
@@ -294,6 +316,13 @@ def draw_core():
 
 
 # blocks
+def block_size(draw):
+    """Width and height of a block drawn into a scratch layout."""
+    _, scratch = new_layout("scratch")
+    x1, y1, x2, y2 = draw(scratch, 0.0, 0.0)["bbox"]
+    return x2 - x1, y2 - y1
+
+
 def frame(top, x0, y0):
     """Drawing calls in a block's own coordinates, with its corner at (x0, y0)."""
 
@@ -323,6 +352,13 @@ def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
         x = cap_x + offset
         rect("Metal5", x - 0.6, cap_y + size, x + 0.6, strap_top)
         via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
+
+
+def antenna_diode(top, x, y):
+    """The kit's antenna diode centred on (x, y), in the Metal1 that its contacts need (M1.c1)."""
+    diode = pcell(top.layout(), "dantenna", model="dantenna", w="0.78u", l="0.78u")
+    place(top, diode, x - 0.39, y - 0.39)
+    box(top, "Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
 # pair array: two rows of 2-finger units (A is p, B is n, R the reference),
@@ -366,6 +402,7 @@ CT_SIZE, CT_X, CT_Y = 4.8, 65.0, 35.4
 HEIGHT = 58.9
 TM1_W = 1.64
 TOP_VIA = 0.42
+DIODE_DROP = 1.4
 
 
 def pair_rows():
@@ -611,6 +648,12 @@ def draw_pair(top, x0, y0):
     gate_y = RB_Y - 0.85
     both("Metal1", RB_X + 0.02, gate_y, RB_X + 0.48, RB_Y - 0.13)
     both_via("Metal1", "TopMetal1", rb_x, gate_y, 2, 2)
+
+    # antenna diodes under the gate feeds
+    for x in (rb_x, WIDTH - rb_x):
+        antenna_diode(top, x0 + x, y0 + gate_y - DIODE_DROP)
+        rect("Metal1", x - 0.3, gate_y - DIODE_DROP, x + 0.3, gate_y)
+
     both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_W / 2, rb_x + TM1_W / 2, gate_y + TM1_W / 2)
     both("Metal1", RB_X + 0.02, RB_Y + RB_L + 0.13, RB_X + 0.48, vbias_y + 0.1)
     both_via("Metal1", "Metal2", rb_x, vbias_y)
@@ -1275,6 +1318,180 @@ def draw_step(top, x0, y0):
         "vss": port("Metal1", 0, 0, 1.0, HEIGHT),
         "bbox": (x0, y0, x0 + WIDTH, y0 + HEIGHT),
     }
+
+
+def draw_mux(top, x0, y0):
+    # nMOS row over the substrate ties, pMOS row under the well ties, the
+    # enables' inverters at the left of each gate and the gate tracks between
+    # the rows, the vbias isolation resistor along the bottom
+    RES_Y = 1.5
+    TIE_Y = 2.4
+    N_TOP = 10.0
+    N_IN = (4.6, 5.6)
+    N_OUT = (7.0, 8.0)
+    GATE_N_Y = 11.3
+    STAGE_Y = 12.0
+    EN_Y = 12.7
+    GATE_P_Y = 13.4
+    TRACK_W = 0.3
+    P_BOT = 14.6
+    P_IN = (15.3, 16.3)
+    P_OUT = (17.8, 18.8)
+    NTAP_Y = 20.5
+    HEIGHT = 22.0
+
+    # columns: vbias, rep, det from the left
+    FIRST_COLUMN = 3.0
+    COLUMN_GAP = 1.0
+    INVERTER_PITCH = 1.6
+    SWITCH_X = 5.0
+    DUMMY_GAP = 0.8
+    RISER_W = 0.8
+    EN_X = 0.8
+    VDD_X = MUX_VDD_X
+    RES_PAD = 0.75
+    FINGER_PITCH = 0.51
+
+    layout = top.layout()
+    rect, via, put, port = frame(top, x0, y0)
+    n_switch = pcell(layout, "nmos", model="sg13_lv_nmos", w="24u", l="0.13u", ng="4")
+    p_switch = pcell(layout, "pmos", model="sg13_lv_pmos", w="40u", l="0.13u", ng="8")
+    dummy = pcell(layout, "pmos", model="sg13_lv_pmos", w="8u", l="0.13u", ng="2")
+    resistor = pcell(layout, "rppd", model="res_rppd", w="0.5u", l="39u", b="0")
+    p_width = p_switch.dbbox().right - 0.31
+    dummy_x = SWITCH_X + p_width + DUMMY_GAP
+    dummy_width = dummy.dbbox().right - 0.31
+    names = ("vbias", "rep", "det")
+    column_pitch = dummy_x + dummy_width + COLUMN_GAP
+    out_x = FIRST_COLUMN + len(names) * column_pitch
+    res_x = FIRST_COLUMN + SWITCH_X + 1.17 + RES_PAD
+    width = res_x + 39.0 + 2.0
+
+    def strip(x, finger):
+        return x + 0.15 + finger * FINGER_PITCH
+
+    def contact(x, y):
+        via("GatPoly", "Metal1", x, y)
+        rect("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def track(y, x1, x2):
+        rect("Metal2", min(x1, x2) - 0.2, y - TRACK_W / 2, max(x1, x2) + 0.2, y + TRACK_W / 2)
+
+    # substrate ties and vss strap, well ties and vdd strap
+    put(pcell(layout, "ptap1", w=f"{width - 1.0:.2f}u", l="1u"), 0.5, TIE_Y)
+    rect("Metal1", 0, TIE_Y, width, TIE_Y + 1.0)
+    rect("Metal1", 0, 0, 1.0, TIE_Y + 1.0)
+    tie_length = width - 1.0
+    put(pcell(layout, "ntap1", w="1u", l=f"{tie_length:.2f}u"), 0.5 + tie_length, NTAP_Y, rotation=1)
+    rect("Metal1", 0, NTAP_Y, width, NTAP_Y + 1.0)
+    rect("NWell", 0.2, P_BOT - 0.31, width - 0.2, NTAP_Y + 1.24)
+    rect("Metal3", VDD_X - 0.5, 0, VDD_X + 0.5, NTAP_Y + 1.0)
+    via("Metal1", "Metal3", VDD_X, NTAP_Y + 0.5, 2, 2)
+
+    ports = {}
+    for column, name in enumerate(names):
+        cx = FIRST_COLUMN + column * column_pitch
+        sx = cx + SWITCH_X
+        dx = cx + dummy_x
+
+        # inverters: stage from en, gate_p from en, gate_n from stage
+        inverters = ((1.0, 2.0, EN_Y, STAGE_Y), (0.3, 0.6, EN_Y, GATE_P_Y), (0.3, 0.6, STAGE_Y, GATE_N_Y))
+        for index, (n_w, p_w, gate_y, out_y) in enumerate(inverters):
+            x = cx + index * INVERTER_PITCH
+            put(pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{n_w}u", l="0.13u", ng="1"), x, N_TOP - n_w)
+            put(pcell(layout, "pmos", model="sg13_lv_pmos", w=f"{p_w}u", l="0.13u", ng="1"), x, P_BOT)
+            rect("GatPoly", x + 0.34, N_TOP + 0.1, x + 0.47, P_BOT - 0.1)
+            rect("GatPoly", x - 0.18, gate_y - 0.18, x + 0.47, gate_y + 0.18)
+            contact(x, gate_y)
+            via("Metal1", "Metal2", x, gate_y)
+            rect("Metal1", x + 0.58, N_TOP - 0.2, x + 0.74, P_BOT + 0.2)
+            via("Metal1", "Metal2", x + 0.66, out_y)
+            rect("Metal1", x + 0.07, TIE_Y + 0.5, x + 0.23, N_TOP - n_w + 0.1)
+            rect("Metal1", x + 0.07, P_BOT + p_w - 0.1, x + 0.23, NTAP_Y + 0.5)
+
+        # gate tracks between the rows
+        inverter = [cx + index * INVERTER_PITCH for index in range(3)]
+        track(EN_Y, inverter[0], inverter[1])
+        track(STAGE_Y, inverter[0] + 0.66, inverter[2])
+        track(GATE_P_Y, inverter[1] + 0.66, sx + 2.0)
+        track(GATE_N_Y, inverter[2] + 0.66, dx + 0.66)
+
+        # enable up to the top edge
+        via("Metal2", "Metal3", cx + EN_X, EN_Y, 1, 1)
+        rect("Metal3", cx + EN_X - 0.3, EN_Y - 0.15, cx + EN_X + 0.3, HEIGHT)
+        ports["en_" + ("bias" if name == "vbias" else name)] = port(
+            "Metal3", cx + EN_X - 0.3, HEIGHT - 1.0, cx + EN_X + 0.3, HEIGHT)
+
+        # nMOS switch, gate bar above, even strips on the input and odd on test_out
+        put(n_switch, sx, N_TOP - 6.0)
+        rect("GatPoly", sx + 0.34, N_TOP + 0.1, sx + 2.0, N_TOP + 0.7)
+        for finger in (0, 2):
+            via("GatPoly", "Metal1", sx + 0.66 + finger * FINGER_PITCH, N_TOP + 0.44)
+        rect("Metal1", sx + 0.3, N_TOP + 0.28, sx + 2.04, N_TOP + 0.6)
+        rect("Metal1", sx + 0.25, N_TOP + 0.4, sx + 0.55, GATE_N_Y + 0.1)
+        via("Metal1", "Metal2", sx + 0.4, GATE_N_Y)
+        for finger in range(5):
+            bus = N_IN if finger % 2 == 0 else N_OUT
+            via("Metal1", "Metal2", strip(sx, finger), sum(bus) / 2, 1, 2)
+        rect("Metal2", sx, N_IN[0], sx + 2.34, N_IN[1])
+
+        # pMOS switch, gate bar below
+        put(p_switch, sx, P_BOT)
+        rect("GatPoly", sx + 0.34, P_BOT - 0.7, sx + p_width - 0.34, P_BOT - 0.1)
+        for finger in (0, 2, 4, 6):
+            via("GatPoly", "Metal1", sx + 0.66 + finger * FINGER_PITCH, P_BOT - 0.44)
+        rect("Metal1", sx + 0.3, P_BOT - 0.6, sx + p_width - 0.3, P_BOT - 0.28)
+        rect("Metal1", sx + 1.85, GATE_P_Y - 0.1, sx + 2.15, P_BOT - 0.4)
+        via("Metal1", "Metal2", sx + 2.0, GATE_P_Y)
+        for finger in range(9):
+            bus = P_IN if finger % 2 == 0 else P_OUT
+            via("Metal1", "Metal2", strip(sx, finger), sum(bus) / 2, 1, 2)
+
+        # pMOS dummy on the input, gate on gate_n
+        put(dummy, dx, P_BOT)
+        rect("GatPoly", dx + 0.34, P_BOT - 0.7, dx + 0.98, P_BOT - 0.1)
+        via("GatPoly", "Metal1", dx + 0.66, P_BOT - 0.44)
+        rect("Metal1", dx + 0.36, P_BOT - 0.6, dx + 0.96, P_BOT - 0.28)
+        rect("Metal1", dx + 0.51, GATE_N_Y - 0.1, dx + 0.81, P_BOT - 0.4)
+        via("Metal1", "Metal2", dx + 0.66, GATE_N_Y)
+        for finger in range(3):
+            via("Metal1", "Metal2", strip(dx, finger), sum(P_IN) / 2, 1, 2)
+        rect("Metal2", sx, P_IN[0], dx + dummy_width, P_IN[1])
+
+        # input riser through both rows, from the bottom edge or the resistor
+        riser = sx + 1.17
+        start = RES_Y - 0.55 if name == "vbias" else 0
+        rect("Metal3", riser - RISER_W / 2, start, riser + RISER_W / 2, sum(P_IN) / 2 + 0.4)
+        for bus in (N_IN, P_IN):
+            via("Metal2", "Metal3", riser, sum(bus) / 2, 2, 2)
+        if name != "vbias":
+            ports[name] = port("Metal3", riser - RISER_W / 2, 0, riser + RISER_W / 2, 1.0)
+
+    # test_out buses across every switch, up to the top edge
+    first = FIRST_COLUMN + SWITCH_X
+    for bus in (N_OUT, P_OUT):
+        rect("Metal2", first, bus[0], out_x + 1.0, bus[1])
+        via("Metal2", "Metal3", out_x + 0.5, sum(bus) / 2, 2, 2)
+    rect("Metal3", out_x, N_OUT[0], out_x + 1.0, HEIGHT)
+
+    # isolation resistor, sense end under the vbias gate's riser
+    put(resistor, res_x, RES_Y, rotation=3)
+    sense_x = res_x - RES_PAD
+    rect("Metal1", sense_x - 0.4, RES_Y - 0.48, res_x - 0.13, RES_Y - 0.02)
+    via("Metal1", "Metal3", sense_x, RES_Y - 0.25, 2, 2)
+    vbias_x = res_x + 39.0 + RES_PAD
+    rect("Metal1", res_x + 39.13, RES_Y - 0.48, vbias_x + 0.4, RES_Y - 0.02)
+    via("Metal1", "Metal3", vbias_x, RES_Y - 0.25, 2, 2)
+    rect("Metal3", vbias_x - RISER_W / 2, 0, vbias_x + RISER_W / 2, RES_Y)
+
+    ports.update(
+        vbias=port("Metal3", vbias_x - RISER_W / 2, 0, vbias_x + RISER_W / 2, 1.0),
+        test_out=port("Metal3", out_x, HEIGHT - 1.0, out_x + 1.0, HEIGHT),
+        vdd=port("Metal3", VDD_X - 0.5, 0, VDD_X + 0.5, 1.0),
+        vss=port("Metal1", 0, 0, 1.0, 1.0),
+        bbox=(x0, y0, x0 + width, y0 + HEIGHT),
+    )
+    return ports
 
 
 def picture(gds, png, window=None, size=(1000, 620)):
