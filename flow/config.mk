@@ -28,13 +28,18 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# Five cells would fit in a few microns, but the platform's power ring needs
-# a core of at least 100 um with 20 um around it.
+# Five cells would fit in a few microns. The die is set by the density rules,
+# whose minimum the fill reaches only on a die this large (see run_flow.py).
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
+export PDN_TCL = $(FLOW_DIR)pdn.tcl
+export PRE_IO_PLACEMENT_TCL = $(FLOW_DIR)io.tcl
+export PWR_NETS_VOLTAGES = vdd 1.2
+export GND_NETS_VOLTAGES = vss 0.0
 
 # Routing and fill
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# The platform's default fill cells include decap_4 and decap_8, whose
+# diffusion and poly carry the block's Activ and GatPoly density.
 export USE_FILL = 1

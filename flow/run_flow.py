@@ -18,14 +18,17 @@ TOOLS = ["make", "yosys", "openroad", "sta", "klayout"]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_LIB = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 KIT_FILLER = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py"
+KIT_CDL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 SYNTHESIZED = ROOT / "build" / "lna_decoder_gates.v"
+BLOCK_GDS = ROOT / "build" / "gds" / "lna_decoder.gds"
+BLOCK_CDL = ROOT / "build" / "lna_decoder.cdl"
 CORNERS = {
     "slow": KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": KIT_LIB / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 NUMBER = r"(-?\d+(?:\.\d+)?)"
 PHYSICAL_CELLS = re.compile(r"fill|decap|tap|tie|antenna")
-DENSITY_RULES = re.compile(r"^(AFil|GFil|M\dFil|TM\dFil)\.|^M\d\.j/k$")
+DENSITY_RULES = re.compile(r"^(AFil|GFil|M\dFil|TM\dFil)\.|^M\d\.j/k$|^TM\d\.c/d$")
 EDGE_SEAL = (39, 0)
 
 
@@ -95,17 +98,27 @@ def netlist_changes(results):
         raise FlowError("the routed decoder is not the simulated one: " + " ".join(changes))
 
 
-# Kit's Activ and GatPoly fill, and its metal fill over the flow's own
+# Die from the flow's configuration, in database units
+def die_box(dbu):
+    text = read(FLOW / "config.mk")
+    corners = last_match(rf"^export DIE_AREA = {NUMBER} {NUMBER} {NUMBER} {NUMBER}$", text, "DIE_AREA")
+    left, bottom, right, top = (round(float(value) / dbu) for value in corners)
+    return db.Box(left, bottom, right, top)
+
+
+# Kit's Activ, GatPoly, metal and TopMetal fill over the flow's own
 # The kit's filler fills only inside the holes of an EdgeSeal ring, so we
-# frame the die with one for the fill and take it out again afterwards.
+# frame the die with one for the fill and take it out again afterwards. The
+# frame lies just outside the die, since a frame inside it leaves a band
+# along the edge unfilled.
 def seal_frame(source, target, add):
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     seal = layout.layer(*EDGE_SEAL)
     if add:
-        die = top.bbox()
-        top.shapes(seal).insert(db.Region(die) - db.Region(die.enlarged(-1000, -1000)))
+        die = die_box(layout.dbu)
+        top.shapes(seal).insert(db.Region(die.enlarged(1000, 1000)) - db.Region(die))
     else:
         layout.clear_layer(seal)
     layout.write(str(target))
@@ -116,7 +129,7 @@ def kit_fill(results, env):
     filled = WORK / "kit_fill_filled.gds"
     seal_frame(need(results / "6_final.gds"), sealed, add=True)
     command = ["klayout", "-n", "sg13g2", "-zz", "-r", str(need(KIT_FILLER)),
-               "-rd", f"output_file={filled}", "-rd", "no_topmetal", str(sealed)]
+               "-rd", f"output_file={filled}", str(sealed)]
     run(command, WORK / "kit_fill.log", dict(env, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"))
     final = WORK / "lna_decoder_filled.gds"
     seal_frame(need(filled), final, add=False)
@@ -139,6 +152,18 @@ def layout_violations(flow_home, gds, env):
         raise FlowError(f"DRC log counts {total} errors, its report {sum(rules.values())}")
     density = sorted(rule for rule in rules.elements() if DENSITY_RULES.search(rule))
     return total - len(density), density
+
+
+# LVS netlist with the fill and decap cells
+def physical_netlist(results, env):
+    env = dict(env, FLOW_ODB=str(need(results / "6_final.odb")), FLOW_CDL=str(BLOCK_CDL),
+               KIT_CDL=str(need(KIT_CDL)))
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "cdl.tcl")], WORK / "cdl.log", env)
+    text = read(BLOCK_CDL)
+    if re.search(r"_unconnected_", text):
+        raise FlowError(f"{BLOCK_CDL.name} leaves cell pins unconnected")
+    decaps = len(re.findall(r"^X\S*\s.*\bsg13g2_decap_\d+\s*$", text, re.M | re.I))
+    print(f"# {BLOCK_CDL.name}: {decaps} decap cells")
 
 
 # Routed netlist at one Liberty corner
@@ -173,7 +198,11 @@ def main():
     results, reports, logs = stock_flow(flow_home, env)
     netlist_changes(results)
     routing, antenna = route_violations(reports, logs)
-    layout, density = layout_violations(flow_home, kit_fill(results, env), env)
+    filled = kit_fill(results, env)
+    layout, density = layout_violations(flow_home, filled, env)
+    BLOCK_GDS.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(filled, BLOCK_GDS)
+    physical_netlist(results, env)
     slack = {corner: corner_slack(corner, results, env) for corner in CORNERS}
 
     for corner, (setup, hold) in slack.items():
