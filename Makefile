@@ -51,12 +51,8 @@ signoff: all
 	exit $$status
 
 # main benches once each at the typical corner, without mismatch samples
-# The flow's violation count misses its row while the decoder's density
-# errors remain (signoff/pending), so its run reports and does not stop here.
 typical: all
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; done
-	signoff sim $(CONFIG) flow --corner typical --samples 0 || \
-	    echo "typical: the flow bench missed a row; signoff/pending lists lna:spec:flow_violations"
+	for bench in $(BENCHES) flow; do signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; done
 
 # Outside CI: each block's shortest bench once at every crossing of the
 # specification's ranges, and 100 mismatch samples at typical. The figures
@@ -179,3 +175,19 @@ logic: decoder venv
 
 flow: decoder venv
 	$(PYTHON) flow/run_flow.py
+
+# The flow's routed and filled decoder with its LVS netlist, for lna_ip
+FLOW_SOURCES := $(wildcard flow/*.tcl flow/*.sdc) flow/config.mk flow/run_flow.py
+
+build/gds/lna_decoder.gds build/lna_decoder.cdl &: $(FLOW_SOURCES) build/lna_decoder_gates.v $(VENV)/installed
+	$(PYTHON) flow/run_flow.py
+
+# Whole IP: lna_core and the decoder's block, and its LEF abstract
+.PHONY: ip
+ip: build/gds/lna_ip.gds build/lef/lna_ip.lef
+
+build/gds/lna_ip.gds: layout/lna_ip.py build/gds/lna_core.gds build/gds/lna_decoder.gds
+	$(PYTHON) layout/lna_ip.py
+
+build/lef/lna_ip.lef: layout/lna_ip_lef.py build/gds/lna_ip.gds
+	$(PYTHON) layout/lna_ip_lef.py

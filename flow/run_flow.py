@@ -30,6 +30,7 @@ NUMBER = r"(-?\d+(?:\.\d+)?)"
 PHYSICAL_CELLS = re.compile(r"fill|decap|tap|tie|antenna")
 DENSITY_RULES = re.compile(r"^(AFil|GFil|M\dFil|TM\dFil)\.|^M\d\.j/k$|^TM\d\.c/d$")
 EDGE_SEAL = (39, 0)
+TOP_METAL_FILL = [(126, 22), (134, 22)]
 
 
 class FlowError(Exception):
@@ -110,13 +111,17 @@ def die_box(dbu):
 # The kit's filler fills only inside the holes of an EdgeSeal ring, so we
 # frame the die with one for the fill and take it out again afterwards. The
 # frame lies just outside the die, since a frame inside it leaves a band
-# along the edge unfilled.
+# along the edge unfilled. The flow's TopMetal fill goes first: the kit's
+# does not keep its distance from it, and the kit's deck finds the two
+# closer than TM2Fil.b allows.
 def seal_frame(source, target, add):
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     seal = layout.layer(*EDGE_SEAL)
     if add:
+        for fill in TOP_METAL_FILL:
+            layout.clear_layer(layout.layer(*fill))
         die = die_box(layout.dbu)
         top.shapes(seal).insert(db.Region(die.enlarged(1000, 1000)) - db.Region(die))
     else:
