@@ -28,10 +28,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# Five cells would fit in a few microns. The die is set by the density rules,
-# whose minimum the fill reaches only on a die this large (see run_flow.py).
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# Five cells would fit in a few microns. The die is the smallest on which
+# the fill meets every density rule, from the trials in doc/sizing.rst.
+export DIE_AREA = 0 0 85 85
+export CORE_AREA = 10 10 75 75
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 export PDN_TCL = $(FLOW_DIR)pdn.tcl
 export PRE_IO_PLACEMENT_TCL = $(FLOW_DIR)io.tcl
