@@ -36,7 +36,9 @@ ENABLES = ["en_high", "en_low", "en_det", "en_rep", "en_bias"]
 SUPPLIES = ["vdd", "vss"]
 
 # channel between the core's top edge and the decoder, from the bottom up
-VIA_ZONE = 4.0
+# The via stacks sit 3 um over the core so that their TopMetal1 pads keep
+# TM1.b's 1.64 um from any TopMetal1 at the core's edge.
+VIA_ZONE = 6.0
 TRACK_PITCH = 2.0
 TRACK_WIDTH = 0.6
 TRACK_LAYER = "Metal3"
@@ -206,7 +208,7 @@ def strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, m
             if x is None:
                 misses.append(f"the {net} pin of lna_core at x = {area.center().x:.2f} faces a riser of the other supply")
                 continue
-            metal(top, layer, area.left, area.top, area.right, core_box.top + VIA_ZONE / 2)
+            metal(top, layer, x - RISER_WIDTH / 2, area.top, x + RISER_WIDTH / 2, core_box.top + VIA_ZONE / 2)
             via_stack(top, layer, RISER_LAYER, x, core_box.top + VIA_ZONE / 2, 3, 3)
             metal(top, RISER_LAYER, x - RISER_WIDTH / 2, core_box.top + VIA_ZONE / 2,
                   x + RISER_WIDTH / 2, bar_y + BAR_WIDTH / 2)
@@ -306,6 +308,10 @@ def draw_ip(core_gds=CORE_GDS, decoder_gds=DECODER_GDS):
                and any(edge(area, core_outline) == "top" for _, area in boxes)]
     tracks = len([net for net in ENABLES if net in pins(core)]) + len(passing)
     core_box, core_pins, decoder_box, decoder_pins, axis = place(top, core, decoder, tracks)
+    # The decoder sits at the edge away from the RF leads.
+    for net in ("rf_inp", "rf_inn"):
+        if not any(edge(area, core_box) == "bottom" for _, area in core_pins[net]):
+            misses.append(f"{net} is not on lna_core's bottom edge, across from the decoder")
     strap_enables(top, core_box, core_pins, decoder_box, decoder_pins, misses)
     floor = core_box.top + VIA_ZONE + tracks * TRACK_PITCH
     strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, misses)
