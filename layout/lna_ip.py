@@ -5,6 +5,7 @@ import os
 import shutil
 import sys
 import tempfile
+from dataclasses import dataclass
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
@@ -43,6 +44,7 @@ TRACK_PITCH = 2.0
 TRACK_WIDTH = 0.6
 TRACK_LAYER = "Metal3"
 STRAP_LAYER = "Metal2"
+RISE_LAYER = "Metal4"
 STRAP_WIDTH = 0.6
 BAR_LAYER = "TopMetal2"
 BAR_WIDTH = 4.0
@@ -50,6 +52,7 @@ BAR_GAP = 3.0
 RISER_LAYER = "TopMetal1"
 RISER_WIDTH = 2.2
 DECODER_GAP = 3.0
+DROP = 1.5
 CLEARANCE = 3.0
 
 
@@ -138,51 +141,116 @@ def moved(found, shift):
 
 
 # Placement
-def place(top, core, decoder, tracks):
-    core_box = core.dbbox()
-    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DVector(-core_box.left, -core_box.bottom))))
-    core_box = core_box.moved(db.DVector(-core_box.left, -core_box.bottom))
-    core_pins = moved(pins(core), db.DVector(-core.dbbox().left, -core.dbbox().bottom))
+def place_core(top, core):
+    """lna_core with its lower left corner at the origin, and its pins there."""
+    box = core.dbbox()
+    shift = db.DVector(-box.left, -box.bottom)
+    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(shift)))
+    return box.moved(shift), moved(pins(core), shift)
 
-    # The differential axis runs between the two inputs.
-    inputs = [core_pins[net][0][1].center().x for net in ("rf_inp", "rf_inn")]
-    axis = sum(inputs) / 2
 
-    decoder_box = decoder.dbbox()
-    channel = VIA_ZONE + tracks * TRACK_PITCH + 2 * (BAR_WIDTH + BAR_GAP) + DECODER_GAP
-    shift = db.DVector(axis - decoder_box.center().x, core_box.top + channel - decoder_box.bottom)
+def place_decoder(top, decoder, axis, bottom):
+    """The decoder centred on the differential axis, its bottom edge at the given height."""
+    box = decoder.dbbox()
+    shift = db.DVector(axis - box.center().x, bottom - box.bottom)
     top.insert(db.DCellInstArray(decoder.cell_index(), db.DTrans(shift)))
-    decoder_box = decoder_box.moved(shift)
-    decoder_pins = moved(pins(decoder), shift)
-    return core_box, core_pins, decoder_box, decoder_pins, axis
+    return box.moved(shift), moved(pins(decoder), shift)
 
 
-# Enables from the decoder's bottom edge to the core's top edge
-def strap_enables(top, core_box, core_pins, decoder_box, decoder_pins, misses):
-    nets = [net for net in ENABLES if net in core_pins]
+# Channel routes
+# Each net that crosses the channel leaves the core's top edge on a Metal2
+# strap (low), runs along its own Metal3 track, and goes on up on a Metal4
+# strap (high) to the decoder's pin or to lna_ip's top edge beside the
+# decoder. With the two straps on different metals no strap can meet
+# another net's, whatever the order of the pins. A port that leaves the
+# core clear of the decoder goes straight up on Metal2.
+@dataclass
+class Route:
+    net: str
+    layer: str
+    pin: db.DBox
+    low: float
+    high: float
+    high_top: float
+    high_width: float
+    port: bool
+    track: int = -1
+
+
+def channel_routes(core_box, core_pins, decoder_box, decoder_pins, misses):
+    routes = []
     for net in ENABLES:
         if net not in core_pins:
             print(f"lna_ip: lna_core has no {net}, so the decoder's {net} is left open")
-    level = core_box.top + VIA_ZONE
-    for track, net in enumerate(nets):
-        targets = [(layer, area) for layer, area in core_pins[net] if edge(area, core_box) == "top"]
-        if not targets:
-            misses.append(f"{net} of lna_core is not on its top edge")
             continue
-        layer, target = targets[0]
-        source = [area for _, area in decoder_pins[net] if edge(area, decoder_box) == "bottom"][0]
-        y = level + (track + 0.5) * TRACK_PITCH
-        x_core = target.center().x
-        x_decoder = source.center().x
-        metal(top, layer, target.left, target.top, target.right, core_box.top + VIA_ZONE / 2)
-        via_stack(top, layer, STRAP_LAYER, x_core, core_box.top + VIA_ZONE / 2)
-        metal(top, STRAP_LAYER, x_core - STRAP_WIDTH / 2, core_box.top + VIA_ZONE / 2,
-              x_core + STRAP_WIDTH / 2, y)
-        metal(top, STRAP_LAYER, source.left, source.bottom, source.right, y)
-        for x in (x_core, x_decoder):
-            via_stack(top, STRAP_LAYER, TRACK_LAYER, x, y, 2, 1)
-        metal(top, TRACK_LAYER, min(x_core, x_decoder) - 0.5, y - TRACK_WIDTH / 2,
-              max(x_core, x_decoder) + 0.5, y + TRACK_WIDTH / 2)
+        targets = [(layer, area) for layer, area in core_pins[net] if edge(area, core_box) == "top"]
+        sources = [area for _, area in decoder_pins.get(net, []) if edge(area, decoder_box) == "bottom"]
+        if not targets or not sources:
+            misses.append(f"{net} is not on lna_core's top edge and the decoder's bottom edge")
+            continue
+        layer, area = targets[0]
+        routes.append(Route(net, layer, area, area.center().x, sources[0].center().x,
+                            sources[0].bottom, sources[0].width(), False))
+    for net in IP_PORTS:
+        if net in SUPPLIES:
+            continue
+        for layer, area in core_pins.get(net, []):
+            if edge(area, core_box) == "top":
+                x = area.center().x
+                routes.append(Route(net, layer, area, x, x, decoder_box.top, STRAP_WIDTH, True))
+    return routes
+
+
+def under(x, decoder_box):
+    return decoder_box.left - CLEARANCE < x < decoder_box.right + CLEARANCE
+
+
+def outlets(routes, decoder_box, axis):
+    """Move each port that leaves the core under the decoder out to beside it."""
+    taken = []
+    for route in routes:
+        if not route.port or not under(route.low, decoder_box):
+            continue
+        step = -TRACK_PITCH if route.low < axis else TRACK_PITCH
+        x = decoder_box.left - CLEARANCE - STRAP_WIDTH if step < 0 else decoder_box.right + CLEARANCE + STRAP_WIDTH
+        while any(abs(x - other) < TRACK_PITCH for other in taken):
+            x += step
+        route.high = x
+        taken.append(x)
+
+
+def assign_tracks(routes):
+    jogged = [route for route in routes if route.low != route.high]
+    for track, route in enumerate(jogged):
+        route.track = track
+    return len(jogged)
+
+
+def draw_route(top, route, core_box):
+    start = core_box.top + VIA_ZONE / 2
+    metal(top, route.layer, route.low - route.pin.width() / 2, route.pin.top,
+          route.low + route.pin.width() / 2, start)
+    via_stack(top, route.layer, STRAP_LAYER, route.low, start)
+    if route.track < 0:
+        metal(top, STRAP_LAYER, route.low - STRAP_WIDTH / 2, start, route.low + STRAP_WIDTH / 2, route.high_top)
+        return
+    y = core_box.top + VIA_ZONE + (route.track + 0.5) * TRACK_PITCH
+    metal(top, STRAP_LAYER, route.low - STRAP_WIDTH / 2, start, route.low + STRAP_WIDTH / 2, y)
+    via_stack(top, STRAP_LAYER, TRACK_LAYER, route.low, y, 2, 1)
+    via_stack(top, TRACK_LAYER, RISE_LAYER, route.high, y, 2, 1)
+    if route.port:
+        metal(top, RISE_LAYER, route.high - STRAP_WIDTH / 2, y, route.high + STRAP_WIDTH / 2, route.high_top)
+    else:
+        # The decoder's Metal2 pins are under 1 um apart, so each one drops
+        # to Metal4 on a one-column stack just under the decoder, whose
+        # Metal3 landing alone would miss M3.d's minimum area.
+        drop = route.high_top - DROP
+        metal(top, RISE_LAYER, route.high - STRAP_WIDTH / 2, y, route.high + STRAP_WIDTH / 2, drop)
+        via_stack(top, STRAP_LAYER, RISE_LAYER, route.high, drop, 1, 2)
+        metal(top, TRACK_LAYER, route.high - 0.2, drop - 0.4, route.high + 0.2, drop + 0.4)
+        metal(top, STRAP_LAYER, route.high - route.high_width / 2, drop, route.high + route.high_width / 2, route.high_top)
+    metal(top, TRACK_LAYER, min(route.low, route.high) - 0.5, y - TRACK_WIDTH / 2,
+          max(route.low, route.high) + 0.5, y + TRACK_WIDTH / 2)
 
 
 # Supplies: the decoder's TopMetal1 straps and the core's top-edge pins
@@ -225,8 +293,7 @@ def strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, m
 def spot(area, others):
     """A riser position over the pin box, clear of the other supply's risers."""
     half = RISER_WIDTH / 2
-    candidates = [area.center().x, area.left + half, area.right - half]
-    for x in candidates:
+    for x in (area.center().x, area.left + half, area.right - half):
         if area.left + half <= x <= area.right - half or area.width() < RISER_WIDTH:
             if all(abs(x - other) >= RISER_WIDTH + CLEARANCE for other in others):
                 return x
@@ -234,47 +301,22 @@ def spot(area, others):
 
 
 # Ports on lna_ip's outline
-def label_ports(top, outline, core_box, core_pins, decoder_box, decoder_pins, axis, misses):
+def label_ports(top, outline, routes, core_pins, decoder_pins, misses):
     ports = []
-    track = len([net for net in ENABLES if net in core_pins])
-    beside = {"left": 0, "right": 0}
     for net in IP_PORTS:
-        for layer, area in core_pins.get(net, []):
-            if net in SUPPLIES or edge(area, outline) or edge(area, core_box) != "top":
-                continue
-            side = "left" if area.center().x < axis else "right"
-            area = pass_through(top, layer, area, outline, core_box, decoder_box, track, side, beside[side])
-            track, beside[side] = track + 1, beside[side] + 1
-            label(top, STRAP_LAYER, net, area)
-            ports.append((net, "top", STRAP_LAYER, area))
+        for route in routes:
+            if route.net == net and route.port:
+                area = db.DBox(route.high - STRAP_WIDTH / 2, outline.top - 1.0, route.high + STRAP_WIDTH / 2, outline.top)
+                ports.append((net, "top", STRAP_LAYER if route.track < 0 else RISE_LAYER, area))
         for layer, area in core_pins.get(net, []) + decoder_pins.get(net, []):
             side = edge(area, outline)
             if side:
-                label(top, layer, net, area)
                 ports.append((net, side, layer, area))
-    for net in IP_PORTS:
         if net not in [port[0] for port in ports]:
             misses.append(f"port {net} is not on lna_ip's outline")
+    for net, side, layer, area in ports:
+        label(top, layer, net, area)
     return ports
-
-
-# A core pin under the decoder jogs along a channel track to beside it.
-def pass_through(top, layer, area, outline, core_box, decoder_box, track, side, count):
-    x = area.center().x
-    start = core_box.top + VIA_ZONE / 2
-    metal(top, layer, area.left, area.top, area.right, start)
-    via_stack(top, layer, STRAP_LAYER, x, start)
-    if decoder_box.left - CLEARANCE < x < decoder_box.right + CLEARANCE:
-        y = core_box.top + VIA_ZONE + (track + 0.5) * TRACK_PITCH
-        offset = CLEARANCE + STRAP_WIDTH / 2 + count * TRACK_PITCH
-        out = decoder_box.left - offset if side == "left" else decoder_box.right + offset
-        metal(top, STRAP_LAYER, x - STRAP_WIDTH / 2, start, x + STRAP_WIDTH / 2, y)
-        for end in (x, out):
-            via_stack(top, STRAP_LAYER, TRACK_LAYER, end, y, 2, 1)
-        metal(top, TRACK_LAYER, min(x, out) - 0.5, y - TRACK_WIDTH / 2, max(x, out) + 0.5, y + TRACK_WIDTH / 2)
-        x, start = out, y
-    metal(top, STRAP_LAYER, x - STRAP_WIDTH / 2, start, x + STRAP_WIDTH / 2, outline.top)
-    return db.DBox(x - STRAP_WIDTH / 2, outline.top - 1.0, x + STRAP_WIDTH / 2, outline.top)
 
 
 def port_table(ports, outline):
@@ -302,23 +344,40 @@ def draw_ip(core_gds=CORE_GDS, decoder_gds=DECODER_GDS):
     decoder = load(layout, decoder_gds)
     misses = []
 
-    # one channel track for each enable and each port that leaves the core's top edge
-    core_outline = core.dbbox()
-    passing = [net for net, boxes in pins(core).items() if net in IP_PORTS and net not in SUPPLIES
-               and any(edge(area, core_outline) == "top" for _, area in boxes)]
-    tracks = len([net for net in ENABLES if net in pins(core)]) + len(passing)
-    core_box, core_pins, decoder_box, decoder_pins, axis = place(top, core, decoder, tracks)
-    # The decoder sits at the edge away from the RF leads.
+    # The differential axis runs between the two inputs, and the decoder sits
+    # on it at the edge away from the RF leads.
+    core_box, core_pins = place_core(top, core)
     for net in ("rf_inp", "rf_inn"):
-        if not any(edge(area, core_box) == "bottom" for _, area in core_pins[net]):
-            misses.append(f"{net} is not on lna_core's bottom edge, across from the decoder")
-    strap_enables(top, core_box, core_pins, decoder_box, decoder_pins, misses)
+        if not any(edge(area, core_box) == "bottom" for _, area in core_pins.get(net, [])):
+            raise LayoutError(f"{net} is not on lna_core's bottom edge, across from the decoder")
+    axis = sum(core_pins[net][0][1].center().x for net in ("rf_inp", "rf_inn")) / 2
+
+    # The decoder's pins move with it, so the routes are laid out with it at
+    # a trial height first and drawn once the channel's height is known.
+    trial_box, trial_pins = pins_at(decoder, axis, core_box.top)
+    routes = channel_routes(core_box, core_pins, trial_box, trial_pins, misses)
+    outlets(routes, trial_box, axis)
+    tracks = assign_tracks(routes)
     floor = core_box.top + VIA_ZONE + tracks * TRACK_PITCH
+    bottom = floor + 2 * (BAR_WIDTH + BAR_GAP) + DECODER_GAP
+    decoder_box, decoder_pins = place_decoder(top, decoder, axis, bottom)
+    for route in routes:
+        route.high_top += decoder_box.bottom - trial_box.bottom
+        draw_route(top, route, core_box)
     strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, misses)
-    outline = top.dbbox()
-    ports = label_ports(top, outline, core_box, core_pins, decoder_box, decoder_pins, axis, misses)
+
+    outline = core_box + decoder_box
+    ports = label_ports(top, outline, routes, core_pins, decoder_pins, misses)
+    if top.dbbox() != outline:
+        misses.append(f"lna_ip's drawing {top.dbbox()} leaves its outline {outline}")
     print(f"lna_ip: {outline.width():.2f} x {outline.height():.2f} um, axis at x = {axis - outline.left:.2f} um")
     return layout, port_table(ports, outline), misses
+
+
+def pins_at(decoder, axis, bottom):
+    box = decoder.dbbox()
+    shift = db.DVector(axis - box.center().x, bottom - box.bottom)
+    return box.moved(shift), moved(pins(decoder), shift)
 
 
 if __name__ == "__main__":
