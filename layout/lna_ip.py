@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """lna_ip layout: lna_core and the decoder's routed block, strapped together."""
 import argparse
+import math
 import os
 import shutil
 import sys
@@ -37,9 +38,9 @@ ENABLES = ["en_high", "en_low", "en_det", "en_rep", "en_bias"]
 SUPPLIES = ["vdd", "vss"]
 
 # channel between the core's top edge and the decoder, from the bottom up
-# The via stacks sit 3 um over the core so that their TopMetal1 pads keep
+# The via stacks sit 4 um over the core so that their TopMetal1 pads keep
 # TM1.b's 1.64 um from any TopMetal1 at the core's edge.
-VIA_ZONE = 6.0
+VIA_ZONE = 8.0
 TRACK_PITCH = 2.0
 TRACK_WIDTH = 0.6
 TRACK_LAYER = "Metal3"
@@ -47,11 +48,18 @@ STRAP_LAYER = "Metal2"
 RISE_LAYER = "Metal4"
 STRAP_WIDTH = 0.6
 BAR_LAYER = "TopMetal2"
-BAR_WIDTH = 4.0
+BAR_WIDTH = 6.0
 BAR_GAP = 3.0
 RISER_LAYER = "TopMetal1"
-RISER_WIDTH = 2.2
+RISER_WIDTH = 5.0
 DECODER_GAP = 3.0
+
+# Supply path from the decoder's straps to the core, sized for 30 mA, about
+# twice what the IP draws at typical. The kit's via stack puts one cut on
+# TopVia1 and TopVia2 whatever its counts, so those arrays are drawn here.
+SUPPLY_MA = 30.0
+CUT_MA = {"Via": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+CUTS = {"TopVia1": (125, 0.42, 0.42, 0.1, 0.42), "TopVia2": (133, 0.90, 1.06, 0.5, 0.5)}
 DROP = 1.5
 CLEARANCE = 3.0
 
@@ -255,6 +263,36 @@ def draw_route(top, route, core_box):
 
 # Supplies: the decoder's TopMetal1 straps and the core's top-edge pins
 # joined on one TopMetal2 bar each
+def cut_array(top, name, x, y, width, height):
+    """The most cuts of TopVia1 or TopVia2 that fit a box, with both metals' pads."""
+    layer, size, space, lower, upper = CUTS[name]
+    columns = max(1, int((width - 2 * upper + space) // (size + space)))
+    rows = max(1, int((height - 2 * upper + space) // (size + space)))
+    needed = math.ceil(SUPPLY_MA / CUT_MA[name])
+    if columns * rows < needed:
+        raise LayoutError(f"{columns * rows} {name} cuts at x = {x:.2f} carry under {SUPPLY_MA:.0f} mA")
+    index = top.layout().layer(layer, 0)
+    pitch = size + space
+    for i in range(columns):
+        for j in range(rows):
+            cx = x + (i - (columns - 1) / 2) * pitch
+            cy = y + (j - (rows - 1) / 2) * pitch
+            top.shapes(index).insert(db.DBox(cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2))
+    span_x = columns * pitch - space
+    span_y = rows * pitch - space
+    below, above = ("Metal5", "TopMetal1") if name == "TopVia1" else ("TopMetal1", "TopMetal2")
+    metal(top, below, x - span_x / 2 - lower, y - span_y / 2 - lower, x + span_x / 2 + lower, y + span_y / 2 + lower)
+    metal(top, above, x - span_x / 2 - upper, y - span_y / 2 - upper, x + span_x / 2 + upper, y + span_y / 2 + upper)
+
+
+def supply_stack(top, layer, x, y):
+    """From a core supply pin's metal up to TopMetal1."""
+    side = math.ceil(math.sqrt(SUPPLY_MA / CUT_MA["Via"]))
+    if layer != "Metal5":
+        via_stack(top, layer, "Metal5", x, y, side, side)
+    cut_array(top, "TopVia1", x, y, RISER_WIDTH, RISER_WIDTH)
+
+
 def strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, misses):
     risers = {}
     for net in SUPPLIES:
@@ -262,40 +300,39 @@ def strap_supplies(top, core_box, core_pins, decoder_box, decoder_pins, floor, m
                   if layer == RISER_LAYER and edge(area, decoder_box) == "bottom"]
         if not straps:
             raise LayoutError(f"the decoder has no {net} strap on its bottom edge")
-        risers[net] = [area.center().x for area in straps]
+        risers[net] = straps
+    start = core_box.top + VIA_ZONE / 2
     for order, net in enumerate(SUPPLIES):
         bar_y = floor + BAR_GAP + BAR_WIDTH / 2 + order * (BAR_WIDTH + BAR_GAP)
         targets = [(layer, area) for layer, area in core_pins.get(net, []) if edge(area, core_box) == "top"]
         if not targets:
             misses.append(f"lna_core has no {net} pin on its top edge")
             continue
-        others = [x for other, xs in risers.items() if other != net for x in xs]
+        others = [area for other, straps in risers.items() if other != net for area in straps]
         ends = []
         for layer, area in targets:
             x = spot(area, others)
             if x is None:
-                misses.append(f"the {net} pin of lna_core at x = {area.center().x:.2f} faces a riser of the other supply")
+                misses.append(f"the {net} pin of lna_core at x = {area.center().x:.2f} faces a strap of the other supply")
                 continue
-            metal(top, layer, x - RISER_WIDTH / 2, area.top, x + RISER_WIDTH / 2, core_box.top + VIA_ZONE / 2)
-            via_stack(top, layer, RISER_LAYER, x, core_box.top + VIA_ZONE / 2, 3, 3)
-            metal(top, RISER_LAYER, x - RISER_WIDTH / 2, core_box.top + VIA_ZONE / 2,
-                  x + RISER_WIDTH / 2, bar_y + BAR_WIDTH / 2)
-            ends.append(x)
-        for x in risers[net]:
-            metal(top, RISER_LAYER, x - RISER_WIDTH / 2, bar_y - BAR_WIDTH / 2, x + RISER_WIDTH / 2, decoder_box.bottom)
-            ends.append(x)
-        for x in ends:
-            via_stack(top, RISER_LAYER, BAR_LAYER, x, bar_y, 1, 2)
-        metal(top, BAR_LAYER, min(ends) - RISER_WIDTH / 2, bar_y - BAR_WIDTH / 2,
-              max(ends) + RISER_WIDTH / 2, bar_y + BAR_WIDTH / 2)
+            metal(top, layer, x - RISER_WIDTH / 2, area.top, x + RISER_WIDTH / 2, start)
+            supply_stack(top, layer, x, start)
+            metal(top, RISER_LAYER, x - RISER_WIDTH / 2, start, x + RISER_WIDTH / 2, bar_y + BAR_WIDTH / 2)
+            cut_array(top, "TopVia2", x, bar_y, RISER_WIDTH, BAR_WIDTH)
+            ends += [x - RISER_WIDTH / 2, x + RISER_WIDTH / 2]
+        for strap in risers[net]:
+            metal(top, RISER_LAYER, strap.left, bar_y - BAR_WIDTH / 2, strap.right, decoder_box.bottom)
+            cut_array(top, "TopVia2", strap.center().x, bar_y, strap.width(), BAR_WIDTH)
+            ends += [strap.left, strap.right]
+        metal(top, BAR_LAYER, min(ends) - 0.5, bar_y - BAR_WIDTH / 2, max(ends) + 0.5, bar_y + BAR_WIDTH / 2)
 
 
 def spot(area, others):
-    """A riser position over the pin box, clear of the other supply's risers."""
+    """A riser position over the pin box, clear of the other supply's straps."""
     half = RISER_WIDTH / 2
     for x in (area.center().x, area.left + half, area.right - half):
         if area.left + half <= x <= area.right - half or area.width() < RISER_WIDTH:
-            if all(abs(x - other) >= RISER_WIDTH + CLEARANCE for other in others):
+            if all(x + half + CLEARANCE <= other.left or x - half - CLEARANCE >= other.right for other in others):
                 return x
     return None
 
