@@ -35,6 +35,8 @@ IP_PORTS = ["rf_inp", "rf_inn", "pad_p", "pad_n", "gin_p", "gin_n", "src_p", "sr
             "rf_outp", "rf_outn", "iref", "test_sel1", "test_sel0", "gain_low", "test_out",
             "vdd", "vss"]
 ENABLES = ["en_high", "en_low", "en_det", "en_rep", "en_bias"]
+CONTROLS = ["iref", "test_sel1", "test_sel0", "gain_low", "test_out"]
+PAIRS = [("rf_inp", "rf_inn"), ("pad_p", "pad_n"), ("gin_p", "gin_n"), ("src_p", "src_n"), ("rf_outp", "rf_outn")]
 SUPPLIES = ["vdd", "vss"]
 
 # channel between the core's top edge and the decoder, from the bottom up
@@ -356,6 +358,23 @@ def label_ports(top, outline, routes, core_pins, decoder_pins, misses):
     return ports
 
 
+def check_floorplan(ports, axis, misses):
+    """Control pins on the top edge, and the p and n ports mirror images about the axis."""
+    found = {}
+    for net, side, layer, area in ports:
+        found.setdefault(net, []).append((side, layer, area))
+    for net in CONTROLS:
+        if not any(side == "top" for side, _, _ in found.get(net, [])):
+            misses.append(f"{net} is not on lna_ip's top edge")
+    for p_net, n_net in PAIRS:
+        mirrored = sorted((layer, round(2 * axis - area.right, 3), round(area.bottom, 3),
+                           round(area.width(), 3), round(area.height(), 3)) for _, layer, area in found.get(p_net, []))
+        actual = sorted((layer, round(area.left, 3), round(area.bottom, 3),
+                         round(area.width(), 3), round(area.height(), 3)) for _, layer, area in found.get(n_net, []))
+        if mirrored != actual:
+            misses.append(f"{p_net} and {n_net} are not mirror images about the axis")
+
+
 def port_table(ports, outline):
     """Port, edge, layer, position along the edge from its left or bottom end, and width in um."""
     rows = []
@@ -405,6 +424,7 @@ def draw_ip(core_gds=CORE_GDS, decoder_gds=DECODER_GDS):
 
     outline = core_box + decoder_box
     ports = label_ports(top, outline, routes, core_pins, decoder_pins, misses)
+    check_floorplan(ports, axis, misses)
     if top.dbbox() != outline:
         misses.append(f"lna_ip's drawing {top.dbbox()} leaves its outline {outline}")
     print(f"lna_ip: {outline.width():.2f} x {outline.height():.2f} um, axis at x = {axis - outline.left:.2f} um")
