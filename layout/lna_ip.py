@@ -55,15 +55,16 @@ BAR_GAP = 3.0
 RISER_LAYER = "TopMetal1"
 RISER_WIDTH = 5.0
 DECODER_GAP = 3.0
+DROP = 1.5
+CLEARANCE = 3.0
 
 # Supply path from the decoder's straps to the core, sized for 30 mA, about
 # twice what the IP draws at typical. The kit's via stack puts one cut on
 # TopVia1 and TopVia2 whatever its counts, so those arrays are drawn here.
 SUPPLY_MA = 30.0
 CUT_MA = {"Via": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+# layer, cut size, cut space, enclosure below and above
 CUTS = {"TopVia1": (125, 0.42, 0.42, 0.1, 0.42), "TopVia2": (133, 0.90, 1.06, 0.5, 0.5)}
-DROP = 1.5
-CLEARANCE = 3.0
 
 
 class LayoutError(Exception):
