@@ -42,8 +42,11 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/, each run whole even when another fails
+# lna_ip takes the decoder's flow, so it is built here rather than in all,
+# and a failed build leaves signoff/ip.toml to fail on its missing views.
 signoff: all
 	status=0; \
+	$(MAKE) ip || status=1; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
