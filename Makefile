@@ -36,7 +36,7 @@ doc/lna_core.png: layout/lna_core.py $(VENV)/installed
 
 # The kit's antenna deck on each drawn cell, which signoff does not run. A
 # missing GDS or an unread report fails as an error would.
-ANTENNA_CELLS := lna_core
+ANTENNA_CELLS := lna_core lna_ip
 
 antenna: $(ANTENNA_CELLS:%=build/gds/%.gds) $(VENV)/installed
 	$(PYTHON) layout/antenna.py --run-dir build/antenna $(ANTENNA_CELLS:%=build/gds/%.gds)

@@ -3,7 +3,7 @@ core: lna_core with its coils alone, S-parameters in the band
 * The core and coils sit one level down, as in lna_top. Instantiated at the
 * top level, the same circuit read an NF below the gate coil's own loss.
 .subckt core_coils rf_inp rf_inn rf_outp rf_outn iref det rep vdd vss
-Xcoils pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn vdd vdd vss vss lna_coils
+Xcoils pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn vdd vss lna_coils
 Xcore rf_inp rf_inn pad_p pad_n gin_p gin_n src_p src_n rf_outp rf_outn iref en_high en_low det rep vbias mux_off mux_off mux_off test_out vdd vss lna_core
 
 * high gain, as the decoder drives it with gain_low at 0

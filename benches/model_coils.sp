@@ -4,7 +4,7 @@ model_coils: impedance of each winding of lna_coils at 5.8 GHz
 .include @NETLIST@
 
 * every coil end that is not a port sits at AC ground
-Xcoils 0 0 gin_p gin_n src_p src_n rf_outp rf_outn 0 0 0 0 lna_coils k=0.7 q=8
+Xcoils 0 0 gin_p gin_n src_p src_n rf_outp rf_outn 0 0 lna_coils k=0.7 q=8
 
 V1 gin_p 0 dc 0 ac 1 portnum 1 z0 50
 V2 gin_n 0 dc 0 ac 1 portnum 2 z0 50

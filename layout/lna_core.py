@@ -310,6 +310,8 @@ def draw_core():
         pins.append(("vss", ("Metal3", x1, vss_strap[0], x2, vss_strap[1])))
     _, x1, _, x2, _ = bias["vdd"]
     pins.append(("vdd", ("Metal3", x1, top_y - 1.0, x2, top_y)))
+    _, x1, _, x2, _ = bias["vss"]
+    pins.append(("vss", ("Metal1", x1, top_y - 1.0, x2, top_y)))
     for name, (layer, *area) in pins:
         pin(top, layer, name, *area)
     return layout
@@ -1201,8 +1203,12 @@ def draw_step(top, x0, y0):
         put(device, WIDTH - x, y, 0 if turned else 2, True)
 
     # substrate ring
+    # The tie's implant reaches below the ring, so the input pins start there
+    # to sit on the core's bottom edge.
+    ring_tap = pcell(layout, "ptap1", w=f"{WIDTH - 2.6:.2f}u", l="1u")
+    edge = min(0.0, ring_tap.dbbox().bottom)
     for y in (0.0, HEIGHT - 1.0):
-        put(pcell(layout, "ptap1", w=f"{WIDTH - 2.6:.2f}u", l="1u"), 1.3, y)
+        put(ring_tap, 1.3, y)
     side_tap = pcell(layout, "ptap1", w="1u", l=f"{HEIGHT - 2.6:.2f}u")
     put(side_tap, 0.0, 1.3)
     put(side_tap, WIDTH - 1.0, 1.3)
@@ -1238,8 +1244,8 @@ def draw_step(top, x0, y0):
         both_via("Metal1", "Metal3", ARM_X + ARM_W + ARM_GAP + 1.2 + 1.17 * k, sum(foot) / 2, 2, 2)
 
     # rf_in and pad down to the bottom edge on Metal3
-    both("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], foot[1])
-    both("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], foot[1])
+    both("Metal3", INPUT_METAL3[0], edge, INPUT_METAL3[1], foot[1])
+    both("Metal3", PAD_METAL3[0], edge, PAD_METAL3[1], foot[1])
     for k in range(9):
         x = INPUT_METAL3[0] + 0.9 + 1.0 * k
         both_via("Metal2", "Metal3", x, sum(DRAIN_PLATE) / 2, 2, 5)
@@ -1309,10 +1315,10 @@ def draw_step(top, x0, y0):
     via("Metal2", "TopMetal2", en_x["en_high"], en_y, 2, 2)
 
     return {
-        "rf_inp": port("Metal3", INPUT_METAL3[0], 0, INPUT_METAL3[1], 1.0),
-        "pad_p": port("Metal3", PAD_METAL3[0], 0, PAD_METAL3[1], 1.0),
-        "rf_inn": port("Metal3", WIDTH - INPUT_METAL3[1], 0, WIDTH - INPUT_METAL3[0], 1.0),
-        "pad_n": port("Metal3", WIDTH - PAD_METAL3[1], 0, WIDTH - PAD_METAL3[0], 1.0),
+        "rf_inp": port("Metal3", INPUT_METAL3[0], edge, INPUT_METAL3[1], 1.0),
+        "pad_p": port("Metal3", PAD_METAL3[0], edge, PAD_METAL3[1], 1.0),
+        "rf_inn": port("Metal3", WIDTH - INPUT_METAL3[1], edge, WIDTH - INPUT_METAL3[0], 1.0),
+        "pad_n": port("Metal3", WIDTH - PAD_METAL3[1], edge, WIDTH - PAD_METAL3[0], 1.0),
         "en_high": (x0 + en_x["en_high"], y0 + en_y),
         "en_low": (x0 + en_x["en_low"], y0 + en_y),
         "vss": port("Metal1", 0, 0, 1.0, HEIGHT),

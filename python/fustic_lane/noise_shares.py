@@ -75,7 +75,9 @@ def group_of(name, nodes):
     if name.startswith(("n.xdut.xcore.", "r.xdut.xcore.")) \
             and net_set & {"rf_inp", "rf_inn", "xdut.pad_p", "xdut.pad_n"}:
         return "gain_step"
-    if name.startswith("r.xdut.xcoils.") and net_set & {"xdut.gin_p", "xdut.gin_n"}:
+    # the gate coil's own end, or the IP's gin pin when the coil has no lead
+    if name.startswith("r.xdut.xcoils.") and net_set & {"xdut.xcoils.coil_gin_p", "xdut.xcoils.coil_gin_n",
+                                                        "xdut.gin_p", "xdut.gin_n"}:
         return "gate_coils"
     if name.endswith("sg13_lv_nmos") and net_set & {"rf_outp", "rf_outn"} \
             and net_set & {"xdut.src_p", "xdut.src_n"}:
@@ -97,7 +99,7 @@ def shares(summary, devices):
     if abs(counted / total - 1) > SUM_TOLERANCE:
         raise TesterError(f"device noise adds up to {100 * counted / total:.1f}% of the total, "
                           f"so the listing and the summary disagree")
-    for group in ("source", "pair"):
+    for group in ("source", "pair", "gate_coils"):
         if power[group] == 0:
             raise TesterError(f"no {group} noise found in the summary")
     result = {group: value / total for group, value in power.items()}
