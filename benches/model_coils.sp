@@ -1,6 +1,7 @@
 model_coils: impedance of each winding of lna_coils at 5.8 GHz
 
 * The model bench completes this template and runs it in its run folder.
+.include @HEADER@
 .include @NETLIST@
 
 * every coil end that is not a port sits at AC ground
