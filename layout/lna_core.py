@@ -356,11 +356,19 @@ def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
         via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
 
 
-def antenna_diode(top, x, y):
-    """The kit's antenna diode centred on (x, y), in the Metal1 that its contacts need (M1.c1)."""
-    diode = pcell(top.layout(), "dantenna", model="dantenna", w="0.78u", l="0.78u")
-    place(top, diode, x - 0.39, y - 0.39)
-    box(top, "Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+def antenna_tie(top, x, y):
+    """An off nmos centred on (x, y), both diffusions on the net above it and
+    its gate on a substrate tie below, which the kit's antenna deck takes as
+    a diode."""
+    layout = top.layout()
+    device = pcell(layout, "nmos", model="sg13_lv_nmos", w="1u", l="0.13u", ng="1")
+    place(top, device, x - 0.405, y - 0.5)
+    box(top, "Metal1", x - 0.335, y - 0.5, x + 0.335, y + 0.5)
+    box(top, "GatPoly", x - 0.065, y - 1.3, x + 0.065, y - 0.5)
+    box(top, "GatPoly", x - 0.18, y - 1.48, x + 0.18, y - 1.12)
+    via_stack(top, "GatPoly", "Metal1", x, y - 1.3, 1, 1)
+    box(top, "Metal1", x - 0.3, y - 2.9, x + 0.3, y - 1.12)
+    place(top, pcell(layout, "ptap1", w="1u", l="1u"), x - 0.5, y - 3.0)
 
 
 # pair array: two rows of 2-finger units (A is p, B is n, R the reference),
@@ -651,9 +659,9 @@ def draw_pair(top, x0, y0):
     both("Metal1", RB_X + 0.02, gate_y, RB_X + 0.48, RB_Y - 0.13)
     both_via("Metal1", "TopMetal1", rb_x, gate_y, 2, 2)
 
-    # antenna diodes under the gate feeds
+    # antenna ties under the gate feeds
     for x in (rb_x, WIDTH - rb_x):
-        antenna_diode(top, x0 + x, y0 + gate_y - DIODE_DROP)
+        antenna_tie(top, x0 + x, y0 + gate_y - DIODE_DROP)
         rect("Metal1", x - 0.3, gate_y - DIODE_DROP, x + 0.3, gate_y)
 
     both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_W / 2, rb_x + TM1_W / 2, gate_y + TM1_W / 2)
