@@ -13,10 +13,20 @@ differential, and the output drives a mixer of 150 fF per side directly. A
 peak detector and a matched replica on the output let a production tester
 screen the gain in either mode with a CW tone and a DC voltmeter.
 
-The block is delivered as the drawn core lna_core (gain step, pair, bias
-mirror and detector), the lumped coil models lna_coils, the test mux
-lna_mux and the select decoder lna_decoder, joined in lna_top. The coils are
-placed outside the core by the integrator, to the specification below.
+The block is delivered as lna_ip, one drawn cell that holds lna_core (gain
+step, pair, bias mirror, detector and test mux) and the select decoder's
+routed and filled block, with every port on its outline. The coils and
+their leads are the integrator's, placed to the specification and the
+drawing under Coils.
+
+The performance figures of the following sections come from ``make
+datasheet`` on commit 2df9b74, before the whole IP was drawn. Since then
+the pad shunts each leg to vss (the step is 12.3 dB at typical rather than
+13.1 dB), the mux is drawn into the core, every port moved to the outline,
+and the coils carry the leads of their placement, which takes S21 at
+typical from 11.9 to 11.2 dB. The README's results table holds the rows of
+the present design from ``bash .ci/run``. ``make datasheet`` is run again on
+the final layout together with the stress rows of both gains.
 
 How the figures were made
 -------------------------
@@ -56,7 +66,7 @@ rf_inp, rf_inn                input      RF input, 100 ohm differential, held at
 rf_outp, rf_outn              output     RF output to the mixer, DC a few tens of mV below vdd
 iref                          input      bias reference, 100 uA into the pin, 0 powers down
 test_sel1, test_sel0          input      test select: 00 off, 01 detector, 10 replica, 11 bias
-gain_low                      input      0 high gain, vdd low gain (about 13 dB less)
+gain_low                      input      0 high gain, vdd low gain (about 12 dB less)
 test_out                      output     analog test pin, read at DC
 vdd, vss                      supply     1.2 V
 ============================  =========  ===================================================
@@ -64,6 +74,46 @@ vdd, vss                      supply     1.2 V
 The SPICE port order of lna_top is the order of this table. The outputs
 carry vdd less the drop across the drain windings, so the mixer must be
 AC-coupled or accept a DC level near vdd.
+
+lna_ip's ports lie on its outline, labelled on metal in its top cell. The
+p half is on the left and the n half its mirror image, the RF input and
+the pad's outputs on the bottom edge, each side's gate-coil input (gin)
+and transformer ports (src, rf_out) with their vss and vdd taps on that
+side, and the bias, control and test pins on the top edge beside the
+decoder. Positions are the pin's centre along its edge, from the bottom
+for the side edges and from the left for the top and bottom edges, in a
+cell of 171.33 um by 381.53 um (``make ip``, build/lna_ip_ports.rst):
+
+=========  ======  =========  =============  ==========
+Port       Edge    Layer      Position (um)  Width (um)
+=========  ======  =========  =============  ==========
+rf_inp     bottom  Metal3     61.56          9.80
+rf_inn     bottom  Metal3     109.77         9.80
+pad_p      bottom  Metal3     72.56          10.00
+pad_n      bottom  Metal3     98.77          10.00
+gin_p      left    Metal5     56.53          4.00
+gin_n      right   Metal5     56.53          4.00
+src_p      left    TopMetal2  29.03          2.50
+src_n      right   TopMetal2  29.03          2.50
+rf_outp    left    TopMetal2  85.93          2.50
+rf_outn    right   TopMetal2  85.93          2.50
+iref       top     Metal4     131.77         0.60
+test_sel1  top     Metal2     85.89          0.20
+test_sel0  top     Metal2     84.93          0.20
+gain_low   top     Metal2     83.97          0.20
+test_out   top     Metal2     161.41         0.60
+vdd        left    Metal5     91.93          5.00
+vdd        right   Metal5     91.93          5.00
+vdd        top     TopMetal1  104.65         2.20
+vss        left    Metal3     23.28          2.50
+vss        right   Metal3     23.28          2.50
+vss        top     TopMetal1  66.84          2.20
+=========  ======  =========  =============  ==========
+
+The control pins test_sel1, test_sel0 and gain_low are the decoder's own
+Metal2 pins; the supplies also enter on TopMetal1 straps at the top edge.
+The SPICE netlist of lna_ip for chip-level LVS is spice/lna_ip.spice with
+the decoder's physical cells from the flow (build/lna_decoder.cdl).
 
 Operating conditions
 --------------------
@@ -348,23 +398,30 @@ at -10 dBm, so the test level has room on both sides.
 Coils
 -----
 
-The coils are outside the core. lna_coils models each as an ideal L with
-the series R for its Q at 5.8 GHz. The integrator's coils must meet the
-values below. The last column is the edge that the rows reach at typical
-in the sweeps, where a row's limit is met with no margin left or the sweep
-ends first; the required value keeps margin for the other corners.
+The coils are outside the IP. lna_coils models each as an ideal L with
+the series R for its Q at 5.8 GHz, and each lead between a coil and its
+pin as a line of 1 pH/um and 0.1 fF/um with the length of the placement
+below. The integrator's coils must meet the values below. The last column
+is the edge that the rows reach at typical in the sweeps of 2df9b74, made
+before the leads were added, where a row's limit is met with no margin left
+or the sweep ends first; the required value keeps margin for the other
+corners.
+
+Since the leads were added, Lg is 4.1 nH (4.5 nH before) and Ld 1.13 nH
+(1.15 nH), so that each coil with its leads tunes as the coil alone did.
+The sweep edges of the table were found at 4.5 nH and 1.15 nH.
 
 =====================================  ===========================  ===========================
 Quantity                               Required                     Edge of the rows at typical
 =====================================  ===========================  ===========================
-Gate coil Lg, each input               4.5 nH within 5%             S11 -9.5 dB at 0.9 of design
-Gate coil Q at 5.8 GHz                 8 or better (R 20.5 ohm)     NF 3.22 dB at Q 5, met
-Drain winding Ld (tank)                1.15 nH within 5%            met from 0.9 to 1.1
+Gate coil Lg, each input               4.1 nH within 5%             S11 -9.5 dB at 0.9 of design
+Gate coil Q at 5.8 GHz                 8 or better (R 18.7 ohm)     NF 3.22 dB at Q 5, met
+Drain winding Ld (tank)                1.13 nH within 5%            met from 0.9 to 1.1
 Source winding Ls                      0.25 nH within 5%            met from 0.9 to 1.1
-Transformer Q at 5.8 GHz               8 or better (R 5.24 ohm in   S21 11.25 dB at Q 5, met
+Transformer Q at 5.8 GHz               8 or better (R 5.15 ohm in   S21 11.25 dB at Q 5, met
                                        Ld, 1.14 ohm in Ls)
 Coupling k, Ld to Ls                   0.7 within 0.05              S12 -26.9 dB at k = 0.5
-Turns ratio n = sqrt(Ld/Ls)            2.14
+Turns ratio n = sqrt(Ld/Ls)            2.13
 Winding sense                          dots at vdd and at the
                                        source, so the source
                                        swings against the drain
@@ -408,17 +465,55 @@ was not swept: it follows from the terminal capacitance allowed, since
 The stability rows reach 20 GHz with the coils as ideal L and R, so a coil
 resonance below 20 GHz is outside what they checked.
 
+Coil placement
+--------------
+
+The coils sit beside lna_ip as drawn below (doc/coil_placement.py, which
+reads the port labels of lna_ip and lna_core and writes
+datasheet_placement.png). Each transformer faces its side's four ports, its
+drain winding's ends beside rf_out and the vdd tap and its source
+winding's ends beside src and the vss tap, 20 um from the outline. The gate
+coils sit under the p and n halves, 20 um clear of the transformers and of
+each other, with their pad terminal under pad and their gin lead run up
+the side of the IP. Each coil's two terminals sit 20 um apart on the face
+that looks at the IP.
+
+.. image:: datasheet_placement.png
+
+=====================================  =============  =================================
+Lead, each side                        Length (um)    In lna_coils
+=====================================  =============  =================================
+pad to the gate coil                   45             lead_pad
+gate coil to gin                       160            lead_gin
+rf_out, src, vdd tap, vss tap          20 each        lead_out, lead_src, lead_vdd,
+                                                      lead_vss
+on-chip run from the pair to rf_out    59             run_out, inductance only
+on-chip run from the pair to src       54             run_src, inductance only
+=====================================  =============  =================================
+
+The on-chip runs are TopMetal2 leads inside lna_core, whose capacitance the
+extraction holds but whose inductance it does not, so lna_coils adds it.
+The model takes each tap's pin as an AC ground, which the integrator must
+provide by bypassing vdd to vss at each side's taps, because the two
+halves' taps are joined on chip only through the supply straps, about
+86 um from each tap to the differential axis. With that join counted into
+the returns, the sparams deck of an earlier cut of the placement (leads of
+30 um to pad and to each winding end, 116 um to gin, 116 um on each tap
+with the join, Lg at 4.35 nH and Ld at 0.95 nH), run again by ngspice at
+typical, read S12 at -24.7 dB with k at 0.6 against the limit of -25 dB,
+and -26.8 dB with 30 um taps and Ld at 1.03 nH. The bypass at the taps is therefore a
+condition of the S12 rows.
+
 Area
 ----
 
-The drawn core (lna_core) is 235 um by 174 um, 40,944 um2 (``signoff run
-signoff/core.toml``, figure lna_core.area_um2). The coils are outside it.
-As an estimate, not a drawing: two gate coils of 4.5 nH on TopMetal2
-about 200 um across and two transformers about 150 um across, each with
-50 um of clearance, take about 0.21 mm2, so the whole block with its coils
-takes about 0.25 mm2 before the mux and the decoder. The decoder alone,
-routed by the kit's flow, takes a 140 um die, which the platform's power
-ring sets.
+lna_ip is 171.33 um by 381.53 um, 65,368 um2 (``signoff run
+signoff/ip.toml``, figure lna_ip.area_um2), of which lna_core takes
+171.33 um by 255.53 um (43,780 um2, ``signoff run signoff/core.toml``) and
+the decoder's routed and filled block 85 um by 85 um, the smallest die on
+which its flow closes density (doc/sizing.rst). With the coils as placed
+above, the whole block spans about 0.51 mm by 0.62 mm, most of it the four
+coils and their clearances.
 
 Plots
 -----

@@ -356,19 +356,26 @@ def strapped_mim(top, x0, y0, size, cap_x, cap_y, riser, strap_top, offsets):
         via("Metal1", "Metal5", x, strap_top - 0.5, 2, 2)
 
 
-def antenna_tie(top, x, y):
-    """An off nmos centred on (x, y), both diffusions on the net above it and
-    its gate on a substrate tie below, which the kit's antenna deck takes as
-    a diode."""
+def antenna_tie(top, x, y, mirror=False):
+    """An off nmos under (x, y), its drain on the net above it and its gate
+    and source on a substrate tie below, which the kit's antenna deck takes
+    as a diode. The drain is on the right, or on the left when mirrored.
+    Returns the x span of the drain's riser."""
     layout = top.layout()
+    side = -1 if mirror else 1
     device = pcell(layout, "nmos", model="sg13_lv_nmos", w="1u", l="0.13u", ng="1")
-    place(top, device, x - 0.405, y - 0.5)
-    box(top, "Metal1", x - 0.335, y - 0.5, x + 0.335, y + 0.5)
+    if mirror:
+        place(top, device, x + 0.405, y - 0.5, 2, True)
+    else:
+        place(top, device, x - 0.405, y - 0.5)
+    source = sorted((x - side * 0.335, x - side * 0.175))
+    box(top, "Metal1", source[0], y - 1.12, source[1], y + 0.5)
     box(top, "GatPoly", x - 0.065, y - 1.3, x + 0.065, y - 0.5)
     box(top, "GatPoly", x - 0.18, y - 1.48, x + 0.18, y - 1.12)
     via_stack(top, "GatPoly", "Metal1", x, y - 1.3, 1, 1)
-    box(top, "Metal1", x - 0.3, y - 2.9, x + 0.3, y - 1.12)
+    box(top, "Metal1", x - 0.335, y - 2.9, x + 0.335, y - 1.12)
     place(top, pcell(layout, "ptap1", w="1u", l="1u"), x - 0.5, y - 3.0)
+    return tuple(sorted((x + side * 0.01, x + side * 0.335)))
 
 
 # pair array: two rows of 2-finger units (A is p, B is n, R the reference),
@@ -659,10 +666,10 @@ def draw_pair(top, x0, y0):
     both("Metal1", RB_X + 0.02, gate_y, RB_X + 0.48, RB_Y - 0.13)
     both_via("Metal1", "TopMetal1", rb_x, gate_y, 2, 2)
 
-    # antenna ties under the gate feeds
-    for x in (rb_x, WIDTH - rb_x):
-        antenna_tie(top, x0 + x, y0 + gate_y - DIODE_DROP)
-        rect("Metal1", x - 0.3, gate_y - DIODE_DROP, x + 0.3, gate_y)
+    # antenna ties under the gate feeds, drains on the outer side
+    for x, mirror in ((rb_x, True), (WIDTH - rb_x, False)):
+        r1, r2 = antenna_tie(top, x0 + x, y0 + gate_y - DIODE_DROP, mirror)
+        rect("Metal1", r1 - x0, gate_y - DIODE_DROP - 0.5, r2 - x0, gate_y)
 
     both("TopMetal1", CB_SIZE + 0.3, gate_y - TM1_W / 2, rb_x + TM1_W / 2, gate_y + TM1_W / 2)
     both("Metal1", RB_X + 0.02, RB_Y + RB_L + 0.13, RB_X + 0.48, vbias_y + 0.1)

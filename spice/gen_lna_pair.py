@@ -50,13 +50,13 @@ XCb_n gate_n gin_n cap_cmim w=44.7u l=44.7u
 XRb_p vbias gate_p vss rppd w=0.5u l=35.2u b=0
 XRb_n vbias gate_n vss rppd w=0.5u l=35.2u b=0
 
-* antenna ties, an off nmos with both diffusions on each gate
+* antenna ties, an off nmos with its drain on each gate
 * The DC block's top plate and the TopMetal1 rails hang on the gates alone,
 * at a cumulative metal ratio near 215 against the kit's 200 (Ant.b), and the
 * deck takes any contacted diffusion on the net as a diode. The kit's
 * dantenna stalls the power-up transient, so a MOS junction serves instead.
-XMant_p gate_p vss gate_p vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMant_n gate_n vss gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMant_p gate_p vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMant_n gate_n vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * neutralization trim, 10 fF
 XCex_p gate_p src_p cap_cmim w=2.55u l=2.55u
