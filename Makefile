@@ -31,8 +31,12 @@ layout: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py $(VENV)/installed
 	$(PYTHON) layout/lna_core.py
 
-doc/lna_core.png: layout/lna_core.py $(VENV)/installed
-	$(PYTHON) layout/lna_core.py --png $@
+# pictures of the whole IP and of the pair's and detector's matching
+doc/lna_core.png: layout/lna_core.py build/gds/lna_ip.gds $(VENV)/installed
+	$(PYTHON) layout/lna_core.py --picture-of build/gds/lna_ip.gds --png $@ --size 560 1000
+
+doc/lna_core_matching.png: layout/lna_core.py build/gds/lna_core.gds $(VENV)/installed
+	$(PYTHON) layout/lna_core.py --picture-of build/gds/lna_core.gds --png $@ --window 50 -6 122 128 --size 600 1000
 
 # The kit's antenna deck on each drawn cell, which signoff does not run. A
 # missing GDS or an unread report fails as an error would.

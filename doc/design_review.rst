@@ -506,40 +506,57 @@ fix is not built says "Open" and what is planned.
        plate and the TopMetal1 rails hang on the gates with no diode.
        signoff checks no antennas on a drawn cell.
      - blocks a release
-     - Open. A dantenna on gate_p and gate_n and on every other gate net the
-       deck flags, and the kit's antenna deck run on the drawn cell as a
-       check of our own, with a pending row whose reason starts with
-       'tool:'.
-     - None yet (planned: ``make antenna``, zero errors on lna_core and
-       lna_ip).
+     - Closed. An antenna tie on gate_p and gate_n, an off nmos (1 um by
+       0.13 um) whose drain is on the gate and whose gate and source sit
+       on a substrate tie, which the deck takes as a diode; no other
+       gate net is flagged. The kit's dantenna was tried first and
+       dropped because its model stalls the power-up transient of the
+       top bench (doc/failures.rst). make antenna runs the kit's antenna
+       deck on lna_core and lna_ip in make check, with 'tool:' rows in
+       signoff/pending.
+     - make antenna, 0 errors on lna_core and lna_ip (c718a34); 128
+       Ant.b errors on a copy without the ties.
    * - R44
      - The Metal4 and Metal5 source rails stop 5.4 um short of the source
        strap, where the 1.2 um Metal3 rail alone carries the row's current,
        about 2.8 mA/um at fast_cold against the kit's 2 mA/um.
      - reliability
-     - Open. Metal4 and Metal5 carried through to the strap, and a density
-       table row for every segment and via array from a source to its port.
-     - None yet (planned: ``lna_core.py --currents`` against the drawn
-       widths).
+     - Closed. The source rails end in a 4 by 6 Metal2 to Metal5 via
+       field, and the source leaves on TopMetal2 through a 40-cut
+       TopVia1 array. The density table lists every segment and via
+       array from a source to its pin with its cut count.
+     - lna_core.py --currents with the fast_cold currents of the bias
+       bench (7.53 mA a side): worst 0.94 of the kit's limit;
+       doc/sizing.rst, Current density.
    * - R45
      - The wiring's resistance takes 0.47 dB of S21 at typical, mostly in
        the source wiring (0.14 dB), the detector's gate feed (0.12 dB) and
        the step's plates (0.10 dB), which the RC record's attempts did not
        touch.
      - costs S21
-     - Open. Source on Metal4 and Metal5, the detector's buses fed at their
-       centre through via arrays and widened, more cuts on the bypass
-       plates.
-     - ``make rc-check`` (today RC less C-only is -0.466 dB of S21).
+     - Partly closed. The detector's gate buses are fed at their centre
+       through 6 by 2 Via2 arrays and widened to 0.6 um, the bypass
+       plates have 9 Via2 arrays of 2 by 5, and the source runs on
+       Metal4, Metal5 and TopMetal2. RC still costs 0.47 dB of S21 and
+       0.12 dB of NF at typical, over the project's target of 0.15 dB
+       and 0.05 dB, since the kit's LEF gives 20 ohm a Via1 to Via4 cut
+       and the floorplan's leads added their own.
+     - make rc-check, both gains, with its attempts in doc/sizing.rst,
+       RC record.
    * - R46
      - Ports sit inside the cell (src 26.5 um in, rf_outp and rf_outn 55
        and 84 um in), the bias block makes the outline asymmetric, and the
        decoder's enables sit between the two input leads.
      - blocks the whole IP's layout
-     - Open. Every port on the outline of lna_ip, p and n halves mirror
-       images, control and test pins away from the RF leads.
-     - None yet (planned: the port table against the outline, LVS of
-       lna_ip).
+     - Closed. Every port of lna_core and of lna_ip is on its outline,
+       the halves are mirror images about the differential axis with the
+       bias, mux and decoder above, the RF input and the pad's outputs
+       on the bottom edge, each side's gin, src and rf_out with its vss
+       and vdd taps on that side, and the control and test pins on the
+       top edge. lna_ip.py stops on a port off the outline, a control
+       pin off the top edge or an unmirrored pair.
+     - make ip (port table in doc/datasheet.rst, Pins); signoff/ip.toml
+       DRC, LVS and LEF, SIGNOFF PASS.
    * - R47
      - With the mixer's load alone the pair's drain-source peak passes
        1.45 V near -9 dBm in low gain and below -20 dBm in high gain at
@@ -556,9 +573,13 @@ fix is not built says "Open" and what is planned.
        5.1 dB against 13.8 dB differential, and a balun 1 dB and 10 degrees
        out of balance uses up the low gain's stress margin.
      - risks the stress row
-     - Open. A shunt from each leg to vss, with the NF cost measured, and a
-       stress row with the imbalanced input.
-     - None yet.
+     - Closed for the shunt. A 50 um switch from each midpoint to vss
+       with an 8.9 ohm leg behind its source; the common-mode step is
+       now 12.2 dB against 12.3 dB differential at typical. The stress
+       row with the imbalanced input is built with the input limits
+       (R47, W2).
+     - sparams prints s21_cm_db, s21_cm_low_db and step_cm_db (c718a34
+       at typical).
    * - R49
      - The off bypass conducts above about +7 dBm at typical, its gate
        following the channel's midpoint.
@@ -593,20 +614,25 @@ fix is not built says "Open" and what is planned.
      - The decoder's flow leaves 7 global minimum-density errors on its
        140 um die.
      - blocks a release
-     - Open. The platform's default fill cells, a PDN script of our own,
-       the kit's TopMetal fill and the fill frame outside the die, which
-       reached 0 in a trial; the LVS netlist then carries the physical
-       cells.
-     - flow (row flow_violations, pending with its count).
+     - Closed. The platform's default fill cells with their decaps, the
+       project's own PDN script (Metal1 followpins, TopMetal1 straps, no
+       ring), the kit's filler with its TopMetal fill after the flow's
+       own TopMetal fill is removed, the fill frame outside the die, and
+       TopMetal density counted as density. The smallest die that closes
+       is 85 um (80 um misses); the LVS netlist comes from write_cdl
+       with the physical cells.
+     - flow at typical: 0 violations, slack 4.19 and 4.11 ns;
+       signoff/ip.toml LVS of lna_ip with the decoder's cells.
    * - W1
      - The decoder's density decaps inside lna_core would put several
        hundred MOS devices into every row's extracted netlist (a 3 ns tone
        run went from 18.7 s to 147 s).
      - blocks CI
-     - The decoder stays a block of its own, assembled with lna_core in
-       lna_ip and checked in a configuration of its own; the rows keep
-       simulating lna_core with the decoder's gates.
-     - None yet (planned: ip.toml's DRC, LVS and row).
+     - Closed. The decoder stays a block of its own, placed with
+       lna_core in lna_ip, which signoff/ip.toml checks (DRC, LVS with
+       the physical cells, LEF, one S21 row); the rows keep simulating
+       lna_core with the decoder's gates.
+     - signoff/ip.toml, SIGNOFF PASS; the CI time in the README.
    * - W2
      - An input limit set where 1.45 V is reached, with a row at that same
        level, holds no margin, and a level derived in each run cannot
@@ -621,11 +647,19 @@ fix is not built says "Open" and what is planned.
        straps, whose inductance no bench sees: 100 pH a side takes S12 at
        k = 0.6 from -29.8 to -26.5 dB.
      - risks s12
-     - Open. Each side's winding ends side by side with the taps joined at
-       the axis, and a series L of about 1 pH/um on every coil lead and
-       return in lna_top. The datasheet gives the return inductance that
-       the rows allow, from a sweep.
-     - Datasheet, Coils (return inductance sweep); rows planned.
+     - Partly closed. Each side's winding ends sit side by side with
+       their taps, and lna_coils gives every lead the length of the
+       coils' placement (doc/coil_placement.py) at 1 pH/um and 0.1
+       fF/um, and the on-chip src and rf_out runs their inductance, with
+       Lg and Ld retuned for them. The taps are not joined at the axis:
+       they are 171 um apart and joined only through the supply straps,
+       so the datasheet makes a bypass from vdd to vss at each side's
+       taps a condition of the S12 rows. With the join counted into the
+       returns instead, S12 with k at 0.6 read -24.7 dB
+       (doc/datasheet.rst, Coil placement). Open: the taps joined at the
+       axis in the layout.
+     - sparams at every corner with the leads (s12_k_low -26.9 dB at
+       typical on c718a34).
    * - W4
      - With the routed decoder inside the extracted core, the planted fault
        bypass_gate_swap would no longer reach the simulated netlist.
@@ -636,6 +670,7 @@ fix is not built says "Open" and what is planned.
      - Two 60 um shunt switches to vss raise the high-gain NF from 2.442 to
        2.463 dB, over the pad's 0.4 dB budget.
      - budget
-     - Open, with R48: the legs trimmed so that narrower switches serve, and
-       the cost recorded.
-     - None yet.
+     - Closed. The legs trimmed to 8.9 ohm behind the source so that 50
+       um switches serve; NF 2.435 dB against 2.442 dB before the
+       shunts.
+     - noise at typical (doc/sizing.rst, Gain step).

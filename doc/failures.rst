@@ -522,3 +522,107 @@ A model check that needed a run it did not make
 alone and then failed on the missing noise run, because the record of
 ``make datasheet`` holds no noise run. Fix: that option runs the noise
 bench beside the model bench.
+
+A differential shunt that left common mode alone
+------------------------------------------------
+
+The pad's only shunt was one switch between the two legs, so common mode
+stepped by 4.8 dB against 13.1 dB differential at typical (finding R48).
+A switch from each midpoint to vss with no leg spread the step from 10.06
+to 13.70 dB over the crossings and reached 14.16 dB at fast_cold, because
+the switch's Ron follows the MOS corner and the arms the resistor corner.
+A leg between the midpoint and the switch cost 0.05 dB of NF, and 60 um
+switches as drawn read an NF of 2.454 dB because the extraction adds about
+7 fF from each midpoint to the switch's interleaved source strips. Fix: a
+50 um switch from each midpoint to vss with an 8.9 ohm rppd leg behind its
+source and arms of 27.8 ohm. The step is 12.3 dB at typical and the
+common-mode step 12.2 dB, and NF was 2.435 dB against 2.442 dB before.
+
+Leads to the outline that detuned the tanks
+-------------------------------------------
+
+The first floorplan with every port on the outline read 11.70 dB of S21 at
+typical with the tank at 5.77 GHz: the new leads added about 15 fF to each
+drain and 10 fF to each source and coupled 3.6 fF from src to gin. Fix:
+2 um and 4 um of space from the DC block and the tank cap, and the tank
+cap cut from 5.5 to 4.8 um a side. Leads on Metal5 then cost 0.69 dB of
+S21 in the RC extraction, so they moved to TopMetal2 of 2.5 um through
+TopVia1 arrays.
+
+The kit's antenna diode stalled the power-up transient
+------------------------------------------------------
+
+With a dantenna on each pair gate the kit's antenna deck read 0 errors,
+but the top bench, which powers up from a ramp, had not finished after
+9.9 minutes where the same deck without the diodes took 4.1 minutes. A
+five-line deck with one dantenna behind 18 kOhm stalled the same way, and
+a copy of the diode model without its transit time, series resistance or
+breakdown terms ran at once. Fix: an antenna tie, an off nmos whose drain
+is on the gate and whose gate and source sit on a substrate tie, which the
+deck takes as a diode since it counts any contacted diffusion on the net.
+Without the ties the deck reads 128 Ant.b errors on lna_core.
+
+An antenna tie that the extraction lumped
+-----------------------------------------
+
+The first tie had both diffusions on the gate. The extraction then gave
+its source 35.5 um2 of diffusion and 138 um of perimeter, about 50 fF on
+each gate, and S21 fell to 10.07 dB at typical with its peak at 5.12 GHz.
+Fix: the drain alone on the gate and the source on the tie, which extracts
+at 0.34 um2 a terminal, and S21 is back at 11.16 dB.
+
+Coil leads that spoiled S21 and S12
+-----------------------------------
+
+The leads of the coils' placement took S21 at typical from 11.87 to
+10.52 dB and S12 with k at 0.6 to -24.4 dB, with the taps' returns run on
+to the differential axis (116 um a side) and Lg and Ld as they were. The
+returns spoil the neutralization, and the gate and drain leads detune the
+input and the tank. Fix: Lg retuned to 4.1 nH and Ld to 1.13 nH for their
+leads, the placement tightened to 20 um from the outline, and each side's
+taps bypassed at the pin by the integrator, which the datasheet makes a
+condition. S21 is 11.16 dB at typical and 10.39 dB at slow_hot, and S12
+with k at 0.6 is -26.9 dB at typical. Not fixed in the layout: the two
+halves' taps are 171 um apart, joined on chip only through the supply
+straps.
+
+Noise shares above the total
+----------------------------
+
+With the leads, the noise shares post failed at slow_hot because the device
+entries added up to 105.2% of the summary's total against its 5% bound, so
+the NF rows there had no value. The sum exceeds the total because the
+pair's drain noise and its induced gate noise are correlated, which no
+device entry carries, and it reads 8.7% over at slow_hot. Fix: the bound
+now applies only to a sum that falls short of the total, which is what a
+device missed by the listing gives, and the excess is printed as a
+negative unassigned share. A device cannot be counted twice, since the
+listing gives each name once. The diodes are now read from the listing
+too, and a zero gate-coil share fails.
+
+Pins of the merged core
+-----------------------
+
+Three faults came from joining the core's floorplan with the drawn mux
+and lna_ip. rf_inp and rf_inn ended 0.03 um inside the core's outline,
+under the substrate tie's implant, so lna_ip refused to place the core.
+Fix: the input pins start at the tie's lower edge. The core had no vss pin
+on its top edge for the decoder's strap, and a first one beside the lane
+risers met their pins under lna_ip's 5 um supply riser (M3.b and M2.d in
+lna_ip). Fix: the vss pin on the bias block's Metal1 strap at its top
+corner. The coils' block run of the model bench then failed on the leads'
+cparasitic, since it read the netlist without the kit's header. Fix: the
+deck includes both.
+
+The decoder's density, die by die
+---------------------------------
+
+The flow's TopMetal fill and the kit's came too close inside the decoder
+(21 TM2Fil.b errors, which the flow's own DRC deck does not check and the
+kit's deck in signoff/ip.toml found). Fix: the flow's TopMetal fill is
+removed before the kit's filler runs. An 80 um die misses density (M4.j/k,
+or AFil.g/g1 with a wider core), so the die stays at 85 um. The kit's
+via_stack cell draws one TopVia1 and one TopVia2 whatever its counts, which
+would have carried the core's supply current through one cut, so lna_ip
+draws its own cut arrays.
+

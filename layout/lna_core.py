@@ -1540,9 +1540,16 @@ if __name__ == "__main__":
     parser.add_argument("--currents", nargs=3, type=float, metavar=("PAIR_MA", "REF_MA", "SUPPLY_MA"),
                         help="print the current density of every high-current segment for one pair "
                              "side's current, the reference's and the bias block's supply current")
+    parser.add_argument("--picture-of", metavar="GDS",
+                        help="picture this GDS (lna_ip's, say) rather than drawing the core")
     args = parser.parse_args()
     if args.currents:
         print_currents(*args.currents)
+        sys.exit(0)
+    if args.picture_of:
+        if not args.png:
+            parser.error("--picture-of needs --png")
+        picture(args.picture_of, args.png, args.window, args.size)
         sys.exit(0)
     write(draw_core(), GDS)
     if args.png:

@@ -9,8 +9,9 @@ against the drain by k/n and cancels the Miller current of Cgd. A series gate
 coil matches the input, a current mirror fed from an outside reference biases
 the pair, and a peak detector with a matched replica lets a production tester
 screen the gain with a CW tone and a DC voltmeter. A switched, matched
-resistive pad ahead of the gate coils gives a low-gain mode about 13 dB down
-for strong signals.
+resistive pad ahead of the gate coils gives a low-gain mode about 12 dB down
+for strong signals. The IP is delivered as one drawn cell, lna_ip, with
+every port on its outline; the coils and their leads are the integrator's.
 
 ```
                                         vdd
@@ -25,11 +26,21 @@ for strong signals.
                                                |
                                               vss
 
- The n half mirrors it from rf_inn to rf_outn, and the pad's shunt switch
- sits between the two halves.
+ The n half mirrors it from rf_inn to rf_outn, and in low gain each half's
+ pad leg is shunted to vss by its own switch.
  iref --> lna_bias --> vbias and the detector tail bias
  test_sel1, test_sel0, gain_low --> lna_decoder --> lna_mux (det, rep, vbias) --> test_out
                                                 --> en_high, en_low --> lna_step
+
+ lna_ip (drawn, 171 x 382 um)
+ +---------------------------------------------+
+ | lna_decoder, routed and filled (85 x 85 um) |  top edge: iref, test_sel1,
+ |                                             |  test_sel0, gain_low, test_out
+ | lna_core (drawn): lna_mux and lna_bias,     |
+ |   lna_detector, lna_pair, lna_step          |
+ +---------------------------------------------+
+ left edge: gin_p, src_p, rf_outp, vdd, vss    right edge: the n side
+ bottom edge: rf_inp, rf_inn, pad_p, pad_n     coils and leads outside
 ```
 
 ## Results
@@ -157,7 +168,7 @@ figure equal to the table above.
 | rf_outp, rf_outn | output | RF output to the mixer, DC a few tens of mV below vdd |
 | iref | input | bias reference, 100 uA into the pin; 0 powers the IP down |
 | test_sel1, test_sel0 | input | test mux select: 00 off, 01 detector, 10 replica, 11 bias sense |
-| gain_low | input | gain step: 0 high gain (the specification's rows), vdd low gain, about 13 dB less |
+| gain_low | input | gain step: 0 high gain (the specification's rows), vdd low gain, about 12 dB less |
 | test_out | output | analog test pin, read at DC |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
 
@@ -185,8 +196,11 @@ and the tests as CI runs them with
 The Makefile builds its own Python environment in build/venv (NumPy, SciPy,
 scikit-rf, pytest, Matplotlib, KLayout and psutil), and every target that
 runs Python uses it. The test command that CI calls is `make check`: the
-Python tests, then `signoff run` whole on signoff/lna.toml and
-signoff/core.toml.
+Python tests, then `make antenna`, which runs the kit's antenna deck on
+lna_core and lna_ip since signoff checks no antennas on a drawn cell, then
+`make ip`, which runs the decoder's flow and assembles lna_ip with its LEF
+abstract, and `signoff run` whole on signoff/lna.toml, signoff/core.toml
+and signoff/ip.toml.
 
 Two records are made outside CI and kept in doc/corners.rst:
 `make crossings` runs each block's shortest bench at the ten crossings of
@@ -226,20 +240,25 @@ mixer's load alone, the mode change and the low-gain detector screen. signoff/co
 in the kit's deck, LVS, extraction, rows on the core with its coils alone at
 the four corners and at the three crossings where the short benches read
 worst, the project's own LU.b and wide-metal spacing counts, and the planted
-layout fault.
+layout fault. signoff/ip.toml checks lna_ip, the core and the decoder's
+routed and filled block assembled: DRC, LVS against spice/lna_ip.spice
+with the decoder's physical cells, its LEF abstract, and one row, S21 at
+typical of lna_ip with its coils. The rows of signoff/lna.toml simulate
+lna_core extracted with the decoder's gates, since the decoder's decaps
+would slow every transient.
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
-| spice/ | one subcircuit a file (the gain step, pair, bias, detector, coils and mux), lna_core, which joins the drawn blocks, and lna_top, which joins lna_core to the coils, the decoder and the test mux |
+| spice/ | one subcircuit a file (the gain step, pair, bias, detector, mux, and the coils with their leads), lna_core, which joins the drawn blocks, lna_ip, the whole drawn IP, and lna_top, which joins lna_core to the coils and the decoder |
 | rtl/ | the select and gain step decoder |
 | tb/ | the decoder's logic bench and reset test, and the script that runs them in Icarus |
 | flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
-| layout/ | the core layout script and the project's own LU.b and wide-metal spacing count |
+| layout/ | the core layout script, lna_ip's assembly and LEF scripts, the antenna check, and the project's own LU.b and wide-metal spacing count |
 | benches/ | ngspice decks of the rows, of the model's block runs and of the datasheet's sweeps |
 | corners/ | the crossing corners that `make crossings` runs |
 | python/fustic_lane/ | the tester procedure, the detector read-back, the noise shares and the network model with its bench |
 | tests/ | the Python tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots and their script, block sizing, the model, corners and mismatch, the design review table, the design failures and the linearity record's script |
+| doc/ | the datasheet with its plots and their scripts (the coils' placement among them), block sizing, the model, corners and mismatch, the design review table, the design failures, the linearity record's script and pictures of the layout |
