@@ -301,10 +301,10 @@ def test_failed_block_run_fails(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(model_bench.BenchError, match="unknown subckt"):
-        model_bench.run(ROOT, tmp_path, "coils", {"NETLIST": "cells.spice"})
+        model_bench.run(ROOT, tmp_path, "coils", {"HEADER": "header.spice", "NETLIST": "cells.spice"})
     fake.write_text("#!/bin/sh\nexit 1\n")
     with pytest.raises(model_bench.BenchError, match="exited with 1"):
-        model_bench.run(ROOT, tmp_path, "coils", {"NETLIST": "cells.spice"})
+        model_bench.run(ROOT, tmp_path, "coils", {"HEADER": "header.spice", "NETLIST": "cells.spice"})
 
 
 def test_bench_outside_signoff_says_so(monkeypatch, capsys):
