@@ -626,3 +626,17 @@ via_stack cell draws one TopVia1 and one TopVia2 whatever its counts, which
 would have carried the core's supply current through one cut, so lna_ip
 draws its own cut arrays.
 
+A planted fault that ended in an error
+--------------------------------------
+
+On the fresh clone of ad17df4 every row was met, but the planted source
+winding reversed in its polarity (source_polarity_model) was not caught at
+slow_hot: the model bench's transistor run met a singular matrix at its
+operating point, which dynamic gmin stepping then solved, and the bench
+stopped on the warning, so the row had no value rather than a failing one.
+The bench stopped on any singular-matrix warning because such a matrix can
+end in a transient op, whose answer is not the bias. Fix: the bench stops
+on a transient op or a failed stepping, and takes an operating point that
+gmin or source stepping solved. The row then reads -177% at slow_hot with
+the fault, against its 30% limit.
+

@@ -307,6 +307,23 @@ def test_failed_block_run_fails(tmp_path, monkeypatch):
         model_bench.run(ROOT, tmp_path, "coils", {"HEADER": "header.spice", "NETLIST": "cells.spice"})
 
 
+def test_singular_matrix_needs_a_true_operating_point(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    values = {"HEADER": "header.spice", "NETLIST": "cells.spice"}
+    fake.write_text("#!/bin/sh\necho 'Warning: singular matrix:  check node x'\n"
+                    "echo 'Note: Starting dynamic gmin stepping'\necho 'Note: Dynamic gmin stepping completed'\n")
+    fake.chmod(0o755)
+    model_bench.run(ROOT, tmp_path, "coils", values)
+    fake.write_text("#!/bin/sh\necho 'Warning: singular matrix:  check node x'\n"
+                    "echo 'Warning: Dynamic gmin stepping failed'\necho 'Note: Transient op started'\n"
+                    "echo 'Note: Transient op finished successfully'\n")
+    with pytest.raises(model_bench.BenchError, match="stepping failed"):
+        model_bench.run(ROOT, tmp_path, "coils", values)
+
+
 def test_bench_outside_signoff_says_so(monkeypatch, capsys):
     for name in model_bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)

@@ -244,9 +244,11 @@ def run(root, folder, name, values):
         raise BenchError(f"{deck.name}: ngspice did not start ({error})") from None
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log.name}")
-    # a singular DC matrix ends in a transient op whose answer is not the bias
+    # A singular DC matrix that gmin or source stepping then solves leaves a
+    # true operating point, but one that ends in a transient op leaves an
+    # answer that is not the bias.
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-              if re.match(r"\s*(error|fatal|warning: singular matrix)", line, re.I)]
+              if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"transient op|stepping failed", line, re.I)]
     if errors:
         raise BenchError(f"{deck.name}: {errors[0]} (see {log.name})")
 
