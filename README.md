@@ -46,82 +46,97 @@ every port on its outline; the coils and their leads are the integrator's.
 ## Results
 
 Every transistor figure below comes from the whole lna_top with lna_core
-extracted from its layout (gain step, pair, bias and detector with their
-wiring capacitance), the coils as their lumped models and the test mux and
-decoder as schematics, at 5.8 GHz with 100 ohm differential ports and
-150 fF per side at the output, in high gain unless the row says low gain.
-The detector_law and mux_ron rows simulate their own blocks' schematics,
-the model rows come from the Python model on block runs of the extracted
-core, and the decoder rows from its RTL and gates in Icarus and its layout
-routed by the kit's OpenROAD flow. Each figure was printed by
-`signoff run signoff/lna.toml` in `bash .ci/run` on a fresh clone of
-commit 376866c (its rows took 14.0 minutes on 8 cores), which ended
-SIGNOFF OPEN with flow_violations alone open, and `signoff run
-signoff/core.toml` ended SIGNOFF PASS. signoff reports the transistor rows as met on the schematic
-because the coils and the mux stay schematic.
+extracted from its layout (gain step, pair, bias, detector and test mux
+with their wiring capacitance), the coils as their lumped models with the
+leads of their placement around lna_ip, and the decoder's gates, at
+5.8 GHz with 100 ohm differential ports and 150 fF per side at the output,
+in high gain unless the row says low gain. The detector_law row simulates
+its block's schematic, the model rows come from the Python model on block
+runs of the extracted core, and the decoder rows from its RTL and gates in
+Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
+printed by `signoff run signoff/lna.toml` in `bash .ci/run` on a fresh
+clone of commit 9fe19d7 (its 33 rows took 663 s on 8 cores), which ended
+SIGNOFF PASS with all five planted faults caught; a fresh clone of ad17df4
+had printed the same figures but missed one fault at one corner, mended in
+9fe19d7 (doc/failures.rst).
+signoff reports the transistor rows as met on the schematic because the
+coils stay schematic.
 
 | Row | Kind | Limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 (sparams) | extracted | at least 10 dB | 11.87 | 11.10 | 12.36 | 11.73 |
-| NF (noise) | extracted | at most 4.5 dB | 2.44 | 2.95 | 1.93 | 2.02 |
-| S11, worst in 5.725 to 5.85 GHz (sparams) | extracted | at most -8 dB | -15.3 | -15.3 | -15.6 | -16.2 |
-| S12 (sparams) | extracted | at most -25 dB | -34.0 | -35.0 | -33.9 | -34.8 |
-| Rollett K, least over 1 to 20 GHz (sparams) | extracted | above 1 | 5.88 | 6.41 | 5.38 | 6.08 |
-| abs(Delta), greatest over 1 to 20 GHz (sparams) | extracted | below 1 | 0.76 | 0.76 | 0.76 | 0.76 |
-| detector gain error (detector) | extracted | within 2 dB | -0.22 | 0.39 | -0.58 | 0.12 |
-| supply power, idle (top) | extracted | at most 20 mW at typical | 17.95 | | | |
-| whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 11.85 | 11.08 | 12.34 | 11.71 |
-| model S21 less transistor S21 (model) | model | within 1 dB | 0.13 | 0.14 | 0.12 | 0.14 |
-| model S21 less transistor S21, low gain (model, own row) | model | within 1 dB | 0.14 | 0.15 | 0.14 | 0.15 |
-| IIP3, stretch, model's worse product (model) | model | at least -10 dBm | 9.08 | 8.35 | 10.01 | 8.54 |
-| decoder bench failures (logic) | RTL and gates | 0 | 0 | | | |
-| decoder outputs unknown after reset (logic) | RTL and gates | 0 | 0 | | | |
-| decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.20 | | | |
-| decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.11 | | | |
-| decoder routing, DRC, antenna and density violations (flow) | routed | 0 | **7, unmet** | | | |
-| S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -29.8 | -30.3 | -29.9 | -30.3 |
-| model's design k against its S12 null (model, own row) | model | within 30% | -19.3 | -17.2 | -19.0 | -16.9 |
+| S21 (sparams) | extracted | at least 10 dB | 11.16 | 10.39 | 11.67 | 10.99 |
+| NF (noise) | extracted | at most 4.5 dB | 2.34 | 2.84 | 1.84 | 1.93 |
+| S11, worst in 5.725 to 5.85 GHz (sparams) | extracted | at most -8 dB | -16.9 | -16.9 | -17.0 | -16.2 |
+| S12 (sparams) | extracted | at most -25 dB | -29.2 | -30.1 | -28.8 | -29.6 |
+| Rollett K, least over 1 to 20 GHz (sparams) | extracted | above 1 | 3.62 | 4.19 | 3.30 | 3.76 |
+| abs(Delta), greatest over 1 to 20 GHz (sparams) | extracted | below 1 | 0.79 | 0.78 | 0.79 | 0.79 |
+| detector gain error (detector) | extracted | within 2 dB | 0.35 | 0.94 | 0.03 | 0.68 |
+| supply power, idle (top) | extracted | at most 20 mW at typical | 17.96 |  |  |  |
+| whole-circuit gain at -25 dBm (top) | extracted | at least 10 dB | 11.14 | 10.37 | 11.65 | 10.96 |
+| model S21 less transistor S21 (model) | model | within 1 dB | 0.10 | 0.12 | 0.09 | 0.08 |
+| model S21 less transistor S21, low gain (model, own row) | model | within 1 dB | 0.05 | 0.10 | 0.01 | 0.06 |
+| IIP3, stretch, model's worse product (model) | model | at least -10 dBm | 10.20 | 9.42 | 11.16 | 9.71 |
+| decoder bench failures (logic) | RTL and gates | 0 | 0 |  |  |  |
+| decoder outputs unknown after reset (logic) | RTL and gates | 0 | 0 |  |  |  |
+| decoder slack, slow corner, 5% derate (flow) | routed | at least 0 ns | 4.19 |  |  |  |
+| decoder slack, fast corner, 5% derate (flow) | routed | at least 0 ns | 4.11 |  |  |  |
+| decoder routing, DRC, antenna and density violations (flow) | routed | 0 | 0 |  |  |  |
+| S12 with k at 0.6 (sparams, own row) | extracted | at most -25 dB | -26.9 | -27.6 | -26.7 | -27.3 |
+| model's design k against its S12 null (model, own row) | model | within 30% | -25.5 | -23.0 | -26.0 | -23.5 |
 | detector read-back error (detector_law, own row) | schematic | within 1 dB | -0.02 | 0.07 | -0.04 | 0.20 |
-| worst mux gate on-resistance (mux_ron, own row) | schematic | at most 5 kOhm | 0.19 | 0.55 | 0.09 | 3.01 |
+| worst mux gate on-resistance (mux_ron, own row) | extracted | at most 5 kOhm | 0.19 | 0.55 | 0.09 | 3.01 |
 | noise bench's 3 dB pad error (noise_pad, own row) | ideal pad | within 0.02 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| S21 in low gain (sparams) | extracted | | -1.27 | -1.39 | -1.11 | -1.23 |
-| gain step, S21 high less low (sparams, own row) | extracted | 10 to 14 dB | 13.14 | 12.48 | 13.48 | 12.96 |
-| S11 in low gain (sparams, own row) | extracted | at most -8 dB | -18.4 | -17.3 | -18.2 | -17.8 |
-| S12 in low gain (sparams, own row) | extracted | at most -25 dB | -47.1 | -47.5 | -47.4 | -47.7 |
-| K in low gain, least (sparams, own row) | extracted | above 1 | 128 | 134 | 128 | 136 |
-| abs(Delta) in low gain, greatest (sparams, own row) | extracted | below 1 | 0.27 | 0.31 | 0.23 | 0.29 |
-| NF in low gain (noise) | extracted | | 15.65 | 15.71 | 14.99 | 14.28 |
-| step + NF high + 1 dB less NF low (noise, own row) | extracted | at least 0 dB | 0.93 | 0.72 | 1.42 | 1.71 |
-| drain-source peak, low gain, -10 dBm, mixer load alone (stress, own row) | extracted | at most 1.45 V | 1.31 | 1.20 | 1.42 | 1.19 |
-| the same in high gain, for the record (stress) | extracted | | 1.84 | 1.70 | 1.97 | 1.73 |
-| gain 200 ns after a mode change against final (mode, own row) | extracted | within 0.5 dB | 0.0001 | | | |
-| vbias move through both mode changes (mode, own row) | extracted | under 5 mV | 0.38 | | | |
-| low-gain detector error, tone at -12 dBm (detector, own row) | extracted | within 2 dB | -0.25 | | | |
+| S21 in low gain (sparams) | extracted |  | -1.17 | -1.11 | -1.14 | -1.13 |
+| gain step, S21 high less low (sparams, own row) | extracted | 10 to 14 dB | 12.33 | 11.51 | 12.81 | 12.12 |
+| common-mode S21, high less low gain (sparams) | extracted |  | 12.23 | 11.41 | 12.71 | 12.03 |
+| S11 in low gain (sparams, own row) | extracted | at most -8 dB | -17.8 | -18.5 | -16.4 | -18.7 |
+| S12 in low gain (sparams, own row) | extracted | at most -25 dB | -41.5 | -41.6 | -41.6 | -41.7 |
+| K in low gain, least (sparams, own row) | extracted | above 1 | 67 | 67 | 67 | 68 |
+| abs(Delta) in low gain, greatest (sparams, own row) | extracted | below 1 | 0.30 | 0.34 | 0.28 | 0.32 |
+| NF in low gain (noise) | extracted |  | 14.88 | 14.80 | 14.33 | 13.50 |
+| step + NF high + 1 dB less NF low (noise, own row) | extracted | at least 0 dB | 0.79 | 0.55 | 1.32 | 1.55 |
+| drain-source peak, low gain, -10 dBm, mixer load alone (stress, own row) | extracted | at most 1.45 V | 1.32 | 1.21 | 1.43 | 1.20 |
+| the same in high gain, for the record (stress) | extracted |  | 1.82 | 1.68 | 1.95 | 1.70 |
+| gain 200 ns after a mode change against final (mode, own row) | extracted | within 0.5 dB | 0.0063 |  |  |  |
+| vbias move through both mode changes (mode, own row) | extracted | under 5 mV | 0.41 |  |  |  |
+| low-gain detector error, tone at -12 dBm (detector, own row) | extracted | within 2 dB | 0.32 |  |  |  |
 
-Every row of the specification is met at every corner but the decoder's
-violation count: 7 global minimum-density errors remain on its 140 um die
-after the flow's metal fill and the kit's filler, and signoff/pending lists
-the row with that reason. The detector row with ten fixed-seed mismatch
-samples at typical reads -0.32 to -0.12 dB, and the noise figure meets the
-3 dB stretch row at typical. Power at fast_cold is 21.2 mW, which no row
-limits.
+Every row of the specification is met at every corner. signoff/core.toml
+(the drawn core with its coils alone, DRC, LVS, extraction and its rows at
+the four corners and three crossings) and signoff/ip.toml (lna_ip's DRC,
+LVS with the decoder's physical cells, LEF and S21 of 11.16 dB at typical)
+end SIGNOFF PASS, and `make antenna` reads 0 errors from the kit's antenna
+deck on lna_core and lna_ip. signoff/pending lists only the two rows whose
+reason starts with 'tool:', for the antenna check that signoff does not
+make. The detector row with ten fixed-seed mismatch samples at typical
+reads 0.27 to 0.42 dB, and the noise figure meets the 3 dB stretch row at
+typical. Power at fast_cold is 21.2 mW, which no row limits.
+
+The coils' leads (doc/datasheet.rst, Coil placement) cost about 0.7 dB of
+S21, with Lg and Ld retuned for them, and the S12 rows hold only with each
+side's vdd and vss taps bypassed at the pins by the integrator, since the
+two halves' taps are 171 um apart on chip (design review W3, still open
+for the layout). The low gain now attenuates common mode by 12.2 dB at
+typical, against 4.8 dB before the pad's legs were shunted to vss.
 
 The model is a compact model of the half circuit (doc/model.rst): the input
 loop with the gain step's pad as a two-port, the coupled windings as series
 feedback and the tank, with every parameter from block runs of the
-extracted core at the same corner. It holds S21 to 0.12 to 0.15 dB in both
+extracted core at the same corner. It holds S21 to 0.01 to 0.12 dB in both
 gains, and a slip planted in a copy of its equations (the coupling's sign)
 moves S21 past 1 dB (tests/test_model.py).
 
-Sign-off extracts capacitance only. `make rc-check` on the same design
-puts S21 0.47 dB and NF 0.11 dB worse with the wiring's resistance
-(11.40 against 11.87 dB, 2.55 against 2.44 dB at typical), over the targets
-of 0.1 dB and 0.05 dB after three recorded attempts at the pair's wiring
-(doc/sizing.rst, RC record). No high-current segment is over the kit's DC
-current density at fast_cold (doc/sizing.rst, Current density).
+Sign-off extracts capacitance only. `make rc-check` on c718a34, whose layout
+is the final one, puts S21 0.45 dB and NF 0.12 dB worse with the wiring's
+resistance (10.72 against 11.16 dB, 2.45 against 2.34 dB at typical), over
+the project's targets of 0.15 dB and 0.05 dB after the recorded attempts
+(doc/sizing.rst, RC record). No segment or via array from a source to its
+pin is over the kit's DC current density at fast_cold, the worst at 0.94 of
+its limit (doc/sizing.rst, Current density).
 
-Both gains, at typical unless a corner is named (`make datasheet` on
-commit 2df9b74, extracted, doc/datasheet.rst):
+The datasheet's linearity and strong-signal figures come from `make
+datasheet` on commit 2df9b74, before the whole IP was drawn (extracted C,
+doc/datasheet.rst):
 
 | Figure | high gain | low gain |
 |---|---|---|
@@ -130,34 +145,24 @@ commit 2df9b74, extracted, doc/datasheet.rst):
 | IIP3, worse (lower) product, two tones at -35 / -22 dBm (dBm) | 5.20 | 19.29 |
 | the same from the model (dBm) | 9.08 | 22.18 |
 | largest continuous input, mixer's 150 fF alone, drain-source peak 1.45 V, fast_cold (dBm) | -21.9 | -8.4 |
-| voltage gain into the mixer's 150 fF alone (dB) | 17.17 | 4.01 |
-| swing per side into the mixer alone, tester's tone (mV) | 90.8 at -25 dBm | 89.1 at -12 dBm |
-| S22 (dB) | -21.1 | -20.8 |
 | NF (dB) | 2.44 | 15.65 |
 
-The model's worse two-tone product is 3.9 dB above the transistors' in
-high gain, a listed miss whose cause is not traced (doc/model.rst, Model
-check against transistor runs). The gain step's off bypass starts to
-conduct at +7.1 dBm (5 uA of DC), 15 dB above the drain-stress limit of
-low gain, so the input limit in low gain is -8.4 dBm at the worst corner;
-the earlier figure of +7 dBm as the low-gain input limit is withdrawn.
-Power over the specification's ranges, crossings included, reaches
-21.5 mW (ff, wcs passives, 85 C, 1.32 V), and powered down the block takes
-at most 4.2 uA.
+The input limits are derived again on the final layout with the stress
+rows of both gains. The gain step's off bypass starts to conduct at
++7.1 dBm (5 uA of DC), far above the drain-stress limit of low gain; the
+earlier figure of +7 dBm as the low-gain input limit is withdrawn.
 
 All five planted faults are caught: a source winding entered backwards
 (fails s12 and the model's null row), replica gates tied to vdd (fails
 detector_law), the bypass switches driven from the low-gain enable (fails
-s21, 6.1 to 7.8 dB over the corners), the pair's guard ring and tie strip removed
-(fails the core's DRC and the own LU.b count) and swapped select bits
-(fails logic_bench).
+s21), the pair's guard ring and tie strip removed (fails the core's DRC
+and the own LU.b count) and swapped select bits (fails logic_bench).
 
-On a fresh clone of commit 376866c, `make typical` with an empty HOME took
-9.5 minutes (every bench met its rows but the flow's violation count,
-which it reports and goes on), and `bash .ci/run` then took 17.6 minutes
-on 8 cores with another empty HOME, with 210 pytest tests passed, SIGNOFF
-PASS for signoff/core.toml and SIGNOFF OPEN for signoff/lna.toml with
-flow_violations alone open, all five planted faults caught, and every
+On a fresh clone of commit 9fe19d7, `make typical` with an empty HOME took
+9.0 minutes, every bench meeting its rows, and `bash .ci/run` then took
+14.0 minutes on 8 cores with another empty HOME: 219 pytest tests passed,
+`make antenna` read 0 errors on lna_core and lna_ip, and signoff/lna.toml,
+signoff/core.toml and signoff/ip.toml each ended SIGNOFF PASS, with every
 figure equal to the table above.
 
 ## Pins
