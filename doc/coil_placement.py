@@ -5,16 +5,13 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import PIL.Image  # noqa: E402
+from plots import save  # before pyplot, since plots picks the Agg backend
+import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 IP_GDS = ROOT / "build/gds/lna_ip.gds"
 CORE_GDS = ROOT / "build/gds/lna_core.gds"
-PICTURE = ROOT / "doc/datasheet_placement.png"
+PICTURE = "datasheet_placement.png"
 TEXT_PURPOSE = 25
 TOP_METAL2 = 134
 
@@ -125,17 +122,12 @@ def draw(outline, found, transformer, gate, path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.autoscale_view()
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    with PIL.Image.open(path) as image:
-        small = image.convert("RGB").quantize(colors=64)
-    small.save(path, optimize=True)
+    save(figure, path)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Place the coils around lna_ip and print their lead lengths.")
-    parser.add_argument("--png", action="store_true", help=f"also draw {PICTURE.relative_to(ROOT)}")
+    parser.add_argument("--png", action="store_true", help=f"also draw doc/{PICTURE}")
     args = parser.parse_args()
     outline, found, transformer, gate, leads, runs = place()
     print("lead lengths (um), each side:")

@@ -3,23 +3,11 @@
 import argparse
 import math
 import os
-import shutil
 import sys
-import tempfile
 from dataclasses import dataclass
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
-import klayout.db as db
-
-# Each build imports the kit's cell library in a temporary folder of its
-# own, because the library writes its modules to one fixed name there.
-tempfile.tempdir = tempfile.mkdtemp(prefix="lna_ip_")
-try:
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-finally:
-    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
-    tempfile.tempdir = None
+# lna_core's script loads the kit's cell library (SG13_dev) on import
+from lna_core import db
 
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
           "TopMetal1": 126, "TopMetal2": 134}
