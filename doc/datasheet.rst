@@ -24,7 +24,8 @@ datasheet`` on commit 2df9b74, before the whole IP was drawn. Since then
 the pad shunts each leg to vss (the step is 12.3 dB at typical rather than
 13.1 dB), the mux is drawn into the core, every port moved to the outline,
 and the coils carry the leads of their placement, which takes S21 at
-typical from 11.9 to 11.2 dB. The README's results table holds the rows of
+typical from 11.9 to 11.2 dB (extracted C, ``bash .ci/run`` on a fresh
+clone of 9fe19d7 against the run of 2df9b74). The README's results table holds the rows of
 the present design from ``bash .ci/run``. ``make datasheet`` is run again on
 the final layout together with the stress rows of both gains.
 
@@ -497,9 +498,10 @@ The model takes each tap's pin as an AC ground, which the integrator must
 provide by bypassing vdd to vss at each side's taps, because the two
 halves' taps are joined on chip only through the supply straps, about
 86 um from each tap to the differential axis. With that join counted into
-the returns, the sparams deck of an earlier cut of the placement (leads of
+the returns, the sparams deck (extracted C) of an earlier cut of the placement (leads of
 30 um to pad and to each winding end, 116 um to gin, 116 um on each tap
-with the join, Lg at 4.35 nH and Ld at 0.95 nH), run again by ngspice at
+with the join, Lg at 4.35 nH and Ld at 0.95 nH), written by ``signoff sim``
+on the merged layout before the antenna ties and run again by ngspice at
 typical, read S12 at -24.7 dB with k at 0.6 against the limit of -25 dB,
 and -26.8 dB with 30 um taps and Ld at 1.03 nH. The bypass at the taps is therefore a
 condition of the S12 rows.

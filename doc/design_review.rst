@@ -621,8 +621,9 @@ fix is not built says "Open" and what is planned.
        TopMetal density counted as density. The smallest die that closes
        is 85 um (80 um misses); the LVS netlist comes from write_cdl
        with the physical cells.
-     - flow at typical: 0 violations, slack 4.19 and 4.11 ns;
-       signoff/ip.toml LVS of lna_ip with the decoder's cells.
+     - flow at typical: 0 violations, slack 4.19 and 4.11 ns (bash
+       .ci/run on 9fe19d7); signoff/ip.toml LVS of lna_ip with the
+       decoder's cells.
    * - W1
      - The decoder's density decaps inside lna_core would put several
        hundred MOS devices into every row's extracted netlist (a 3 ns tone

@@ -528,6 +528,10 @@ A differential shunt that left common mode alone
 
 The pad's only shunt was one switch between the two legs, so common mode
 stepped by 4.8 dB against 13.1 dB differential at typical (finding R48).
+The figures of this note are extracted C from ``signoff sim`` of the
+sparams and noise benches on the gain step's working branch, and the
+switch-only and leg-ahead trials plain ngspice runs with the step's
+schematic on the extracted core.
 A switch from each midpoint to vss with no leg spread the step from 10.06
 to 13.70 dB over the crossings and reached 14.16 dB at fast_cold, because
 the switch's Ron follows the MOS corner and the arms the resistor corner.
@@ -536,13 +540,14 @@ switches as drawn read an NF of 2.454 dB because the extraction adds about
 7 fF from each midpoint to the switch's interleaved source strips. Fix: a
 50 um switch from each midpoint to vss with an 8.9 ohm rppd leg behind its
 source and arms of 27.8 ohm. The step is 12.3 dB at typical and the
-common-mode step 12.2 dB, and NF was 2.435 dB against 2.442 dB before.
+common-mode step 12.2 dB (``bash .ci/run`` on 9fe19d7), and NF was
+2.435 dB against 2.442 dB before (noise bench at typical on 1924f77).
 
 Leads to the outline that detuned the tanks
 -------------------------------------------
 
 The first floorplan with every port on the outline read 11.70 dB of S21 at
-typical with the tank at 5.77 GHz: the new leads added about 15 fF to each
+typical (extracted C, sparams bench on ddde253's working tree) with the tank at 5.77 GHz: the new leads added about 15 fF to each
 drain and 10 fF to each source and coupled 3.6 fF from src to gin. Fix:
 2 um and 4 um of space from the DC block and the tank cap, and the tank
 cap cut from 5.5 to 4.8 um a side. Leads on Metal5 then cost 0.69 dB of
@@ -553,44 +558,50 @@ The kit's antenna diode stalled the power-up transient
 ------------------------------------------------------
 
 With a dantenna on each pair gate the kit's antenna deck read 0 errors,
-but the top bench, which powers up from a ramp, had not finished after
-9.9 minutes where the same deck without the diodes took 4.1 minutes. A
+but the top bench at typical, which powers up from a ramp, had not
+finished after 9.9 minutes (``signoff sim`` on the merged tree before
+ce9490f, extracted C), where the same deck with the diodes taken out
+ran by ngspice took 4.1 minutes. A
 five-line deck with one dantenna behind 18 kOhm stalled the same way, and
 a copy of the diode model without its transit time, series resistance or
 breakdown terms ran at once. Fix: an antenna tie, an off nmos whose drain
 is on the gate and whose gate and source sit on a substrate tie, which the
 deck takes as a diode since it counts any contacted diffusion on the net.
-Without the ties the deck reads 128 Ant.b errors on lna_core.
+Without the ties the deck reads 128 Ant.b errors on lna_core
+(layout/antenna.py on a copy of ce9490f's layout with the ties left out).
 
 An antenna tie that the extraction lumped
 -----------------------------------------
 
 The first tie had both diffusions on the gate. The extraction then gave
 its source 35.5 um2 of diffusion and 138 um of perimeter, about 50 fF on
-each gate, and S21 fell to 10.07 dB at typical with its peak at 5.12 GHz.
+each gate, and S21 fell to 10.07 dB at typical with its peak at 5.12 GHz
+(extracted C, sparams at typical on ce9490f).
 Fix: the drain alone on the gate and the source on the tie, which extracts
 at 0.34 um2 a terminal, and S21 is back at 11.16 dB.
 
 Coil leads that spoiled S21 and S12
 -----------------------------------
 
-The leads of the coils' placement took S21 at typical from 11.87 to
-10.52 dB and S12 with k at 0.6 to -24.4 dB, with the taps' returns run on
+The leads of an earlier cut of the coils' placement took S21 at typical
+from 11.87 to 10.52 dB (extracted C, sparams at typical on the merged
+tree before the antenna ties) and S12 with k at 0.6 to -24.4 dB, with the taps' returns run on
 to the differential axis (116 um a side) and Lg and Ld as they were. The
 returns spoil the neutralization, and the gate and drain leads detune the
 input and the tank. Fix: Lg retuned to 4.1 nH and Ld to 1.13 nH for their
 leads, the placement tightened to 20 um from the outline, and each side's
 taps bypassed at the pin by the integrator, which the datasheet makes a
 condition. S21 is 11.16 dB at typical and 10.39 dB at slow_hot, and S12
-with k at 0.6 is -26.9 dB at typical. Not fixed in the layout: the two
+with k at 0.6 is -26.9 dB at typical (``bash .ci/run`` on 9fe19d7). Not fixed in the layout: the two
 halves' taps are 171 um apart, joined on chip only through the supply
 straps.
 
 Noise shares above the total
 ----------------------------
 
-With the leads, the noise shares post failed at slow_hot because the device
-entries added up to 105.2% of the summary's total against its 5% bound, so
+With the leads, the noise shares post failed at slow_hot (noise bench on
+the merged tree with the leads, extracted C) because the device entries
+added up to 105.2% of the summary's total against its 5% bound, so
 the NF rows there had no value. The sum exceeds the total because the
 pair's drain noise and its induced gate noise are correlated, which no
 device entry carries, and it reads 8.7% over at slow_hot. Fix: the bound
