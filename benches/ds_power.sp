@@ -1,4 +1,4 @@
-ds_power: supply current powered down, turn-on after iref steps to 100 uA, iref's pin voltage and test_out in each select state
+ds_power: supply current 250 to 300 ns after a dead start with iref at 0, turn-on after iref steps to 100 uA, iref's pin voltage and test_out in each select state
 
 .include spice/lna_top.spice
 
@@ -11,7 +11,7 @@ Cmix_p rf_outp 0 150f
 Cmix_n rf_outn 0 150f
 
 * Supply up from 1 to 11 ns with iref at 0, then iref to 100 uA at 300 ns
-* with a 1 ns edge. The powered-down operating point does not converge at
+* with a 1 ns edge. The operating point with iref at 0 does not converge at
 * slow_cold, so the run starts from a dead supply.
 Vdd vdd 0 pwl(0 0 1n 0 11n {vdd})
 Iref 0 iref pwl(0 0 300n 0 301n 100u)
@@ -37,7 +37,8 @@ save v(vdd) i(vdd) v(iref) v(test_out) v(xdut.vbias) v(xdut.det) v(xdut.rep)
 option reltol=1e-4
 tran 1n 1900n 0 1n
 
-* powered down, iref at 0
+* iref at 0, 250 to 300 ns after the supply ramp: vbias is still charging
+* through the bias mirrors' leakage, so this is not the settled current
 meas tran idd_off avg i(vdd) from=250n to=300n
 meas tran viref_off avg v(iref) from=250n to=300n
 meas tran test_out_off avg v(test_out) from=250n to=300n

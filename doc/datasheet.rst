@@ -2,10 +2,10 @@ fustic-lane LNA datasheet
 =========================
 
 fustic-lane is a 5.8 GHz differential low-noise amplifier for the receiver
-of a Wi-Fi radio on IHP SG13G2. In high gain it gives 11.9 dB of S21 with a
-noise figure of 2.4 dB from one 1.2 V supply at 18 mW. A switched, matched
-pad ahead of the gate coils gives a low-gain mode 13.1 dB down for strong
-signals. Each half is one common-source sg13_lv_nmos with no cascode. Its
+of a Wi-Fi radio on IHP SG13G2. In high gain it gives 11.2 dB of S21 with a
+noise figure of 2.3 dB from one 1.2 V supply at 18 mW. A switched, matched
+pad ahead of the gate coils gives a low-gain mode 12.3 dB down for strong
+signals (typical, the run of Performance in both gains). Each half is one common-source sg13_lv_nmos with no cascode. Its
 drain winding, which is also the output tank, is coupled to its source
 winding, so the source swings against the drain and cancels the Miller
 current of Cgd. A series gate coil matches the input to 100 ohm
@@ -19,8 +19,9 @@ routed and filled block, with every port on its outline. The coils and
 their leads are the integrator's, placed to the specification and the
 drawing under Coils.
 
-The performance figures of the following sections come from ``make
-datasheet`` on commit 2df9b74, before the whole IP was drawn. Since then
+The figures of the following sections, except those of Performance in
+both gains, come from ``make datasheet`` on commit 2df9b74, before the
+whole IP was drawn. Since then
 the pad shunts each leg to vss (the step is 12.3 dB at typical rather than
 13.1 dB), the mux is drawn into the core, every port moved to the outline,
 and the coils carry the leads of their placement, which takes S21 at
@@ -65,7 +66,9 @@ Pin                           Direction  Function
 rf_inp, rf_inn                input      RF input, 100 ohm differential, held at 0 V DC by
                                          the pad and DC-blocked ahead of the gates
 rf_outp, rf_outn              output     RF output to the mixer, DC a few tens of mV below vdd
-iref                          input      bias reference, 100 uA into the pin, 0 powers down
+iref                          input      bias reference, 100 uA into the pin; 0 turns the
+                                         bias off; the leakage current that remains is not
+                                         specified
 test_sel1, test_sel0          input      test select: 00 off, 01 detector, 10 replica, 11 bias
 gain_low                      input      0 high gain, vdd low gain (about 12 dB less)
 test_out                      output     analog test pin, read at DC
@@ -137,48 +140,54 @@ Performance in both gains
 
 Each row at 5.8 GHz with 50 ohm ports per side and the mixer's 150 fF per
 side at the output, at typical, with its least and greatest value over the
-four corners. Kind: extracted C, runs sparams, noise and detector of
-``make datasheet`` (doc/plots.py) on commit 2df9b74, except the model rows.
+four corners. Kind: extracted C except the model rows, which are model
+figures. Every figure is from ``signoff run signoff/lna.toml`` in ``bash
+.ci/run`` on a fresh clone of commit 9fe19d7, the run of the README's
+results, on the delivered design with the coils' leads. Least and greatest
+are taken over the four corners of that run. The README's results of that
+run give no S22, and give the power and the low-gain detector error at
+typical only (the power also at fast_cold), so those cells are empty.
 
 =============================================  ============  ========  ========  ========
 Row                                            Limit         Typical   Least     Greatest
 =============================================  ============  ========  ========  ========
-S21, high gain (dB)                            >= 10         11.87     11.10     12.36
-S21, low gain (dB)                                           -1.27     -1.39     -1.11
-Gain step, high less low (dB)                  10 to 14      13.14     12.48     13.48
-NF, high gain (dB)                             <= 4.5        2.44      1.93      2.95
-NF, low gain (dB)                                            15.65     14.28     15.71
-S11, worst in 5.725 to 5.85 GHz, high (dB)     <= -8         -15.3     -16.2     -15.3
-S11, worst in band, low gain (dB)              <= -8         -18.4     -18.4     -17.3
-S12, high gain (dB)                            <= -25        -34.0     -35.0     -33.9
-S12, low gain (dB)                             <= -25        -47.1     -47.7     -47.1
-S22 at the 50 ohm port, high gain (dB)                       -21.1     -31.0     -17.9
-Rollett K, least over 1 to 20 GHz, high        > 1           5.88      5.38      6.41
-Rollett K, least over 1 to 20 GHz, low         > 1           128       128       136
-abs(Delta), greatest over 1 to 20 GHz, high    < 1           0.760     0.755     0.764
-abs(Delta), greatest over 1 to 20 GHz, low     < 1           0.266     0.235     0.314
-Supply power, idle (mW)                        <= 20 (typ.)  17.90     14.37     21.19
-Detector gain error, high, -25 dBm (dB)        within 2      -0.22     -0.58     0.39
-Detector gain error, low, -12 dBm (dB)         within 2      -0.25     -0.62     0.37
-Model S21 less transistor S21, high (dB)       within 1      0.13      0.12      0.14
-Model S21 less transistor S21, low (dB)        within 1      0.14      0.14      0.15
-IIP3, stretch, model's worse product (dBm)     >= -10        9.08      8.35      10.01
+S21, high gain (dB)                            >= 10         11.16     10.39     11.67
+S21, low gain (dB)                                           -1.17     -1.17     -1.11
+Gain step, high less low (dB)                  10 to 14      12.33     11.51     12.81
+NF, high gain (dB)                             <= 4.5        2.34      1.84      2.84
+NF, low gain (dB)                                            14.88     13.50     14.88
+S11, worst in 5.725 to 5.85 GHz, high (dB)     <= -8         -16.9     -17.0     -16.2
+S11, worst in band, low gain (dB)              <= -8         -17.8     -18.7     -16.4
+S12, high gain (dB)                            <= -25        -29.2     -30.1     -28.8
+S12, low gain (dB)                             <= -25        -41.5     -41.7     -41.5
+S22 at the 50 ohm port, high gain (dB)
+Rollett K, least over 1 to 20 GHz, high        > 1           3.62      3.30      4.19
+Rollett K, least over 1 to 20 GHz, low         > 1           67        67        68
+abs(Delta), greatest over 1 to 20 GHz, high    < 1           0.79      0.78      0.79
+abs(Delta), greatest over 1 to 20 GHz, low     < 1           0.30      0.28      0.34
+Supply power, idle (mW)                        <= 20 (typ.)  17.96               21.2
+Detector gain error, high, -25 dBm (dB)        within 2      0.35      0.03      0.94
+Detector gain error, low, -12 dBm (dB)         within 2      0.32
+Model S21 less transistor S21, high (dB)       within 1      0.10      0.08      0.12
+Model S21 less transistor S21, low (dB)        within 1      0.05      0.01      0.10
+IIP3, stretch, model's worse product (dBm)     >= -10        10.20     9.42      11.16
 =============================================  ============  ========  ========  ========
 
 The low-gain limits are the project's own rows (signoff/lna.toml): the
 step's window, S11, S12 and stability, and NF low no worse than NF high
-plus the step plus 1 dB (0.72 to 1.71 dB of margin). The model rows are
-model figures: typical from the model run of ``make model-check`` on
-commit 2df9b74, the corners from ``signoff sim signoff/lna.toml model
---corner X`` on commit facb202 (doc/model.rst, Results at the corners),
-whose model code and block runs are unchanged since but for the two-tone
-products. The power limit holds at typical. At fast_cold the block takes
-21.2 mW. The detector rows with ten fixed-seed mismatch samples and the
-decoder's rows are in the README's results.
+plus the step plus 1 dB (0.55 to 1.55 dB of margin). The model rows come
+from the model bench of the same run, at each corner on block runs of the
+extracted core at that corner. The power limit holds at typical. The
+greatest power is that run's figure at fast_cold, which has the highest
+supply; the README's results give none at slow_hot or slow_cold. The detector
+rows with ten fixed-seed mismatch samples and the decoder's rows are in
+the README's results. S22 from ``make datasheet`` on commit 2df9b74,
+before the leads, is under Application load.
 
-Sign-off extracts capacitance only. ``make rc-check`` on commit 4090ff7
-puts S21 0.47 dB lower and NF 0.11 dB higher with the wiring's resistance
-(extracted RC, 11.40 dB and 2.55 dB at typical, doc/sizing.rst).
+Sign-off extracts capacitance only. ``make rc-check`` on commit c718a34,
+whose layout is the delivered one, puts S21 0.45 dB lower and NF 0.12 dB
+higher with the wiring's resistance (extracted RC, 10.72 dB and 2.45 dB at
+typical, doc/sizing.rst).
 
 Application load
 ----------------
@@ -297,8 +306,8 @@ reached with the bypass conducting, and the step's limit lies 15 dB above
 the drain-stress limit of low gain, which is the one that binds. The
 earlier figure of +7 dBm as the low-gain input limit is withdrawn.
 
-Power, power-down and bias
---------------------------
+Power and bias
+--------------
 
 The ds_power bench (extracted C) starts from a dead supply with iref at 0,
 raises vdd in 10 ns, steps iref to 100 uA at 300 ns with a 1 ns edge, and
@@ -310,12 +319,13 @@ the ten crossings.
 Figure                                       Typical   Least     Greatest  Greatest at
 ===========================================  ========  ========  ========  ==================
 Supply power, idle (mW)                      17.96     14.43     21.52     ff_wcs_hot_high
-Supply current powered down, iref 0 (uA)     0.60      0.32      4.23      ff_wcs_hot_high
 vbias within 1% after iref steps (ns)        117       95        139       ff_wcs_cold_high
 Supply current within 1% (ns)                373       300       454       slow_cold
 iref pin voltage at 100 uA (V)               0.586     0.518     0.658     slow_hot
-iref pin voltage powered down (V)            0.039     0.007     0.051     ss_bcs_cold_high
 ===========================================  ========  ========  ========  ==================
+
+With iref at 0 the bias is off, but leakage through the bias mirrors
+still draws a current that this datasheet does not specify.
 
 The greatest power over the specification's ranges is 21.5 mW, at ff with
 wcs passives, 85 C and 1.32 V. No row limits power away from typical. The
@@ -392,7 +402,8 @@ typical, 27 C, high gain): det - rep = 38.6 mV, so A = 90.3 mV and the
 inferred S21 is 11.65 dB against 11.87 dB from the S-parameters, an error
 of -0.22 dB. The test temperature must be the one the law is given.
 
-The detector sweep at typical in high gain (extracted C) holds the
+The detector sweep at typical in high gain (extracted C, ``make
+datasheet`` on commit 2df9b74) holds the
 tester's error within -0.33 to -0.13 dB from -40 to -18 dBm, and -0.93 dB
 at -10 dBm, so the test level has room on both sides.
 

@@ -675,3 +675,10 @@ fix is not built says "Open" and what is planned.
        um switches serve; NF 2.435 dB against 2.442 dB before the
        shunts.
      - noise at typical (doc/sizing.rst, Gain step).
+   * - S2
+     - Datasheet gave a powered-down current read while vbias charged and
+       a performance table from before the leads; README left lna_top's
+       decoder netlist unnamed.
+     - misleads integrators
+     - Rows withdrawn, table from the 9fe19d7 run, netlist named.
+     - Documents only.

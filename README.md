@@ -50,7 +50,10 @@ extracted from its layout (gain step, pair, bias, detector and test mux
 with their wiring capacitance), the coils as their lumped models with the
 leads of their placement around lna_ip, and the decoder's gates, at
 5.8 GHz with 100 ohm differential ports and 150 fF per side at the output,
-in high gain unless the row says low gain. The detector_law row simulates
+in high gain unless the row says low gain. lna_top takes the synthesized
+decoder build/lna_decoder.spice, whose ports follow the RTL, and the routed
+block's CDL build/lna_decoder.cdl, whose ports are in OpenROAD's order,
+fits lna_ip alone. The detector_law row simulates
 its block's schematic, the model rows come from the Python model on block
 runs of the extracted core, and the decoder rows from its RTL and gates in
 Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
@@ -171,7 +174,7 @@ figure equal to the table above.
 |---|---|---|
 | rf_inp, rf_inn | input | RF input, 100 ohm differential, held at 0 V DC by the gain step's pad and DC-blocked ahead of the gates |
 | rf_outp, rf_outn | output | RF output to the mixer, DC a few tens of mV below vdd |
-| iref | input | bias reference, 100 uA into the pin; 0 powers the IP down |
+| iref | input | bias reference, 100 uA into the pin; 0 turns the bias off; the leakage current that remains is not specified |
 | test_sel1, test_sel0 | input | test mux select: 00 off, 01 detector, 10 replica, 11 bias sense |
 | gain_low | input | gain step: 0 high gain (the specification's rows), vdd low gain, about 12 dB less |
 | test_out | output | analog test pin, read at DC |
