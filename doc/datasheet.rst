@@ -5,13 +5,14 @@ fustic-lane is a 5.8 GHz differential low-noise amplifier for the receiver
 of a Wi-Fi radio on IHP SG13G2. In high gain it gives 11.2 dB of S21 with a
 noise figure of 2.3 dB from one 1.2 V supply at 18 mW. A switched, matched
 pad ahead of the gate coils gives a low-gain mode 12.3 dB down for strong
-signals (typical, the run of Performance in both gains). Each half is one common-source sg13_lv_nmos with no cascode. Its
-drain winding, which is also the output tank, is coupled to its source
-winding, so the source swings against the drain and cancels the Miller
-current of Cgd. A series gate coil matches the input to 100 ohm
-differential, and the output drives a mixer of 150 fF per side directly. A
-peak detector and a matched replica on the output let a production tester
-screen the gain in either mode with a CW tone and a DC voltmeter.
+signals (typical, the run of Performance in both gains). Each half is one
+common-source sg13_lv_nmos with no cascode. Its drain winding, which is
+also the output tank, is coupled to its source winding, so the source
+swings against the drain and cancels the Miller current of Cgd. A series
+gate coil matches the input to 100 ohm differential, and the output drives
+a mixer of 150 fF per side directly. A peak detector and a matched replica
+on the output let a production tester screen the gain in either mode with a
+CW tone and a DC voltmeter.
 
 The block is delivered as lna_ip, one drawn cell that holds lna_core (gain
 step, pair, bias mirror, detector and test mux) and the select decoder's
@@ -19,16 +20,16 @@ routed and filled block, with every port on its outline. The coils and
 their leads are the integrator's, placed to the specification and the
 drawing under Coils.
 
-The figures of the following sections, except those of Performance in
-both gains, come from ``make datasheet`` on commit 2df9b74, before the
-whole IP was drawn. Since then
-the pad shunts each leg to vss (the step is 12.3 dB at typical rather than
-13.1 dB), the mux is drawn into the core, every port moved to the outline,
-and the coils carry the leads of their placement, which takes S21 at
-typical from 11.9 to 11.2 dB (extracted C, ``bash .ci/run`` on a fresh
-clone of 9fe19d7 against the run of 2df9b74). The README's results table holds the rows of
-the present design from ``bash .ci/run``. ``make datasheet`` is run again on
-the final layout together with the stress rows of both gains.
+The figures of the following sections, except those of Performance in both
+gains, come from ``make datasheet`` on commit 2df9b74, before the whole IP
+was drawn. Since then the pad shunts each leg to vss (the step is 12.3 dB
+at typical rather than 13.1 dB), the mux is drawn into the core, every port
+moved to the outline, and the coils carry the leads of their placement,
+which takes S21 at typical from 11.9 to 11.2 dB (extracted C, ``bash
+.ci/run`` on a fresh clone of 9fe19d7 against the run of 2df9b74). The
+README's results table holds the rows of the present design from ``bash
+.ci/run``. ``make datasheet`` is run again on the final layout together
+with the stress rows of both gains.
 
 How the figures were made
 -------------------------
@@ -179,10 +180,9 @@ plus the step plus 1 dB (0.55 to 1.55 dB of margin). The model rows come
 from the model bench of the same run, at each corner on block runs of the
 extracted core at that corner. The power limit holds at typical. The
 greatest power is that run's figure at fast_cold, which has the highest
-supply; the README's results give none at slow_hot or slow_cold. The detector
-rows with ten fixed-seed mismatch samples and the decoder's rows are in
-the README's results. S22 from ``make datasheet`` on commit 2df9b74,
-before the leads, is under Application load.
+supply. The detector rows with ten fixed-seed mismatch samples and the
+decoder's rows are in the README's results. S22 from ``make datasheet`` on
+commit 2df9b74, before the leads, is under Application load.
 
 Sign-off extracts capacitance only. ``make rc-check`` on commit c718a34,
 whose layout is the delivered one, puts S21 0.45 dB lower and NF 0.12 dB
@@ -402,10 +402,10 @@ typical, 27 C, high gain): det - rep = 38.6 mV, so A = 90.3 mV and the
 inferred S21 is 11.65 dB against 11.87 dB from the S-parameters, an error
 of -0.22 dB. The test temperature must be the one the law is given.
 
-The detector sweep at typical in high gain (extracted C, ``make
-datasheet`` on commit 2df9b74) holds the
-tester's error within -0.33 to -0.13 dB from -40 to -18 dBm, and -0.93 dB
-at -10 dBm, so the test level has room on both sides.
+The detector sweep at typical in high gain (extracted C, ``make datasheet``
+on commit 2df9b74) holds the tester's error within -0.33 to -0.13 dB from
+-40 to -18 dBm, and -0.93 dB at -10 dBm, so the test level has room on both
+sides.
 
 Coils
 -----

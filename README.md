@@ -48,22 +48,21 @@ every port on its outline; the coils and their leads are the integrator's.
 Every transistor figure below comes from the whole lna_top with lna_core
 extracted from its layout (gain step, pair, bias, detector and test mux
 with their wiring capacitance), the coils as their lumped models with the
-leads of their placement around lna_ip, and the decoder's gates, at
-5.8 GHz with 100 ohm differential ports and 150 fF per side at the output,
-in high gain unless the row says low gain. lna_top takes the synthesized
-decoder build/lna_decoder.spice, whose ports follow the RTL, and the routed
-block's CDL build/lna_decoder.cdl, whose ports are in OpenROAD's order,
-fits lna_ip alone. The detector_law row simulates
-its block's schematic, the model rows come from the Python model on block
-runs of the extracted core, and the decoder rows from its RTL and gates in
-Icarus and its layout routed by the kit's OpenROAD flow. Each figure was
-printed by `signoff run signoff/lna.toml` in `bash .ci/run` on a fresh
-clone of commit 9fe19d7 (its 33 rows took 663 s on 8 cores), which ended
-SIGNOFF PASS with all five planted faults caught; a fresh clone of ad17df4
-had printed the same figures but missed one fault at one corner, mended in
-9fe19d7 (doc/failures.rst).
-signoff reports the transistor rows as met on the schematic because the
-coils stay schematic.
+leads of their placement around lna_ip, and the decoder's gates, at 5.8 GHz
+with 100 ohm differential ports and 150 fF per side at the output, in high
+gain unless the row says low gain. lna_top takes the synthesized decoder
+build/lna_decoder.spice, whose ports follow the RTL, and the routed block's
+CDL build/lna_decoder.cdl, whose ports are in OpenROAD's order, fits lna_ip
+alone. The detector_law row simulates its block's schematic, the model rows
+come from the Python model on block runs of the extracted core, and the
+decoder rows from its RTL and gates in Icarus and its layout routed by the
+kit's OpenROAD flow. Each figure was printed by `signoff run
+signoff/lna.toml` in `bash .ci/run` on a fresh clone of commit 9fe19d7 (its
+33 rows took 663 s on 8 cores), which ended SIGNOFF PASS with all five
+planted faults caught; a fresh clone of ad17df4 had printed the same
+figures but missed one fault at one corner, mended in 9fe19d7
+(doc/failures.rst). signoff reports the transistor rows as met on the
+schematic because the coils stay schematic.
 
 | Row | Kind | Limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
